@@ -1,0 +1,40 @@
+# kahtune
+
+kahtune sizes a complementary cross-coupled LC VCO on IHP SG13G2 for least layout area against a fixed specification, proves the chosen point in ngspice, and carries it through layout, extraction and sign-off. The Vtune pad front-end that feeds the VCO is sized and signed off the same way in a later release.
+
+The specification is `signoff/vco.limits.toml` (and `signoff/frontend.limits.toml` for the front-end). Both are locked copies and are never edited here. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Two commands
+
+On a fresh machine of the project's kind (Debian with the IHP SG13G2 kit in `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout on the path), from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make size` | the main job: evaluates the committed design point `design/vco_core.toml` against the embedded default specification at the sizing corners and writes `build/size/report.txt` |
+| `make test` | sets up `.venv`, runs pytest, builds the schematic, layout and extraction from source and runs `signoff run signoff/vco.toml` |
+
+`.ci/run` installs the system packages it uses and calls `make test`, then prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It judges what the project builds (DRC, LVS, extraction, the specification over corners and mismatch, the planted faults) and is the project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Packages
+
+The Python package needs numpy, scipy, jinja2, spicelib, gdstk and klayout from PyPI, and pytest for the tests. `make setup` installs them into `.venv`. Optuna and pymoo, which the sizing will use, are served by PyPI and are added with the optimiser.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `design/vco_core.toml` | the design point |
+| `kahtune/netlist/` | the schematic template and its generator (`make netlists`, `make schematic`) |
+| `cells/vco_core.spice` | the generated schematic, committed |
+| `models/inductor2.lib` | the project's lumped model of the kit's inductor2 spiral |
+| `kahtune/model/` | the inductor model in Python and the second inductance calculation |
+| `benches/vco/` | the ngspice testbenches that signoff runs |
+| `kahtune/layout/` | the layout script (`make layout`, writes `build/gds/vco_core.gds`) |
+| `kahtune/pex/` | the project's own extraction (`make pex`, writes `build/pex/vco_core.spice`) |
+| `signoff/` | the specification, the sign-off configuration and the open items |
+| `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table and the reports |
