@@ -29,7 +29,7 @@ layout: setup
 pex: setup
 	$(PY) -m kahtune.pex
 
-size: setup
+size: schematic
 	$(PY) -m kahtune.size
 
 pytest: setup

@@ -1,0 +1,112 @@
+"""Schematic evaluation of one design point at the sizing corners, through signoff sim."""
+
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+SIZING_CORNERS = ("tt_27", "ss_0", "ss_85", "ff_85")
+RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.+)$")
+PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)$")
+
+
+class EvaluationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    bench: str
+    figure: str
+    low: float | None
+    high: float | None
+
+
+@dataclass(frozen=True)
+class Reading:
+    row: str
+    corner: str
+    at: str
+    value: float
+    met: bool
+
+
+def limits(path):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise EvaluationError(f"cannot read the specification {path}: {error}") from None
+    found = []
+    for spec in table.get("spec", []):
+        if spec.get("stretch") or spec.get("samples"):
+            continue
+        bench, _, figure = spec["figure"].partition(".")
+        if bench in ("vco_core", "frontend"):
+            continue
+        found.append(Limit(spec["name"], bench, figure, spec.get("min"), spec.get("max")))
+    if not found:
+        raise EvaluationError(f"{path} holds no binding row")
+    return found
+
+
+def parse(text):
+    """{(bench, corner, at): {figure: value}} from the result lines of signoff sim."""
+    results = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match or "mismatch" in line.split(":")[0]:
+            continue
+        bench, corner, at, body = match.groups()
+        figures = {}
+        for item in body.split(", "):
+            pair = PAIR.match(item.strip())
+            if not pair:
+                raise EvaluationError(f"cannot read '{item}' in: {line.strip()[:120]}")
+            figures[pair[1]] = float(pair[2])
+        results[bench, corner, at.strip()] = figures
+    return results
+
+
+def judge(results, rows):
+    """One reading per row, corner and condition, with the row's verdict."""
+    readings = []
+    for limit in rows:
+        for (bench, corner, at), figures in sorted(results.items()):
+            if bench != limit.bench:
+                continue
+            if limit.figure not in figures:
+                raise EvaluationError(f"{bench} at {corner} {at} printed no {limit.figure}")
+            value = figures[limit.figure]
+            met = (limit.low is None or value >= limit.low) and (limit.high is None or value <= limit.high)
+            readings.append(Reading(limit.row, corner, at, value, met))
+    return readings
+
+
+def worst(readings, rows):
+    """{row: the reading with the least margin}, the failing one where any fails."""
+    bounds = {limit.row: limit for limit in rows}
+
+    def margin(reading):
+        limit = bounds[reading.row]
+        sides = [reading.value - limit.low] if limit.low is not None else []
+        sides += [limit.high - reading.value] if limit.high is not None else []
+        return min(sides)
+
+    picked = {}
+    for reading in readings:
+        if reading.row not in picked or margin(reading) < margin(picked[reading.row]):
+            picked[reading.row] = reading
+    return picked
+
+
+def simulate(config, bench, corners, folder, at=None):
+    command = ["signoff", "sim", str(config), bench, "--schematic", "--samples", "0", "--corner", ",".join(corners),
+               "--out", str(folder)]
+    if at:
+        command += ["--at", at]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise EvaluationError(f"signoff sim {bench} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return done.stdout

@@ -1,0 +1,59 @@
+import pytest
+
+from kahtune.size.evaluate import EvaluationError, Limit, Reading, judge, limits, parse, worst
+
+OSC = "osc ss_0 vtune=0.6: f_ghz=2.61, amp_diff_v=0.95, icore_ma=1.2"
+TUNE = "tune ff_85: f_low_ghz=2.3, f_high_ghz=2.9, kvco_ratio=1.7"
+AMPLITUDE = Limit("amplitude", "osc", "amp_diff_v", 0.6, None)
+CURRENT = Limit("core_current", "osc", "icore_ma", None, 2.5)
+
+
+def test_parse_reads_each_figure():
+    results = parse("\n".join([OSC, TUNE, "osc ss_0 vtune=0.6 mismatch: f_ghz=2.5..2.7(sigma 0.01)", "Not a sign-off."]))
+    assert results["osc", "ss_0", "vtune=0.6"] == {"f_ghz": 2.61, "amp_diff_v": 0.95, "icore_ma": 1.2}
+    assert results["tune", "ff_85", ""]["f_low_ghz"] == 2.3
+    assert len(results) == 2
+
+
+def test_parse_refuses_a_garbled_figure():
+    with pytest.raises(EvaluationError):
+        parse("osc tt_27 vtune=0: f_ghz=2.6, amp_diff_v=nan?, icore_ma=1")
+
+
+@pytest.mark.parametrize("value, met", [(0.6, True), (0.599, False)])
+def test_minimum_just_past(value, met):
+    [reading] = judge({("osc", "tt_27", "vtune=0"): {"amp_diff_v": value}}, [AMPLITUDE])
+    assert reading.met is met
+
+
+@pytest.mark.parametrize("value, met", [(2.5, True), (2.501, False)])
+def test_maximum_just_past(value, met):
+    [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": value}}, [CURRENT])
+    assert reading.met is met
+
+
+def test_missing_figure_fails():
+    with pytest.raises(EvaluationError):
+        judge({("osc", "tt_27", "vtune=0"): {"f_ghz": 2.6}}, [AMPLITUDE])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_least_margin_in_either_order(order):
+    readings = [Reading("amplitude", "tt_27", "", 0.9, True), Reading("amplitude", "ss_0", "", 0.7, True)][::order]
+    assert worst(readings, [AMPLITUDE])["amplitude"].corner == "ss_0"
+    readings = [Reading("core_current", "ff_85", "", 2.4, True), Reading("core_current", "ss_0", "", 1.0, True)][::order]
+    assert worst(readings, [CURRENT])["core_current"].corner == "ff_85"
+
+
+def test_limits_of_the_locked_specification():
+    rows = {limit.row: limit for limit in limits("signoff/vco.limits.toml")}
+    assert rows["tuning_low"].high == 2.45 and rows["tuning_high"].low == 2.75
+    assert rows["amplitude"].low == 0.6 and "mc_amplitude" not in rows and "fom" not in rows
+
+
+def test_missing_or_garbled_specification_fails(tmp_path):
+    with pytest.raises(EvaluationError):
+        limits(tmp_path / "nokit.limits.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]\nname=")
+    with pytest.raises(EvaluationError):
+        limits(tmp_path / "bad.toml")
