@@ -1,0 +1,3 @@
+from kahtune.layout.floorplan import floorplan
+
+__all__ = ["floorplan"]

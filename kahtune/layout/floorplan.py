@@ -1,0 +1,280 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kahtune.layout import design as design_file
+
+# drawing rules, in nm
+GAP = 700            # Activ to Activ between units of a row
+SLOT = 600           # pitch of the Metal3 risers over a device
+FOOTPRINT = 2 * SLOT + 600
+RING = 500           # guard ring Activ and Metal1 width
+CLEAR = 800          # guard ring to devices and gate bars
+BAR = 500            # gate bar height above the fingers
+MIN_FINGER = 1200    # room for a source strap and a drain strap on one finger
+NWELL_ENCLOSURE = 500
+PSD_ENCLOSURE = 100
+WELL_GAP = 1500      # NWell edge to the P+ ring
+LOCAL_TRACK = 800
+TANK_TRACK = 2000
+TRACK_SPACE = 600
+TERMINAL_DROP = 1000  # the PCell terminals reach 1 um below its keep-out
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def gridfix(value_um):
+    return math.floor(value_um * 200 + 0.001) * 0.005
+
+
+@dataclass
+class Unit:
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    nets: dict = field(default_factory=dict)
+    x: int = 0
+    y: int = 0
+    turned: bool = False
+
+    @property
+    def dummy(self):
+        return self.name == "dummy"
+
+    @property
+    def tied_to_ring(self):
+        return self.dummy and not self.turned
+
+    @property
+    def pitch(self):
+        return nm(self.l) + 380
+
+    @property
+    def width(self):
+        return self.ng * self.pitch + 300
+
+    @property
+    def finger(self):
+        return nm(self.w / self.ng)
+
+    @property
+    def footprint(self):
+        return self.width if self.tied_to_ring else max(self.width, FOOTPRINT)
+
+    @property
+    def size(self):
+        """Room taken in the band, with the gate bar and the poly ends."""
+        if self.turned:
+            return BAR + self.finger + 180, self.footprint
+        return self.footprint, self.finger + BAR
+
+    def stripes(self):
+        return [70 + k * self.pitch for k in range(self.ng + 1)]
+
+    def gates(self):
+        return [340 + k * self.pitch for k in range(self.ng)]
+
+
+@dataclass
+class Ring:
+    kind: str
+    net: str
+    rows: list
+    box: tuple = (0, 0, 0, 0)
+
+    @property
+    def units(self):
+        return [unit for row in self.rows for unit in row]
+
+
+@dataclass
+class Plan:
+    core: object
+    rings: list
+    tracks: dict
+    band: tuple
+    spiral_origin: tuple
+    keepout: int
+    box: tuple
+
+    @property
+    def size_um(self):
+        x1, y1, x2, y2 = self.box
+        return (x2 - x1) / 1000, (y2 - y1) / 1000
+
+
+def keepout_um(spiral):
+    w = gridfix(spiral.w * 0.5) * 2
+    s = gridfix(spiral.s)
+    d = gridfix(spiral.d * 0.5) * 2
+    var = 1 + math.sqrt(2)
+    nr = spiral.nr_r
+    if nr == 1:
+        dmin = gridfix((s + 2 * w) * var / 2 + 0.02) * 2
+    elif nr == 2:
+        dmin = gridfix((gridfix(w / math.sqrt(2) + s / 2) + gridfix(s * 0.4143) + 0.02 + w) * 2 * var + 0.01)
+    else:
+        dmin = gridfix(((gridfix(w / math.sqrt(2) + s / 2) + gridfix(s * 0.4143)) * 2 + 2 * s + 4 * w) * var)
+    if d < dmin:
+        raise design_file.DesignError(
+            f"[inductor] d_um of {spiral.d:g} um is under the inductor2 PCell's least inner diameter of "
+            f"{dmin:.3f} um at w = {spiral.w:g} um, s = {spiral.s:g} um and nr_r = {nr}; the PCell would "
+            f"enlarge it and draw TopMetal2 edges off 45 degrees")
+    for _ in range(nr):
+        d += 2 * (s + w + 0.01)
+    return d - 2 * s + 60
+
+
+def terminal_um(spiral):
+    """Centre of the right spiral terminal, the left one is its mirror image."""
+    w = gridfix(spiral.w * 0.5) * 2
+    s = gridfix(spiral.s)
+    if spiral.nr_r <= 2:
+        return (w + s) / 2
+    return gridfix(w / math.sqrt(2) + s / 2) + gridfix(s * 0.4143) + 0.02 + 1.5 * w + s
+
+
+def _half(mos, name):
+    return dict(name=name, kind=mos.kind, w=mos.w / 2, l=mos.l, ng=mos.ng // 2)
+
+
+def _dummy(mos):
+    return Unit("dummy", mos.kind, mos.finger, mos.l, 1)
+
+
+def _abba(mos, first, second):
+    a = Unit(**_half(mos, first["name"]), nets=first["nets"])
+    b = Unit(**_half(mos, second["name"]), nets=second["nets"])
+    a2 = Unit(**_half(mos, first["name"]), nets=first["nets"])
+    b2 = Unit(**_half(mos, second["name"]), nets=second["nets"])
+    return [_dummy(mos), a, b, b2, a2, _dummy(mos)]
+
+
+def rows_of(core):
+    nmos_pair = _abba(core.pair_n,
+                      {"name": "M1", "nets": {"D": "outp", "G": "outn", "S": "tail"}},
+                      {"name": "M2", "nets": {"D": "outn", "G": "outp", "S": "tail"}})
+    pmos_pair = _abba(core.pair_p,
+                      {"name": "M3", "nets": {"D": "outp", "G": "outn", "S": "vdd"}},
+                      {"name": "M4", "nets": {"D": "outn", "G": "outp", "S": "vdd"}})
+
+    if core.gate_on == "vtune":
+        first = {"D": "outp", "G": "vtune", "S": "outp"}
+        second = {"D": "outn", "G": "vtune", "S": "outn"}
+    else:
+        first = {"D": "vtune", "G": "outp", "S": "vtune"}
+        second = {"D": "vtune", "G": "outn", "S": "vtune"}
+    varactors = _abba(core.varactor, {"name": "MV1", "nets": first}, {"name": "MV2", "nets": second})
+
+    # the tail is split around the diode when its finger count allows
+    tail_nets = {"D": "tail", "G": "ibias", "S": "vss"}
+    diode = Unit("M6", "nmos", core.diode.w, core.diode.l, 1, {"D": "ibias", "G": "ibias", "S": "vss"})
+    tail = core.tail
+    if tail.ng % 2 == 0:
+        mirror = [Unit(**_half(tail, "M5"), nets=tail_nets), diode, Unit(**_half(tail, "M5"), nets=tail_nets)]
+    else:
+        mirror = [diode, Unit("M5", "nmos", tail.w, tail.l, tail.ng, tail_nets)]
+    mirror = [_dummy(core.diode)] + mirror + [_dummy(core.diode)]
+
+    rings = [Ring("nmos", "vss", [nmos_pair, mirror]), Ring("pmos", "vdd", [pmos_pair, varactors])]
+    turn_if_lower(rings, mirror)
+    return rings
+
+
+def turn_if_lower(rings, row):
+    """Turn a row by 90 degrees when that lowers the band; its dummies then get risers to the rail."""
+    others = [unit.size[1] for ring in rings for unit in ring.units if unit not in row]
+    upright = max(others + [unit.size[1] for unit in row])
+    turned = max(others + [max(unit.width, FOOTPRINT) for unit in row])
+    if turned >= upright:
+        return
+    for unit in row:
+        unit.turned = True
+        if unit.dummy:
+            unit.nets = {"S": "vss", "D": "vss", "G": "vss"}
+
+
+def plan(source):
+    if isinstance(source, (str, Path)):
+        core = design_file.load(source)
+    elif isinstance(source, dict):
+        core = design_file.core(source)
+    else:
+        core = source
+    rings = rows_of(core)
+    for unit in (unit for ring in rings for unit in ring.units):
+        if unit.finger < MIN_FINGER:
+            raise design_file.DesignError(
+                f"{unit.name} finger of {unit.finger / 1000:g} um is under the {MIN_FINGER / 1000:g} um "
+                f"that the source and drain straps need")
+
+    # device rows
+    row_top = max(unit.size[1] for ring in rings for unit in ring.units)
+    ring_bottom = NWELL_ENCLOSURE
+    active_bottom = ring_bottom + RING + CLEAR
+    ring_top = active_bottom + row_top + CLEAR + RING
+
+    x = PSD_ENCLOSURE
+    for ring in rings:
+        if ring.kind == "pmos":
+            x += NWELL_ENCLOSURE
+        left = x
+        x += RING + CLEAR
+        for unit in ring.units:
+            if unit.turned:
+                unit.x = x + BAR
+                unit.y = active_bottom + (unit.footprint - unit.width) // 2
+            else:
+                unit.x = x + (unit.footprint - unit.width) // 2
+                unit.y = active_bottom
+            x += unit.size[0] + GAP
+        x += CLEAR + RING - GAP
+        ring.box = (left, ring_bottom, x, ring_top)
+        x += NWELL_ENCLOSURE if ring.kind == "pmos" else WELL_GAP
+    band_right = x
+
+    # Metal4 tracks run over the rows, so the band is no taller than the rings
+    nmos_ring, pmos_ring = rings
+    tracks = {}
+    y = ring_bottom
+    for pair in (("vss", "vdd"), ("tail", "vtune"), ("ibias", None)):
+        for ring, net in zip(rings, pair):
+            if net:
+                tracks[net] = (ring.box[0], y, ring.box[2], y + LOCAL_TRACK)
+        y += LOCAL_TRACK + TRACK_SPACE
+    for net in ("outn", "outp"):
+        tracks[net] = (nmos_ring.box[0], y, pmos_ring.box[2], y + TANK_TRACK)
+        y += TANK_TRACK + TRACK_SPACE
+    band_top = max(y - TRACK_SPACE, ring_top + NWELL_ENCLOSURE)
+
+    # centre the band under the spiral
+    shift = -band_right // 2
+    for ring in rings:
+        for unit in ring.units:
+            unit.x += shift
+        x1, y1, x2, y2 = ring.box
+        ring.box = (x1 + shift, y1, x2 + shift, y2)
+    tracks = {net: (x1 + shift, y1, x2 + shift, y2) for net, (x1, y1, x2, y2) in tracks.items()}
+    band = (shift, 0, band_right + shift, band_top)
+
+    # tank tracks reach under both terminals
+    reach = nm(terminal_um(core.spiral) + core.spiral.w / 2) + 500
+    for net in ("outn", "outp"):
+        x1, y1, x2, y2 = tracks[net]
+        tracks[net] = (min(x1, -reach), y1, max(x2, reach), y2)
+    band = (min(band[0], -reach), 0, max(band[2], reach), band_top)
+
+    keepout = nm(keepout_um(core.spiral))
+    origin_y = band_top + TERMINAL_DROP
+    spiral_box = (-keepout // 2, origin_y - TERMINAL_DROP, keepout - keepout // 2, origin_y + keepout)
+    box = (min(band[0], spiral_box[0]), 0, max(band[2], spiral_box[2]), spiral_box[3])
+    return Plan(core, rings, tracks, band, (0, origin_y), keepout, box)
+
+
+def floorplan(design):
+    """Bounding box (width_um, height_um) that the drawn vco_core will have."""
+    return plan(design).size_um

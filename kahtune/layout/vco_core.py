@@ -1,0 +1,297 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from kahtune.layout import kit
+from kahtune.layout.design import DesignError
+from kahtune.layout.floorplan import NWELL_ENCLOSURE, PSD_ENCLOSURE, RING, SLOT, nm, plan, terminal_um
+
+CELL = "vco_core"
+PORTS = ("outp", "outn", "vtune", "ibias", "vdd", "vss")
+TANK = ("outp", "outn")
+
+# cut size and space in nm, with the wider V4.b1 space for Via4 because the tank landings are large arrays
+VIAS = {
+    "Cont": (160, 180),
+    "Via1": (190, 220),
+    "Via2": (190, 220),
+    "Via3": (190, 220),
+    "Via4": (190, 290),
+    "TopVia1": (420, 420),
+    "TopVia2": (900, 1060),
+}
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.layers = {name: self.layout.layer(*spec) for name, spec in kit.LAYERS.items()}
+        self.devices = {}
+        self.frame = db.Trans()
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layers[layer]).insert(box.transformed(self.frame))
+
+    def region(self, layer, region):
+        self.top.shapes(self.layers[layer]).insert(region)
+
+    def vias(self, layer, x1, y1, x2, y2):
+        """Fill a box with as many cuts as fit, centred; returns their count."""
+        size, space = VIAS[layer]
+        columns = (x2 - x1 - size) // (size + space) + 1
+        rows = (y2 - y1 - size) // (size + space) + 1
+        if columns < 1 or rows < 1:
+            raise RuntimeError(f"no room for {layer} in {(x1, y1, x2, y2)}")
+        x0 = x1 + (x2 - x1 - columns * size - (columns - 1) * space) // 2
+        y0 = y1 + (y2 - y1 - rows * size - (rows - 1) * space) // 2
+        x0 -= x0 % 5
+        y0 -= y0 % 5
+        for i in range(columns):
+            for j in range(rows):
+                x = x0 + i * (size + space)
+                y = y0 + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    def label(self, layer, text, box):
+        number, _ = kit.LAYERS[layer]
+        x1, y1, x2, y2 = box
+        pin = self.layout.layer(number, kit.PIN)
+        note = self.layout.layer(number, kit.TEXT)
+        self.top.shapes(pin).insert(db.Box(x1, y1, x2, y2))
+        self.top.shapes(note).insert(db.Text(text, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.devices:
+            cell = self.layout.create_cell(name, kit.LIBRARY, params)
+            if cell is None:
+                raise kit.KitError(f"{kit.LIBRARY} has no PCell {name}")
+            self.devices[key] = cell
+        return self.devices[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+    def shapes_of(self, cell, layer, purpose=0):
+        number, _ = kit.LAYERS[layer]
+        return db.Region(cell.begin_shapes_rec(self.layout.layer(number, purpose)))
+
+
+def strap_span(centres, extra):
+    points = [c - 145 for c in centres] + [c + 145 for c in centres] + [x - 150 for x in extra] + [x + 150 for x in extra]
+    return min(points), max(points)
+
+
+def draw_unit(drawing, unit, ring, tracks):
+    cell = drawing.pcell(unit.kind, {"w": unit.w * 1e-6, "l": unit.l * 1e-6, "ng": unit.ng})
+    active = drawing.shapes_of(cell, "Activ").bbox()
+    if (active.left, active.bottom, active.right, active.top) != (0, 0, unit.width, unit.finger):
+        raise kit.KitError(f"{unit.kind} PCell drew Activ {active} where the floorplan expects "
+                           f"{unit.width} x {unit.finger} nm")
+
+    # a turned device has its fingers along x and its gate bar on the left
+    if unit.turned:
+        frame = db.Trans(1, False, unit.x + unit.finger, unit.y)
+    else:
+        frame = db.Trans(unit.x, unit.y)
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), frame))
+    drawing.frame = frame
+    landings = draw_device_wiring(drawing, unit, ring)
+    drawing.frame = db.Trans()
+
+    for terminal, (x, y) in landings.items():
+        point = frame * db.Point(x, y)
+        riser(drawing, point.x, point.y, tracks[unit.nets[terminal]])
+
+
+def draw_device_wiring(drawing, unit, ring):
+    """Gate bar, straps and Via2 landings in the device's own frame; returns the landings."""
+    finger = unit.finger
+    stripes = [s + 80 for s in unit.stripes()]
+    gates = unit.gates()
+    length = unit.pitch - 380
+
+    # gate bar with contacts
+    bar_left, bar_right = gates[0], gates[-1] + length
+    if bar_right - bar_left < 400:
+        middle = (bar_left + bar_right) // 2
+        bar_left, bar_right = middle - 200, middle + 200
+    drawing.rect("GatPoly", bar_left, finger + 140, bar_right, finger + 500)
+    drawing.vias("Cont", bar_left + 70, finger + 240, bar_right - 70, finger + 400)
+    drawing.rect("Metal1", bar_left, finger + 190, bar_right, finger + 450)
+
+    if unit.tied_to_ring:
+        # every terminal to the ring, which is the rail
+        drawing.rect("Metal1", stripes[0] - 80, finger, stripes[-1] + 80, finger + 450)
+        for centre in stripes:
+            drawing.rect("Metal1", centre - 80, ring.box[1] - unit.y, centre + 80, 10)
+        return {}
+
+    centre = unit.width // 2
+    risers = {"S": centre - SLOT, "G": centre, "D": centre + SLOT}
+    height = min(1000, (finger - 600) // 2)
+    zones = {"S": (150, 150 + height), "D": (finger - 150 - height, finger - 150)}
+
+    # source and drain straps
+    for terminal, (z1, z2) in zones.items():
+        own = stripes[0::2] if terminal == "S" else stripes[1::2]
+        for c in own:
+            drawing.rect("Metal1", c - 145, z1, c + 145, z2)
+            drawing.vias("Via1", c - 95, z1 + 50, c + 95, z2 - 50)
+        left, right = strap_span(own, [risers[terminal]])
+        drawing.rect("Metal2", left, z1, right, z2)
+
+    # gate to Metal2
+    gate_x = (bar_left + bar_right) // 2
+    drawing.vias("Via1", gate_x - 95, finger + 225, gate_x + 95, finger + 415)
+    pad_left = min(gate_x, risers["G"]) - 250
+    pad_right = max(gate_x, risers["G"]) + 250
+    drawing.rect("Metal2", pad_left, finger + 165, pad_right, finger + 475)
+    zones["G"] = (finger + 165, finger + 475)
+
+    return {terminal: (x, (zones[terminal][0] + zones[terminal][1]) // 2) for terminal, x in risers.items()}
+
+
+def riser(drawing, x, y, track):
+    """Metal3 from a Via2 at (x, y) to a Via3 on a Metal4 track."""
+    track_y = (track[1] + track[3]) // 2
+    if not track[0] + 200 <= x <= track[2] - 200:
+        raise RuntimeError(f"riser at x = {x} misses its track {track}")
+    drawing.rect("Via2", x - 95, y - 95, x + 95, y + 95)
+    drawing.rect("Via3", x - 95, track_y - 95, x + 95, track_y + 95)
+    low, high = min(y, track_y) - 155, max(y, track_y) + 155
+    if high - low < 500:
+        low = (low + high) // 2 - 250
+        high = low + 500
+    drawing.rect("Metal3", x - 150, low, x + 150, high)
+
+
+def draw_ring(drawing, ring, tracks):
+    x1, y1, x2, y2 = ring.box
+    outer = db.Region(db.Box(x1, y1, x2, y2))
+    inner = db.Region(db.Box(x1 + RING, y1 + RING, x2 - RING, y2 - RING))
+    band = outer - inner
+    drawing.region("Activ", band)
+    drawing.region("Metal1", band)
+    if ring.kind == "nmos":
+        drawing.region("pSD", outer.sized(PSD_ENCLOSURE) - inner.sized(-PSD_ENCLOSURE))
+    else:
+        drawing.region("NWell", outer.sized(NWELL_ENCLOSURE))
+
+    # contacts along the middle of each side
+    middle = RING // 2
+    drawing.vias("Cont", x1 + 170, y1 + middle - 80, x2 - 170, y1 + middle + 80)
+    drawing.vias("Cont", x1 + 170, y2 - middle - 80, x2 - 170, y2 - middle + 80)
+    drawing.vias("Cont", x1 + middle - 80, y1 + RING + 180, x1 + middle + 80, y2 - RING - 180)
+    drawing.vias("Cont", x2 - middle - 80, y1 + RING + 180, x2 - middle + 80, y2 - RING - 180)
+
+    # p+ implant over each pmos row
+    if ring.kind == "pmos":
+        for row in ring.rows:
+            top = max(unit.y + unit.finger for unit in row)
+            drawing.rect("pSD", row[0].x - 180, row[0].y - 300, row[-1].x + row[-1].width + 180, top + 300)
+
+    # ring to its supply track at both ends
+    for x in (x1 + RING + 150, x2 - RING - 150):
+        y = y2 - middle
+        drawing.rect("Via1", x - 95, y - 95, x + 95, y + 95)
+        drawing.rect("Metal2", x - 250, y - 150, x + 250, y + 150)
+        riser(drawing, x, y, tracks[ring.net])
+
+    for unit in ring.units:
+        draw_unit(drawing, unit, ring, tracks)
+
+
+def spiral_terminals(drawing, cell):
+    """Terminal boxes of the inductor2 PCell, left first, with their metal."""
+    found = []
+    for metal in ("TopMetal1", "TopMetal2"):
+        for polygon in drawing.shapes_of(cell, metal, kit.PIN).each():
+            found.append((polygon.bbox(), metal))
+    if len(found) != 2:
+        raise kit.KitError(f"inductor2 PCell has {len(found)} terminal pins, not 2")
+    return sorted(found, key=lambda item: item[0].left)
+
+
+def draw_tank(drawing, layout_plan, spiral_cell):
+    ox, oy = layout_plan.spiral_origin
+    tracks = layout_plan.tracks
+    bottom = tracks["outn"][1] - 500
+    expected = nm(terminal_um(layout_plan.core.spiral))
+    for (pin, metal), net in zip(spiral_terminals(drawing, spiral_cell), TANK):
+        if abs(abs(pin.center().x) - expected) > 5:
+            raise kit.KitError(f"inductor2 terminal at x = {pin.center().x} nm, the floorplan expects +-{expected} nm")
+        left, right = pin.left + ox, pin.right + ox
+        top = pin.top + oy
+
+        # wide wire from the terminal straight down over both tank tracks
+        drawing.rect(metal, left, bottom, right, top)
+        if metal == "TopMetal2":
+            step = tracks["outp"][3] + 3000
+            drawing.rect("TopMetal1", left, bottom, right, step)
+            drawing.vias("TopVia2", left + 500, step - 2500, right - 500, step - 500)
+
+        # down to the track of its own net
+        t = tracks[net]
+        drawing.rect("Metal5", left + 320, t[1], right - 320, t[3])
+        drawing.vias("TopVia1", left + 420, t[1] + 100, right - 420, t[3] - 100)
+        drawing.vias("Via4", left + 370, t[1] + 50, right - 370, t[3] - 50)
+        drawing.label("TopMetal1", net, (left, t[1], right, t[3]))
+
+
+def build(design_path):
+    layout_plan = plan(design_path)
+    kit.library()
+    drawing = Drawing()
+
+    # tracks
+    for net, (x1, y1, x2, y2) in layout_plan.tracks.items():
+        drawing.rect("Metal4", x1, y1, x2, y2)
+        if net in PORTS and net not in TANK:
+            drawing.label("Metal4", net, (x1, y1, x1 + 2000, y2))
+
+    for ring in layout_plan.rings:
+        draw_ring(drawing, ring, layout_plan.tracks)
+
+    spiral = layout_plan.core.spiral
+    ox, oy = layout_plan.spiral_origin
+    spiral_cell = drawing.pcell("inductor2", {"w": spiral.w * 1e-6, "s": spiral.s * 1e-6,
+                                              "d": spiral.d * 1e-6, "nr_r": spiral.nr_r})
+    drawing.place(spiral_cell, ox, oy)
+    draw_tank(drawing, layout_plan, spiral_cell)
+
+    box = drawing.top.bbox()
+    drawn = (box.left, box.bottom, box.right, box.top)
+    if drawn != layout_plan.box:
+        raise RuntimeError(f"drawn box {drawn} differs from the floorplan's {layout_plan.box}")
+    return drawing.layout, layout_plan
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kahtune.layout.vco_core")
+    parser.add_argument("--design", default="design/vco_core.toml")
+    parser.add_argument("--out", default="build/gds/vco_core.gds")
+    args = parser.parse_args(argv)
+
+    try:
+        layout, layout_plan = build(args.design)
+    except (DesignError, kit.KitError) as error:
+        print(f"kahtune.layout: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    width, height = layout_plan.size_um
+    print(f"wrote {out}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
