@@ -1,0 +1,5 @@
+import sys
+
+from kahtune.netlist import main
+
+sys.exit(main())
