@@ -1,0 +1,161 @@
+Design review
+=============
+
+This table records every failing case found in reviews of the plan, with its severity, the fix taken and the test, fault or signoff run that covers it (or, while that cover is not built, the row of ``signoff/pending`` that carries it).
+
+Review of the plan
+------------------
+
+The ids are those of the review. O marks ordinary operation, L limits and mode changes, and B budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The closed-form inductance was held only against the PCell's lEstim, which is a fixed default (33.303 pH) and not computed from w, s, d and nr_r. Reading d as the outer instead of the inner dimension gives 0.89 nH instead of 1.33 nH at w = 10 um, s = 2.1 um, d = 150 um, nr_r = 2, which shifts the band by a factor of 1.22 while every row still passes.
+     - high
+     - lEstim is compared only at the PCell's default geometry (w = 2 um, s = 2.1 um, d = 15.48 um, nr_r = 1) within 10%. A second calculation written apart from the first, a partial-inductance sum over the centre line of the built spiral, must agree with the closed form within 10% at the design geometry.
+     - ``tests/test_inductor.py::test_closed_form_against_lestim_at_default_geometry`` and ``test_d_outer_patch_fails_lestim``, which applies ``tests/faults/inductor_d_outer.patch`` to a copy. ``tests/test_spiral.py::test_partial_sum_matches_closed_form_at_design`` and ``test_d_outer_patch_fails_against_partial_sum``.
+   * - O2
+     - A reference run plus one injected run per node, each with 40 ns of settling and 32 impulses 12 cycles apart, is about 840 simulated ns, or about 170 s at the plan's rate instead of 60 s. The 10 ns signoff short form holds only two impulses.
+     - high
+     - Signoff runs a short form of 16 phases 8 cycles apart that injects at outp and tail and takes outn by symmetry. The full 32-phase form stays in ``make check-isf``. The short form's Gamma_rms must be within 10% of the full form's at tt_27, and the budget is set from one timed pn run at ss_0 on the extracted netlist.
+     - Added in the start-up and phase noise step. Until then ``vco:spec:phase_noise`` carries it.
+   * - O3
+     - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
+     - high
+     - Each of the two ``[[fault]]`` entries rebuilds the schematic, the layout and the project's extraction (``make netlists layout pex``), and the CI budget counts both rebuilds.
+     - Faults ``nmos_quarter_amplitude`` and ``nmos_quarter_startup`` in ``signoff/vco.toml``, each built by ``make netlists layout pex``. ``tests/test_netlist.py::test_sizes_follow_design`` and ``tests/test_layout.py::test_vector_box`` hold the schematic and the drawing to the design file. The startup fault needs the loop-gain bench and is carried by ``kahtune:fault:nmos_quarter_startup``.
+   * - O4
+     - The spiral's series R had no temperature coefficient, although the kit's aluminium parasitic resistor (Rparasitic) has TC1 = 3.53e-3 /K. With it the worst start-up corner moves from ss_0 to ss_85, which the sizing loop did not simulate.
+     - medium
+     - tc1 is placed on the series R in ``models/inductor2.lib`` and in ``kahtune/model/inductor.py``, citing the kit's model, so R is 0.905 of its 27 C value at 0 C and 1.205 at 85 C. ss_85 is added to the sizing corners.
+     - ``tests/test_inductor.py::test_series_resistance_follows_rparasitic`` and ``test_subcircuit_matches_python`` (ngspice AC of the subcircuit at 0, 27 and 85 C, within 1%). The ss_85 sizing corner is carried by ``kahtune:size:optimiser``, and signoff judges start-up at ss_85 once ``vco:spec:startup`` is closed.
+   * - O5
+     - Sampling the tuning curve in 0.3 V steps understated the peak Kvco. For a C-V transition over 0.2 to 0.5 V the steepest chord reads 2.17 of the swing per volt against a true peak of 3.68, so Kvco squared and the front-end's penalty were 4.6 dB low.
+     - medium
+     - The tune bench steps Vtune by 0.2 V, finds the steepest chord and adds two points 50 mV apart there. That local slope feeds kvco_ratio, kvco_peak_mhz_v and the front-end's penalty.
+     - ``tests/test_benches.py::test_peak_finder_on_tanh`` (synthetic tanh tuning curve, peak within 5%) and ``test_peak_finder_narrow_curve_just_past_tolerance``. S5 below corrects where the two points are placed.
+   * - L1
+     - A plain lv transmission gate cannot meet the front-end's leakage and pn_penalty rows together. A 10/10 um gate leaks 57 nA at ff_85 and has 1262 ohm at ss_0, and cutting the leakage to 10 nA raises the resistance to about 7.2 kohm, whose noise with a Kvco of 0.5 GHz/V adds -108.7 dBc/Hz, a penalty of at least 3.7 dB against -110 dBc/Hz.
+     - high
+     - Before any sizing, a feasibility study bounds on-resistance at ss_0 times off-current at ff_85 against the penalty and tries stacked off devices, body bias, a filter capacitor on vtune_out and a lower peak Kvco. When nothing is feasible the optimiser exits non-zero and records the least-violating point. A row shown out of reach by analysis and three recorded attempts stays printed as unmet with its best figure, and no limit moves.
+     - Pad front-end, a later cell, carried by ``kahtune:cell:vtune_frontend``, ``frontend:spec:leakage`` and ``frontend:spec:pn_penalty``.
+   * - L2
+     - The kit models dantenna and dpantenna in reverse bias only, so with the pad at 2.2 V the clamped node follows to 2.199 V and diode_density never binds. With lf selected, 0.55 to 0.76 mA then flows into lf through the off gate.
+     - high
+     - The clamp is built from devices whose model holds in forward bias (the kit's ESD diodes with the project's own extraction, or MOS junctions), checked by hand at one point in the datasheet. The clamp bench prints the current into lf with the pad 1.0 V beyond either rail in both selections, and the datasheet reports it.
+     - Pad front-end, carried by ``kahtune:cell:vtune_frontend`` and ``frontend:spec:diode_density``.
+   * - L3
+     - At a supply-limited design point the NMOS pair cut from 40 to 10 um still oscillates at 1.08 to 1.12 V against the 0.6 V limit at every corner, so the amplitude fault may not fail its row. Loop gain falls to 1.60 at ss_0 and 1.89 at ss_85, so only the start-up row catches the cut.
+     - high
+     - The osc bench kicks the core and reads amp_diff_v as half of the maximum minus the minimum of v(outp) - v(outn) over its window, so an oscillator that does not start prints about 0 and fails the row instead of voiding the run. If the fault still passes at the chosen point it stays listed as a miss with that reason. The design is not moved to catch it.
+     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``, with ``vco:faults:nmos_quarter_amplitude`` kept in ``signoff/pending`` while it passes. Fault ``nmos_quarter_startup``, carried by ``kahtune:fault:nmos_quarter_startup``.
+   * - L4
+     - Magic extracts the spiral as plain TopMetal2 wire (about 90 to 200 fF), while the plan kept the spiral's shunt capacitance inside the inductor2 model where signoff does not count it. The extracted netlist could then fail signoff's half-capacitance test.
+     - medium
+     - ``make pex`` writes the spiral's capacitance to the substrate as explicit capacitors from each end to vss, valued by ``end_capacitance`` in ``kahtune/model/inductor.py``, and instantiates inductor2 with shunt = 0. Each capacitance is counted once.
+     - ``tests/test_pex.py::test_oxide_capacitance_matches_magic`` and ``test_netlist_ports_inductor_and_spiral_capacitors``, the pex check of ``signoff run signoff/vco.toml``, and the schematic-against-extracted osc run at tt_27 in ``doc/extraction.rst``. ``test_explicit_spiral_capacitance_matches_magic`` fails at the design point and is kept as an expected failure under ``kahtune:miss:pex_spiral_capacitance``, because the parallel-equivalent capacitance that the S2 fix writes is about a third of Magic's figure with the substrate resistance in series.
+   * - L5
+     - signoff fails a pending row under which nothing fails, so a locked drc, lvs, pex, lef or faults row would fail CI before its part exists.
+     - medium
+     - The project's ``signoff/pending`` leaves such rows out and restores one from the locked list only when an item under it fails, while kahtune: rows carry the unbuilt parts. The finding's second point did not hold, because the lock accepts NAME:spec:ROW/schematic beside NAME:spec:ROW.
+     - Every ``signoff run signoff/vco.toml`` in ``make test``, which fails on a row that covers nothing. The faults ``tank_short`` and ``inductor_spacing`` take no pending row once they fail lvs and drc. The project writes no test of its own for signoff.
+   * - B1
+     - The front-end's leakage and noise rows do not close against the VCO's own Kvco. 10 nA at ff_85 allows 1.77 um per device and 11.9 kohm at ss_0, which with the example core's peak of 650 MHz/V adds -104.2 dBc/Hz, a 6.8 dB penalty against a VCO at -110 dBc/Hz. The varactor gate current (about 4.5 nA at ff_85) can spend half the leakage budget a second time.
+     - high (joins L1)
+     - The two cells are budgeted together. The VCO's sizing records its peak Kvco and least phase noise and may take the penalty as a constraint, and the front-end may add a low-pass after the mux (about 46 pF in the example). The leakage bench states whether the varactor gates are its load.
+     - The tune bench prints ``kvco_peak_mhz_v`` for the VCO side (``tests/test_benches.py::test_peak_finder_on_tanh``). The noise, leakage and penalty benches belong to the pad front-end and are carried by ``kahtune:cell:vtune_frontend``, ``frontend:spec:pn_penalty``, ``frontend:spec:leakage`` and ``kahtune:stretch:pn_penalty``.
+   * - B2
+     - With a reference run and one per node, 32 impulses 12 cycles apart and the linearity repeats, an ISF run is 650 to 800 simulated ns. The simulations alone then take 34 to 40 minutes on 2 cores and the whole CI run 47 to 57 minutes, with no margin for a slower extracted netlist.
+     - high (joins O2)
+     - The short form of O2 shares one settled state (about 280 ns a run). The pn bench's ``minutes`` is set to its budget so that an overrun fails signoff before it fails CI. One whole ``signoff run`` is timed on a 2-core machine and each check's time is recorded in ``doc/``. Both NMOS faults count a rebuild of layout and extraction.
+     - Short form and ``minutes`` in the start-up and phase noise step, carried by ``vco:spec:phase_noise``. One extracted short transient is timed in ``doc/extraction.rst``. The timed whole run is carried by ``kahtune:budget:ci_time``.
+   * - B3
+     - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
+     - medium
+     - The maximum time step is T/100 or finer and crossings are read from the raw file in double precision. The linearity phases sit at the largest ``|Gamma|`` and the tolerance is stated against the largest step (``|dphi(2q) - 2 dphi(q)|`` at most ``0.1 x 2 max|dphi(q)|``).
+     - Added in the start-up and phase noise step. On the ideal LC fixture Gamma_rms must be 0.707 within 3% with the linearity check passing, and a planted run at a 10 ps step must fail. Until then ``vco:spec:phase_noise`` carries it.
+   * - B4
+     - Held 1.0 V beyond the rail with no series resistor, dantenna and dpantenna reach only 0.0009 to 0.0035 mA/um2 at any size, 29 to 110 times under the limit, so diode_density cannot fail with them.
+     - medium (joins L2)
+     - The clamp uses the kit's diodevdd and diodevss cells, repeated as instances and extracted by the project, with rppd set from the density rule at ff_85.
+     - Pad front-end clamp-bench cases at ff_85 with rppd just under its bound (fails diode_density) and just over it (passes), carried by ``kahtune:cell:vtune_frontend`` and ``frontend:spec:diode_density``.
+
+Second review
+-------------
+
+A second review of the plan raised six cases. Their status is one of fixed, already handled, not built yet, still open or wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 8 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - S1
+     - The start-up bench takes g_tank from a bias-off run, which measures a different tank. With the bias off the pairs' output conductance drops out of g_tank and the PMOS pair pulls the tank nodes toward vdd, so the loop gain reads high.
+     - high
+     - Both figures are taken with the bias on. g_active comes from the pairs' gm at the operating point, and g_tank is the measured net conductance plus g_active at the bias-on resonance.
+     - not built yet
+     - Added in the start-up and phase noise step, carried by ``kahtune:case:startup_bias_off`` and ``vco:spec:startup``.
+   * - S2
+     - With shunt = 0 the extracted netlist gets back only the spiral's capacitance and loses its substrate loss, so amplitude, loop gain and phase noise look better than the model says.
+     - high
+     - With shunt = 0 inductor2 keeps the substrate loss as a parallel conductance from each end to sub (the series Cox and Rsub branch converted at f0), and ``end_capacitance`` gives the capacitance per end that ``make pex`` writes.
+     - fixed
+     - ``tests/test_inductor.py::test_shunt_zero_with_end_capacitance_matches_shunt_one`` (ngspice AC, L and Q with shunt = 0 and the explicit capacitors against shunt = 1 at 2.6 GHz within 1%) and ``test_shunt_zero_keeps_substrate_loss``.
+   * - S3
+     - The mirror diode M6 is left out of the phase-noise sum, although its noise current reaches the tail multiplied by the mirror ratio, which is the ratio squared in power (400 for a 1:20 mirror).
+     - high
+     - Noise is also injected at the ibias node, and M6's noise with that node's Gamma is added to the sum in both ISF forms.
+     - not built yet
+     - ``kahtune:case:mirror_noise``.
+   * - S4
+     - Eq. 7 with one density per device is right only for white noise, so flicker noise has no defined place in the 1 MHz figure. Flicker is converted through the mean of Gamma, not through Gamma_rms.
+     - medium
+     - Each device contributes two terms, the white density times Gamma_rms squared and the flicker density at 1 MHz times the squared mean of Gamma. The trnoise sources carry the same flicker.
+     - not built yet
+     - ``kahtune:case:flicker_isf``.
+   * - S5
+     - When the steepest point of the tuning curve falls on a 0.2 V grid step, two chords are equally steep and the midpoint pair misses the peak. A tanh centred at 0.4 V with a 0.25 V scale reads 0.854 of the true peak.
+     - medium
+     - The two extra points, 50 mV apart, are placed at the peak interpolated from the steepest chord and its two neighbours.
+     - fixed
+     - ``tests/test_benches.py::test_peak_finder_on_tanh`` (tanh centre at six points from 0.4 to 0.6 V, one full grid step, peak within 5%).
+   * - S6
+     - A 3 dB agreement between the ISF figure and eq. 21 lets a factor of 2 in phase noise pass unnoticed against the binding phase_noise row.
+     - high
+     - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
+     - not built yet
+     - ``make check-isf``, carried by ``kahtune:case:isf_tolerance`` with ``kahtune:isf:eq21`` and ``kahtune:isf:trnoise``.
+
+Budgets that close
+------------------
+
+The first review also found four budgets that close. They need no fix, and the table names where each is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Budget
+     - Held by
+   * - -110 dBc/Hz at 3 mW and 2.6 GHz needs a figure of merit of only 173.5.
+     - The fom stretch row (at least 178), carried by ``kahtune:stretch:fom``. The fom function of the equation model step must return 184.1 for 2.6 GHz, 8.2 mW and -124.9 dBc/Hz, carried by ``kahtune:model:equations``.
+   * - The inductor2 keep-out reaches 30 um beyond the outer turn, so the spiral's box is (D_out + 60 um) squared and 150,000 um2 still holds an inductor up to about 5 nH beside the core.
+     - ``tests/test_inductor.py::test_drawn_geometry_by_hand`` and ``tests/test_spiral.py::test_outer_dimension_and_box_match_gds`` for the PCell box, ``tests/test_layout.py::test_keepout_formula_against_pcell`` for the keep-out, ``test_design_point_box`` for the floorplan against the built GDS within 1%, and the area row of signoff.
+   * - At a fixed tail voltage the stack current spreads 8.5 times from ss_0 (0.305 mA) to ff_85 (2.58 mA), so a weak-inversion tail must hold 100 mV at ss_0 and cap the current at ff.
+     - The core_current row at every corner. The tail-drain bound of the sizing is carried by ``kahtune:size:optimiser``.
+   * - ss_0 was the high-frequency corner at the bottom of the band (2.50 GHz against 2.35 GHz at ff_85), so the varactor is sized at ss_0.
+     - The tuning_low row at every corner, judged by the tune bench.
