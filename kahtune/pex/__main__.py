@@ -1,0 +1,248 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from kahtune.model.inductor import end_capacitance, oxide_capacitance
+from kahtune.pex import layout as gds
+from kahtune.pex.kit import KitError, inductor_gds
+from kahtune.pex.magic import MagicError, Probe, run
+
+CELL = "vco_core"
+PORTS = ["outp", "outn", "vtune", "ibias", "vdd", "vss"]
+GROUND = "vss"
+F0 = 2.6e9
+
+# Magic's name for the p-substrate, which the guard rings tie to vss
+SUBSTRATE = "sub"
+
+# MOS models of the kit that take pre_layout
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# geometry note of the PCell against the design's values, in um
+GEOMETRY_KEYS = {"width": "w_um", "space": "s_um", "diameter": "d_um", "turns": "nr_r"}
+GEOMETRY_TOLERANCE = 0.02
+
+
+class PexError(RuntimeError):
+    pass
+
+
+def read_inductor(design):
+    design = Path(design)
+    if not design.is_file():
+        raise PexError(f"no design file at {design}")
+    try:
+        values = tomllib.loads(design.read_text())["inductor"]
+        return {key: float(values[key]) for key in ("w_um", "s_um", "d_um", "nr_r")}
+    except (KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise PexError(f"{design} has no readable [inductor] w_um, s_um, d_um, nr_r: {error}") from error
+
+
+def check_geometry(drawn, inductor):
+    for note in drawn:
+        for key, name in GEOMETRY_KEYS.items():
+            if key in note and abs(note[key] - inductor[name]) > GEOMETRY_TOLERANCE:
+                raise PexError(f"the drawn inductor2 has {key} = {note[key]}, the design {name} = {inductor[name]}")
+
+
+def node_name(name, renamed):
+    if name == SUBSTRATE:
+        return GROUND
+    if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        return name
+    if name not in renamed:
+        renamed[name] = f"n{len(renamed) + 1}"
+    return renamed[name]
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+TOKEN_AREA = 1e-24
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+
+def number(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not found:
+        raise PexError(f"unread value {text} in Magic's netlist")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def merge_fingers(devices, renamed):
+    """One instance for the parallel fingers of a device, as the schematic writes it.
+
+    Fingers are merged when model, gate, bulk, length and finger width agree and
+    drain and source are the same pair in either order. Areas and perimeters add up.
+    Devices with every terminal on one net (shorted dummies) are left out.
+    """
+    groups = {}
+    for words in devices:
+        terminals, parameters = [], {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key] = value
+            else:
+                terminals.append(word)
+        model = terminals.pop() if terminals else ""
+        if len(terminals) != 4 or "w" not in parameters or "l" not in parameters:
+            raise PexError(f"unread device from Magic: {' '.join(words)}")
+        drain, gate, source, bulk = (node_name(node, renamed) for node in terminals)
+        if len({drain, gate, source, bulk}) == 1:
+            continue
+
+        key = (model, frozenset((drain, source)), gate, bulk, parameters["l"], parameters["w"])
+        group = groups.setdefault(key, {"nodes": (drain, gate, source, bulk), "ng": 0, "w": 0.0, "sums": {}})
+        swap = (drain, source) != (group["nodes"][0], group["nodes"][2])
+        group["ng"] += 1
+        group["w"] += number(parameters["w"])
+        for name in ("as", "ad", "ps", "pd"):
+            if name in parameters:
+                target = SWAPPED[name] if swap else name
+                group["sums"][target] = group["sums"].get(target, 0.0) + number(parameters[name])
+
+    merged = []
+    for (model, _, _, _, length, _), group in groups.items():
+        # the kit's model recomputes all four areas when as is zero, which counts a shared
+        # diffusion twice, so a source whose area Magic gave to another device gets a token area
+        if group["sums"].get("as", 0.0) <= 0.0:
+            group["sums"]["as"] = TOKEN_AREA
+        fields = [" ".join(group["nodes"]), model, f"w={group['w'] * 1e6:.6g}u", f"l={length}", f"ng={group['ng']}"]
+        for name in ("ad", "pd", "as", "ps"):
+            if name in group["sums"]:
+                value = group["sums"][name]
+                fields.append(f"{name}={value * 1e12:.6g}p" if name in ("ad", "as") else f"{name}={value * 1e6:.6g}u")
+        if model in MOS_MODELS:
+            fields.append("pre_layout=0")
+        merged.append(" ".join(fields))
+    return merged
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def write_netlist(path, magic, ends, inductor, capacitance, source):
+    renamed = {}
+    lines = [f"* {CELL}, extracted by python -m kahtune.pex from {source}", f".subckt {CELL} {' '.join(PORTS)}"]
+
+    lines += ["", "* devices, fingers merged"]
+    for index, device in enumerate(merge_fingers(magic.devices, renamed)):
+        lines.append(f"XM{index + 1} {device}")
+
+    lines += ["", "* tank inductor without its shunt branches"]
+    a, b = (node_name(node, renamed) for node in ends)
+    if {a, b} == {"outp", "outn"}:
+        a, b = "outp", "outn"
+    lines.append(
+        f"XL1 {a} {b} {GROUND} inductor2 w={um(inductor['w_um'])} s={um(inductor['s_um'])} "
+        f"d={um(inductor['d_um'])} nr_r={int(inductor['nr_r'])} shunt=0"
+    )
+
+    lines += ["", "* spiral to substrate"]
+    lines.append(f"CL1a {a} {GROUND} {capacitance:.6g}")
+    lines.append(f"CL1b {b} {GROUND} {capacitance:.6g}")
+
+    lines += ["", "* wiring"]
+    for index, (first, second, value) in enumerate(magic.capacitors):
+        first, second = node_name(first, renamed), node_name(second, renamed)
+        if first != second:
+            lines.append(f"Cw{index} {first} {second} {value:.6g}")
+
+    lines += [f".ends {CELL}", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+
+
+def extract(gds_path, design, out, workdir):
+    # a failed run must not leave the last netlist behind for signoff
+    Path(out).unlink(missing_ok=True)
+    inductor = read_inductor(design)
+    layout = gds.read(gds_path)
+    top = gds.top_cell(layout, CELL)
+    labels = gds.port_labels(layout, top)
+    missing = [port for port in PORTS if port not in labels]
+    if missing:
+        raise PexError(f"no label for port {', '.join(missing)} in the top cell of {gds_path}")
+
+    terminals, drawn = gds.drop_spiral(layout, top)
+    if len(terminals) != 2:
+        raise PexError(f"expected one inductor2 in {CELL}, found {len(terminals) // 2}")
+    check_geometry(drawn, inductor)
+    gds.flatten(layout, top)
+    copy = Path(workdir) / f"{CELL}_nospiral.gds"
+    gds.write(layout, copy)
+
+    probes = []
+    for terminal in terminals:
+        box = terminal.box
+        x, y = box.center().x, box.center().y
+        probes.append(Probe(terminal.name, gds.MAGIC_METAL[terminal.layer], (x - 0.05, y - 0.05, x + 0.05, y + 0.05)))
+    magic = run(copy, CELL, workdir, probes)
+    ends = [magic.nodes[terminal.name] for terminal in terminals]
+
+    nodes = {node for words in magic.devices for node in words[1:] if "=" not in node}
+    nodes |= {node for first, second, _ in magic.capacitors for node in (first, second)} | set(ends)
+    joined = [port for port in PORTS if port not in nodes and not (port == GROUND and SUBSTRATE in nodes)]
+    for port in joined:
+        print(f"warning: port {port} shares a net with another port in the layout", file=sys.stderr)
+    if ends[0] == ends[1]:
+        print("warning: both ends of the spiral are on one net", file=sys.stderr)
+
+    capacitance = float(end_capacitance(inductor["w_um"] * 1e-6, inductor["s_um"] * 1e-6, inductor["d_um"] * 1e-6, inductor["nr_r"], f0=F0))
+    write_netlist(out, magic, ends, inductor, capacitance, gds_path)
+    wiring = sum(value for _, _, value in magic.capacitors)
+    return {"wiring_f": wiring, "spiral_f": 2 * capacitance, "ends": ends}
+
+
+def spiral_capacitance(inductor, workdir):
+    """Magic's capacitance to substrate of an inductor2 drawn alone, as plain wire."""
+    workdir = Path(workdir)
+    path = inductor_gds(workdir / "inductor.gds", inductor["w_um"], inductor["s_um"], inductor["d_um"], int(inductor["nr_r"]))
+    layout = gds.read(path)
+    gds.flatten(layout, gds.top_cell(layout, "inductor_only"))
+    gds.write(layout, workdir / "inductor_flat.gds")
+    netlist = run(workdir / "inductor_flat.gds", "inductor_only", workdir / "magic")
+    nets = {node for first, second, _ in netlist.capacitors for node in (first, second)} - {SUBSTRATE}
+    if len(nets) != 1:
+        raise PexError(f"the spiral should be one net, Magic found {sorted(nets)}")
+    return sum(value for _, _, value in netlist.capacitors)
+
+
+def spiral_report(design, workdir):
+    inductor = read_inductor(design)
+    geometry = (inductor["w_um"] * 1e-6, inductor["s_um"] * 1e-6, inductor["d_um"] * 1e-6, inductor["nr_r"])
+    magic = spiral_capacitance(inductor, workdir)
+    oxide = 2 * float(oxide_capacitance(*geometry))
+    explicit = 2 * float(end_capacitance(*geometry, f0=F0))
+    print(f"spiral w={inductor['w_um']:g} s={inductor['s_um']:g} d={inductor['d_um']:g} nr_r={int(inductor['nr_r'])}: "
+          f"Magic {magic * 1e15:.2f} fF, 2 Cox {oxide * 1e15:.2f} fF, 2 x end_capacitance {explicit * 1e15:.2f} fF")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kahtune.pex")
+    parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
+    parser.add_argument("--design", default=f"design/{CELL}.toml")
+    parser.add_argument("--out", default=f"build/pex/{CELL}.spice")
+    parser.add_argument("--work", default="build/pex/work/extract")
+    parser.add_argument("--spiral", action="store_true", help="compare the spiral's capacitance with Magic's and stop")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.spiral:
+            spiral_report(args.design, Path(args.work) / "spiral")
+            return 0
+        summary = extract(args.gds, args.design, args.out, args.work)
+    except (PexError, MagicError, KitError, gds.LayoutError) as error:
+        print(f"pex: {error}", file=sys.stderr)
+        return 1
+    print(
+        f"pex: wrote {args.out}: {summary['wiring_f'] * 1e15:.2f} fF of wiring from Magic, "
+        f"{summary['spiral_f'] * 1e15:.2f} fF of spiral to substrate, ends on {' and '.join(summary['ends'])}"
+    )
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

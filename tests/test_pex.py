@@ -1,0 +1,297 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kahtune.model.inductor import end_capacitance, oxide_capacitance
+from kahtune.pex import __main__ as pex
+from kahtune.pex import layout as gds
+from kahtune.pex.kit import KitError, magicrc, place
+from kahtune.pex.magic import MagicError, Netlist, farads, parse, run
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "vco_core.toml"
+
+# Magic's figure is the spiral over a grounded substrate (area and fringe); the model's Cox is
+# area over 11.63 um of oxide only. They differed by 10 to 18% over five spirals of 2 to 5 turns,
+# so 30% holds the two together and still fails a factor of 2 either way.
+TOLERANCE = 0.30
+
+
+def design_inductor():
+    return pex.read_inductor(DESIGN)
+
+
+def si(inductor):
+    return (inductor["w_um"] * 1e-6, inductor["s_um"] * 1e-6, inductor["d_um"] * 1e-6, inductor["nr_r"])
+
+
+def spiral_capacitance(tmp_path, inductor):
+    return pex.spiral_capacitance(inductor, tmp_path)
+
+
+def tank_gds(path, inductor, short=False, skip_label=None):
+    """Inductor2 with a TopMetal1 tank wire on each terminal and a Metal1 pad for every other port."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("vco_core")
+    inst = place(layout, top, "inductor2", {
+        "w": f"{inductor['w_um']}u", "s": f"{inductor['s_um']}u", "d": f"{inductor['d_um']}u", "nr_r": int(inductor["nr_r"]),
+    })
+    pins = sorted(gds.pin_boxes(layout, inst.cell), key=lambda pin: pin[1].left)
+    metal, text = layout.layer(126, 0), layout.layer(126, 25)
+    for (_, pin), name in zip(pins, ("outp", "outn")):
+        wire = db.Box(pin.left, pin.bottom - 20000, pin.right, pin.top)
+        top.shapes(metal).insert(wire)
+        if name != skip_label:
+            top.shapes(text).insert(db.Text(name, db.Trans(wire.center().x, wire.bottom + 1000)))
+    if short:
+        top.shapes(metal).insert(db.Box(pins[0][1].left, pins[0][1].bottom - 20000, pins[1][1].right, pins[0][1].bottom - 18000))
+    for number, name in enumerate(("vtune", "ibias", "vdd", "vss")):
+        box = db.Box(-200000 + number * 10000, -50000, -195000 + number * 10000, -45000)
+        top.shapes(layout.layer(8, 0)).insert(box)
+        if name != skip_label:
+            top.shapes(layout.layer(8, 25)).insert(db.Text(name, db.Trans(box.center())))
+    layout.write(str(path))
+    return path
+
+
+def read_lines(path):
+    return [line.split() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+# capacitance of the spiral
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="kahtune:miss:pex_spiral_capacitance the parallel-equivalent end capacitance at f0 "
+                   "is a third of Magic's figure at the design point, because the substrate resistance is in series")
+def test_explicit_spiral_capacitance_matches_magic(tmp_path):
+    inductor = design_inductor()
+    magic = spiral_capacitance(tmp_path, inductor)
+    explicit = 2 * float(end_capacitance(*si(inductor), f0=pex.F0))
+    assert explicit == pytest.approx(magic, rel=TOLERANCE, abs=0), f"explicit {explicit * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("geometry", [(8.0, 2.1, 200.0, 3), (10.0, 2.1, 150.0, 2), (4.0, 2.1, 120.0, 4)])
+def test_oxide_capacitance_matches_magic(tmp_path, geometry):
+    inductor = dict(zip(("w_um", "s_um", "d_um", "nr_r"), geometry))
+    magic = spiral_capacitance(tmp_path, inductor)
+    oxide = 2 * float(oxide_capacitance(*si(inductor)))
+    assert oxide == pytest.approx(magic, rel=TOLERANCE, abs=0), f"2 Cox {oxide * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF"
+
+
+def test_tolerance_catches_a_factor_of_two():
+    assert 2.0 != pytest.approx(1.0, rel=TOLERANCE)
+    assert 0.5 != pytest.approx(1.0, rel=TOLERANCE)
+    assert 1.0 != pytest.approx(2.0, rel=TOLERANCE)
+
+
+# written netlist
+
+@pytest.mark.slow
+def test_netlist_ports_inductor_and_spiral_capacitors(tmp_path):
+    inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}
+    design = tmp_path / "design.toml"
+    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    layout = tank_gds(tmp_path / "vco_core.gds", inductor)
+    out = tmp_path / "vco_core.spice"
+    assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
+
+    lines = read_lines(out)
+    assert lines[0] == [".subckt", "vco_core", "outp", "outn", "vtune", "ibias", "vdd", "vss"]
+    assert lines[-1] == [".ends", "vco_core"]
+    assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=200u", "nr_r=3", "shunt=0"] in lines
+
+    spiral = {line[1]: float(line[3]) for line in lines if line[0].startswith("CL1")}
+    expected = float(end_capacitance(*si(inductor), f0=pex.F0))
+    assert spiral == {"outp": pytest.approx(expected, rel=1e-5, abs=0), "outn": pytest.approx(expected, rel=1e-5, abs=0)}
+    assert all(line[2] == "vss" for line in lines if line[0].startswith("CL1"))
+
+    # no TopMetal2 is left, so Magic's wiring is the short tank wires only
+    wiring = sum(farads(line[3]) for line in lines if line[0].startswith("Cw"))
+    assert 0 < wiring < 0.2 * spiral_capacitance(tmp_path, inductor)
+
+
+@pytest.mark.slow
+def test_tank_short_shows_in_the_netlist(tmp_path, capsys):
+    inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}
+    design = tmp_path / "design.toml"
+    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    layout = tank_gds(tmp_path / "vco_core.gds", inductor, short=True)
+    out = tmp_path / "vco_core.spice"
+    assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
+    inductor_line = next(line for line in read_lines(out) if line[0] == "XL1")
+    assert inductor_line[1] == inductor_line[2]
+    assert "both ends of the spiral are on one net" in capsys.readouterr().err
+
+
+def test_ends_in_either_order_are_written_outp_first(tmp_path):
+    inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}
+    for ends in (["outp", "outn"], ["outn", "outp"]):
+        out = tmp_path / "netlist.spice"
+        pex.write_netlist(out, Netlist(ports=[]), ends, inductor, 1e-14, "test")
+        assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=90u", "nr_r=5", "shunt=0"] in read_lines(out)
+
+
+def merged(text):
+    magic = parse(".subckt vco_core\n" + text + ".ends\n", "vco_core")
+    return [line.split() for line in pex.merge_fingers(magic.devices, {})]
+
+
+def test_magic_device_line_keeps_its_model_and_gets_pre_layout(tmp_path):
+    magic = parse(
+        ".subckt vco_core\nX0 outp outn a_10_20# sub sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u\n"
+        "C0 a_10_20# sub 1.5f $ **FLOATING\n.ends\n",
+        "vco_core",
+    )
+    out = tmp_path / "netlist.spice"
+    pex.write_netlist(out, magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}, 1e-14, "test")
+    lines = read_lines(out)
+    assert ["XM1", "outp", "outn", "n1", "vss", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=1", "ad=0.38p", "pd=2.38u",
+            "as=0.68p", "ps=4.68u", "pre_layout=0"] in lines
+    assert ["Cw0", "n1", "vss", "1.5e-15"] in lines
+
+
+def test_fingers_in_either_orientation_merge():
+    for first, second in (("outp tail", "tail outp"), ("tail outp", "outp tail")):
+        drain, source = first.split()
+        devices = merged(
+            f"X0 {drain} outn {source} vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=5u l=0.13u\n"
+            f"X1 {second.split()[0]} outn {second.split()[1]} vss sg13_lv_nmos ad=0.5p pd=2u as=0p ps=0u w=5u l=0.13u\n"
+        )
+        assert devices == [[drain, "outn", source, "vss", "sg13_lv_nmos", "w=10u", "l=0.13u", "ng=2",
+                            "ad=1p", "pd=4u", "as=3.5p", "ps=10u", "pre_layout=0"]]
+
+
+def test_fingers_of_unequal_width_or_length_stay_apart():
+    devices = merged(
+        "X0 outp outn tail vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u\n"
+        "X1 outp outn tail vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.13u\n"
+        "X2 outp outn tail vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.5u\n"
+    )
+    assert len(devices) == 3
+
+
+def test_zero_source_area_gets_a_token_area():
+    devices = merged("X0 outp outn tail vss sg13_lv_nmos ad=1p pd=4u as=0 ps=0 w=5u l=0.13u\n")
+    area = next(word for word in devices[0] if word.startswith("as="))
+    assert 0 < float(area[3:-1]) * 1e-12 < 1e-20
+
+
+def test_shorted_dummy_is_left_out():
+    assert merged("X0 vss vss vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u\n") == []
+
+
+def test_device_without_width_fails():
+    with pytest.raises(pex.PexError, match="unread device"):
+        merged("X0 outp outn tail vss sg13_lv_nmos l=0.13u\n")
+
+
+# inputs that must fail
+
+def test_missing_gds_fails_with_a_message(tmp_path, capsys):
+    (tmp_path / "x.spice").write_text("* netlist of an earlier run\n")
+    code = pex.main(["--gds", str(tmp_path / "none.gds"), "--design", str(DESIGN), "--out", str(tmp_path / "x.spice"),
+                     "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "no layout at" in capsys.readouterr().err
+    assert not (tmp_path / "x.spice").exists()
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(pex.PexError, match="no design file"):
+        pex.read_inductor(tmp_path / "none.toml")
+
+
+def test_design_without_inductor_fails(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text("[inductor]\nw_um = 8.0\n")
+    with pytest.raises(pex.PexError, match="no readable"):
+        pex.read_inductor(design)
+
+
+def test_geometry_that_differs_from_the_design_fails(tmp_path, capsys):
+    layout = tank_gds(tmp_path / "vco_core.gds", {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0})
+    design = tmp_path / "design.toml"
+    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 90.0\nnr_r = 3\n")
+    assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(tmp_path / "x.spice"),
+                     "--work", str(tmp_path / "work")]) == 1
+    assert "diameter = 200.0, the design d_um = 90.0" in capsys.readouterr().err
+
+
+def test_missing_port_label_fails(tmp_path, capsys):
+    layout = tank_gds(tmp_path / "vco_core.gds", {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}, skip_label="vtune")
+    design = tmp_path / "design.toml"
+    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(tmp_path / "x.spice"),
+                     "--work", str(tmp_path / "work")]) == 1
+    assert "no label for port vtune" in capsys.readouterr().err
+
+
+def test_layout_without_inductor_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("vco_core")
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    loaded = gds.read(path)
+    with pytest.raises(gds.LayoutError, match="no inductor2 instance"):
+        gds.drop_spiral(loaded, gds.top_cell(loaded, "vco_core"))
+
+
+@pytest.mark.slow
+def test_garbled_gds_is_a_magic_failure(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is no stream file")
+    with pytest.raises(MagicError, match="Magic"):
+        run(path, "vco_core", tmp_path / "work")
+
+
+@pytest.mark.slow
+def test_absent_cell_is_a_magic_failure(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("other")
+    path = tmp_path / "other.gds"
+    layout.write(str(path))
+    with pytest.raises(MagicError, match="cell vco_core is not in the GDS"):
+        run(path, "vco_core", tmp_path / "work")
+
+
+def test_magic_not_on_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(MagicError, match="magic is not on PATH"):
+        run(tmp_path / "any.gds", "vco_core", tmp_path / "work")
+
+
+def test_unread_magic_line_fails():
+    with pytest.raises(MagicError, match="unread line"):
+        parse(".subckt vco_core\nR0 a b 10\n.ends\n", "vco_core")
+    with pytest.raises(MagicError, match="unread capacitance"):
+        parse(".subckt vco_core\nC0 a b tenf\n.ends\n", "vco_core")
+    with pytest.raises(MagicError, match="no subcircuit"):
+        parse("* empty\n", "vco_core")
+
+
+def test_kit_that_is_not_there_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(KitError, match="no ihp-sg13g2 kit"):
+        magicrc()
+
+
+@pytest.mark.slow
+def test_spiral_report_prints_all_three_figures(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    assert pex.main(["--spiral", "--design", str(design), "--work", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "Magic " in printed and "2 Cox " in printed and "2 x end_capacitance " in printed
+
+
+def test_fault_script_needs_a_layout(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "tank_short.py")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no layout at build/gds/vco_core.gds" in result.stderr
