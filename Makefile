@@ -1,44 +1,41 @@
 PYTHON ?= python3
 VENV := .venv
-PY := $(VENV)/bin/python
+PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic layout pex views size test pytest signoff clean
+.PHONY: all setup netlists schematic layout pex size test pytest signoff clean
 
 all: netlists layout pex
 
-setup: $(VENV)/.done
+setup:
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 
-$(VENV)/.done: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
-	touch $@
-
-# build/cells holds the fresh netlist; signoff's rebuilt check holds the committed copy to it
-netlists: setup
+# build/cells holds the fresh netlist, and signoff's rebuilt check holds the committed copy to it
+netlists:
 	$(PY) -m kahtune.netlist
 
 schematic: netlists
 	cp build/cells/vco_core.spice cells/vco_core.spice
 
-layout: setup
+layout:
 	$(PY) -m kahtune.layout.vco_core
 
-pex: setup
+pex:
 	$(PY) -m kahtune.pex
 
-size: schematic
-	$(PY) -m kahtune.size
+size: setup schematic
+	$(VENV)/bin/python -m kahtune.size
 
-pytest: setup
+pytest:
 	$(PY) -m pytest -q
 
 signoff: netlists layout pex
 	signoff run signoff/vco.toml
 
-test: pytest signoff
+test: setup
+	$(MAKE) pytest signoff
 
 clean:
 	rm -rf build
