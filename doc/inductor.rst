@@ -29,12 +29,15 @@ Subcircuit
    * - ``shunt``
      - 1 for the schematic, 0 for the project's extracted netlist
    * - ``f0``
-     - Frequency at which the skin effect and the shunt = 0 conversion are evaluated
+     - Frequency at which the skin factor of ``R1`` is evaluated
 
 The series branch is ``L1`` from ``p`` to an internal node and ``R1`` from there to ``m``. Each end
-has a shunt branch to ``sub``. With shunt = 1 it is Cox in series with Rsub. With shunt = 0 the
-capacitor is removed and a resistor equal to the parallel form of that branch at f0 is placed from
-the end to ``sub``, so the substrate loss stays in the model. The shunt parameter must be 0 or 1.
+has a substrate branch to ``sub``, Cox in series with Rsub (``Cp`` and ``Rp`` at ``p``, ``Cm`` and
+``Rm`` at ``m``). With shunt = 0 both substrate branches are left out, so the subcircuit is the
+series branch alone and has no path from ``p`` or ``m`` to ``sub``. The extraction then writes the
+same two branches as explicit elements (see Extraction of vco_core). The branches sit in an
+ngspice ``.if`` block on the instance parameter, so the file is read by ngspice only. The shunt
+parameter must be 0 or 1.
 
 Drawn geometry
 --------------
@@ -97,19 +100,13 @@ substrate resistance of each end is twice the spreading resistance of a disc of 
 footprint on a half-space of the substrate resistivity, Rsub = 2 rho_sub / (4 a), with
 pi a^2 = 2 (sqrt 2 - 1) D_out^2.
 
-The series-to-parallel conversion used for shunt = 0 is eq. 8 and 9 of "Optimizing LC VCO
-Performances Through a Heuristic" (section 4.1):
-
-.. math::
-
-   G_p = \frac{\omega_0^2 R_{sub} C_{ox}^2}{1 + (\omega_0 R_{sub} C_{ox})^2}, \qquad
-   C_p = \frac{C_{ox}}{1 + (\omega_0 R_{sub} C_{ox})^2}
-
-``end_capacitance(w, s, d, nr_r, f0=2.6e9)`` returns C_p in farads for dimensions in metres. The
-extraction must write C_p, not Cox, from each end to the substrate beside an instance with
-shunt = 0, because only C_p together with G_p gives the same admittance as the shunt = 1 branch at
-f0. Writing Cox instead raises the inductance seen at 2.6 GHz by 1.9 % and lowers Q by 1.9 % at the
-design geometry.
+``end_capacitance(w, s, d, nr_r)`` returns Cox in farads and ``end_resistance(w, s, d, nr_r)``
+returns Rsub in ohms, both for one end and for dimensions in metres. The extraction writes exactly
+these values as a capacitor and a resistor in series from each end to vss beside an instance with
+shunt = 0. The extracted tank therefore has the same substrate branches as shunt = 1 at every
+frequency, and no frequency enters the conversion. Cox alone from each end to ground is not
+equivalent. At the design geometry it raises L at 2.6 GHz by 2.4 % and Q by 16 %, because the
+substrate loss is gone.
 
 Stack data
 ----------
@@ -144,10 +141,11 @@ under the spiral, so the substrate there is the bulk wafer of RSBLK.
 Results at 2.6 GHz
 ------------------
 
-The design geometry is taken from ``design/vco_core.toml`` (w = 8 um, s = 2.1 um, d = 90 um,
-nr_r = 5). The PCell draws it with d = 123.965 um, an outer dimension of 220.845 um and a box of
-280.87 um by 281.87 um with the keep-out. L, Re(Z) and Q are those of the differential impedance
-between ``p`` and ``m`` with ``sub`` grounded and shunt = 1.
+The figures below are for w = 8 um, s = 2.1 um, d = 129 um and nr_r = 5, the geometry of
+``design/vco_core.toml`` when they were taken. The PCell draws it as given, above its least inner dimension of 123.965 um, with an
+outer dimension of 225.88 um and a box of 285.90 um by 286.90 um with the keep-out. L, Re(Z) and Q
+are those of the differential impedance between ``p`` and ``m`` with ``sub`` grounded and
+shunt = 1.
 
 .. list-table::
    :header-rows: 1
@@ -158,26 +156,42 @@ between ``p`` and ``m`` with ``sub`` grounded and shunt = 1.
      - R1 (ohm)
      - Q
    * - 0 C
-     - 6.175
-     - 9.469
-     - 7.845
-     - 10.65
+     - 6.443
+     - 9.872
+     - 8.058
+     - 10.66
    * - 27 C
-     - 6.173
-     - 10.311
-     - 8.671
-     - 9.78
+     - 6.441
+     - 10.738
+     - 8.907
+     - 9.80
    * - 85 C
-     - 6.170
-     - 12.120
-     - 10.446
-     - 8.32
+     - 6.437
+     - 12.598
+     - 10.731
+     - 8.35
 
 L, Re(Z) and Q come from the ngspice AC runs of ``pytest tests/test_inductor.py`` (folders
-``build/inductor/ac_0c``, ``ac_27c`` and ``ac_85c``, 2026-12-24). R1 comes from
-``python -m kahtune.model.inductor --table design/vco_core.toml`` (2026-12-24), which prints the
-same L, Re(Z) and Q. At this geometry the series inductance is 6.123 nH, Cox is 36.3 fF and Rsub is
-2204 ohm per end, and ``end_capacitance`` is 13.4 fF.
+``build/inductor/ac_0c``, ``ac_27c`` and ``ac_85c``, 2026-12-24 21:51 UTC). R1 comes from
+``python -m kahtune.model.inductor --table design/vco_core.toml`` (2026-12-24), which
+prints the same L, Re(Z) and Q. The same command gives the series inductance (6.385 nH) and the
+substrate branch of each end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Per end
+     - Function
+     - Value
+   * - Cox
+     - ``end_capacitance``
+     - 37.40 fF
+   * - Rsub
+     - ``end_resistance``
+     - 2155.3 ohm
+
+The 2.4 % and 16 % for Cox alone come from the runs ``shunt1_bare_c`` and ``shunt0_bare_c`` of the
+same pytest session (L 6.441 against 6.594 nH, Q 9.80 against 11.33).
 
 Partial-inductance check
 ------------------------
@@ -245,13 +259,23 @@ Verification
        85 C, L and Q and the Re(Z) ratios within 1 %
    * - ``test_series_resistance_follows_rparasitic``
      - Re(Z) at 1 MHz is R1, with ratios 0.905 and 1.205 within 1 %
-   * - ``test_shunt_zero_with_end_capacitance_matches_shunt_one``
-     - shunt = 0 with ``end_capacitance`` from each end to ground gives L and Q of shunt = 1 within 1 %
+   * - ``test_shunt_zero_with_explicit_branches_matches_shunt_one``
+     - shunt = 0 with ``end_capacitance`` and ``end_resistance`` in series from each end to ground
+       gives L and Q of shunt = 1 within 0.1 % at 2.6 and 1.2 GHz, at the design geometry and at
+       10, 2.1, 150, 2
+   * - ``test_capacitor_without_its_resistor_misses_shunt_one``
+     - Cox alone from each end to ground differs from shunt = 1 by more than 0.5 % in L and in Q,
+       so the 0.1 % above can tell the two forms apart
+   * - ``test_shunt_zero_is_the_series_branch``
+     - shunt = 0 alone gives Re(Z) = R1 and Im(Z) = 2 pi f0 L within 0.1 % at 2.6 GHz
+   * - ``test_shunt_zero_has_no_dc_path_to_sub``
+     - An operating point with 1 V on ``p`` and ``sub`` at 0 V draws under 1 pA from ``sub``
+       with shunt = 0. ``test_dc_run_resolves_a_picoampere`` reads 2 pA through 500 Gohm in the
+       same deck.
+   * - ``test_end_branch_by_hand``
+     - Cox and Rsub per end against a hand calculation at 8, 2.1, 200, 3 (28.86 fF, 1898.5 ohm)
    * - ``test_closed_form_against_lestim_at_default_geometry``
      - Closed form within 10 % of lEstim at the default geometry (it is +5.8 %)
-   * - ``test_series_to_parallel_by_hand``
-     - Eq. 8 and 9 against a hand calculation for Table 2 of the heuristic paper at L = 2 nH
-       (Rp = 1303.3 ohm, Cp = 15.854 fF)
    * - ``test_d_outer_patch_fails_lestim``
      - ``tests/faults/inductor_d_outer.patch`` (d read as the outer dimension) fails the lEstim test
    * - ``test_partial_sum_matches_closed_form_*``
@@ -263,8 +287,7 @@ Limits
 ------
 
 * There is no field solver in the project, and no extracted inductance is claimed.
-* The pi-model is lumped and holds near f0. R1 carries the skin factor at f0 only, and the
-  substrate conversion for shunt = 0 is exact at f0 only.
+* The pi-model is lumped and holds near f0. R1 carries the skin factor at f0 only.
 * Proximity effect between turns, the capacitance between turns and across the underpasses, and
   fringing capacitance to the substrate are not modelled. Cox is the area capacitance of the
   TopMetal2 turns alone and will be lower than a wire extraction of the spiral.

@@ -27,17 +27,13 @@ L1 p x {lser}
 R1 x m r={rturns+rfeed} tc1=0.00353
 
 * substrate branches
-* shunt=0 shrinks the Cox capacitors to 1e-21 F and moves the branch loss into Rpp and Rmm at f0
+* shunt=0 leaves them out, because the extraction writes them next to the instance
 .param cox={3.180012636357655e-06*wd*turns/2}
 .param rsub={2*0.5/(4*sqrt(2*(sqrt(2)-1)*dout*dout/3.141592653589793))}
-.param wcr={2*3.141592653589793*f0*cox*rsub}
-.param gpar={(2*3.141592653589793*f0*cox)*(2*3.141592653589793*f0*cox)*rsub/(1+wcr*wcr)}
-.param cbranch={shunt==1 ? cox : 1e-21}
-.param rpar={shunt==1 ? 1e15 : 1/gpar}
-Cp p np {cbranch}
+.if (shunt==1)
+Cp p np {cox}
 Rp np sub {rsub}
-Rpp p sub r={rpar}
-Cm m nm {cbranch}
+Cm m nm {cox}
 Rm nm sub {rsub}
-Rmm m sub r={rpar}
+.endif
 .ends inductor2

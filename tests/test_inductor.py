@@ -127,62 +127,85 @@ def test_series_resistance_follows_rparasitic():
     assert hot / room == pytest.approx(1.205, rel=0.01)
 
 
-def with_explicit_capacitors(capacitance):
-    return "".join(f"Cx{node}0 {node}0 0 {spice_number(capacitance)}\n" for node in ("p", "m"))
+def explicit_branches(geometry, tag="0", resistor=True):
+    capacitance = spice_number(inductor.end_capacitance(*geometry))
+    resistance = spice_number(inductor.end_resistance(*geometry))
+    lines = []
+    for node in ("p", "m"):
+        if resistor:
+            lines.append(f"Cx{node}{tag} {node}{tag} x{node}{tag} {capacitance}")
+            lines.append(f"Rx{node}{tag} x{node}{tag} 0 {resistance}")
+        else:
+            lines.append(f"Cx{node}{tag} {node}{tag} 0 {capacitance}")
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.slow
+@pytest.mark.parametrize("freq", [F0, 1.2e9])
 @pytest.mark.parametrize("name", ["design", "two_turns"])
-def test_shunt_zero_with_end_capacitance_matches_shunt_one(name):
+def test_shunt_zero_with_explicit_branches_matches_shunt_one(name, freq):
     geometry = GEOMETRIES[name]
-    reference = measure(f"shunt1_{name}", [geometry], 27)[0]
-    capacitance = inductor.end_capacitance(*geometry, f0=F0)
-    extracted = measure(f"shunt0_{name}", [geometry], 27, extra={"0": "shunt=0"},
-                        additions=with_explicit_capacitors(capacitance))[0]
-    omega = 2 * np.pi * F0
-    assert extracted.imag / omega == pytest.approx(reference.imag / omega, rel=0.01)
-    assert extracted.imag / extracted.real == pytest.approx(reference.imag / reference.real, rel=0.01)
+    label = f"{name}_{freq / 1e9:g}g"
+    reference = measure(f"shunt1_{label}", [geometry], 27, freq=freq)[0]
+    extracted = measure(f"shunt0_{label}", [geometry], 27, freq=freq, extra={"0": "shunt=0"},
+                        additions=explicit_branches(geometry))[0]
+    omega = 2 * np.pi * freq
+    assert extracted.imag / omega == pytest.approx(reference.imag / omega, rel=1e-3)
+    assert extracted.imag / extracted.real == pytest.approx(reference.imag / reference.real, rel=1e-3)
 
 
 @pytest.mark.slow
-def test_shunt_zero_keeps_substrate_loss():
+def test_capacitor_without_its_resistor_misses_shunt_one():
     geometry = GEOMETRIES["design"]
-    series_only = 2 * np.pi * F0 * inductor.inductance(*geometry) / inductor.series_resistance(*geometry, 27, F0)
-    z = measure("shunt0_bare", [geometry], 27, extra={"0": "shunt=0"})[0]
-    assert z.imag / z.real < 0.97 * series_only
-
-
-@pytest.mark.slow
-def test_parallel_capacitance_beats_oxide_capacitance():
-    geometry = GEOMETRIES["design"]
-    reference = measure("shunt1_forms", [geometry], 27)[0]
-    right = measure("shunt0_parallel", [geometry], 27, extra={"0": "shunt=0"},
-                    additions=with_explicit_capacitors(inductor.end_capacitance(*geometry)))[0]
-    wrong = measure("shunt0_cox", [geometry], 27, extra={"0": "shunt=0"},
-                    additions=with_explicit_capacitors(inductor.oxide_capacitance(*geometry)))[0]
-    assert abs(right / reference - 1) < 1e-4
+    reference = measure("shunt1_bare_c", [geometry], 27)[0]
+    wrong = measure("shunt0_bare_c", [geometry], 27, extra={"0": "shunt=0"},
+                    additions=explicit_branches(geometry, resistor=False))[0]
     assert abs(wrong.imag / reference.imag - 1) > 5e-3
+    assert abs((wrong.imag / wrong.real) / (reference.imag / reference.real) - 1) > 5e-3
+
+
+@pytest.mark.slow
+def test_shunt_zero_is_the_series_branch():
+    geometry = GEOMETRIES["design"]
+    z = measure("shunt0_bare", [geometry], 27, extra={"0": "shunt=0"})[0]
+    assert z.real == pytest.approx(inductor.series_resistance(*geometry, 27, F0), rel=1e-3)
+    assert z.imag / (2 * np.pi * F0) == pytest.approx(inductor.inductance(*geometry), rel=1e-3)
+
+
+def dc_current(name, extra, additions=""):
+    w, s, d, nr_r = GEOMETRIES["design"]
+    body = (
+        f"X0 p0 m0 sub inductor2 w={spice_number(w)} s={spice_number(s)} d={spice_number(d)} nr_r={nr_r} {extra}\n"
+        "Vp p0 0 dc 1\n"
+        "Vsub sub 0 dc 0\n"
+        f"{additions}"
+    )
+    values = run_ngspice(name, body, "op\nlet isub = abs(i(Vsub))\nprint isub")
+    if "isub" not in values:
+        raise RuntimeError(f"ngspice run {name} printed no isub")
+    return values["isub"]
+
+
+@pytest.mark.slow
+def test_shunt_zero_has_no_dc_path_to_sub():
+    assert dc_current("dc_shunt0", "shunt=0") < 1e-12
+
+
+@pytest.mark.slow
+def test_dc_run_resolves_a_picoampere():
+    # 500 Gohm from p to sub draws 2 pA at 1 V, which the 1 pA bar above must see
+    assert dc_current("dc_leak", "shunt=0", "Rleak p0 sub 5e11\n") > 1e-12
 
 
 def test_closed_form_against_lestim_at_default_geometry():
     assert inductor.inductance(*DEFAULT) == pytest.approx(LESTIM, rel=0.10)
 
 
-def test_series_to_parallel_by_hand():
-    # heuristic paper, Table 2 at L = 2 nH: Rs = 1.17 kohm, Cs = 155 fF, 2.6 GHz
-    # by hand: omega Rs Cs = 2.9626, Rp = 9.7769 / 7.5016e-3 = 1303.3 ohm, Cp = 155 fF / 9.7769 = 15.854 fF
-    conductance, capacitance = inductor.series_to_parallel(1.17e3, 155e-15, 2.6e9)
-    assert 1 / conductance == pytest.approx(1303.3, rel=1e-3)
-    assert capacitance == pytest.approx(15.854e-15, rel=1e-3)
-
-
-def test_end_capacitance_is_parallel_equivalent():
-    geometry = GEOMETRIES["design"]
-    cox = inductor.oxide_capacitance(*geometry)
-    rsub = inductor.substrate_resistance(*geometry)
-    x = 2 * np.pi * F0 * rsub * cox
-    assert inductor.end_capacitance(*geometry) == pytest.approx(cox / (1 + x * x), rel=1e-12)
-    assert inductor.end_capacitance(*geometry, f0=1e6) == pytest.approx(cox, rel=1e-3)
+def test_end_branch_by_hand():
+    # 8 tan(22.5 deg)(3 (200 + 8) + 3 * 2 * 10.11) = 2268.76 um of turns, Cox = 3.18 aF/um2 * 8 um * 2268.76 um / 2 = 28.86 fF
+    # 256.44 um outer, disc radius 256.44 sqrt(2 (sqrt 2 - 1) / pi) = 131.69 um, Rsub = 2 * 0.5 ohm m / (4 * 131.69 um) = 1898.5 ohm
+    assert inductor.end_capacitance(*THREE_TURNS) == pytest.approx(28.86e-15, rel=1e-3)
+    assert inductor.end_resistance(*THREE_TURNS) == pytest.approx(1898.5, rel=1e-3)
 
 
 def test_resistance_ratios_at_temperature():
@@ -228,6 +251,8 @@ def test_garbled_geometry_raises(geometry):
         inductor.inductance(*geometry)
     with pytest.raises(ValueError):
         inductor.end_capacitance(*geometry)
+    with pytest.raises(ValueError):
+        inductor.end_resistance(*geometry)
 
 
 def test_bad_frequency_raises():

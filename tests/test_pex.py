@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kahtune.model.inductor import end_capacitance, oxide_capacitance
+from kahtune.model.inductor import end_capacitance, end_resistance
 from kahtune.pex import __main__ as pex
 from kahtune.pex import layout as gds
 from kahtune.pex.kit import KitError, magicrc, place
@@ -66,12 +66,10 @@ def read_lines(path):
 # capacitance of the spiral
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="kahtune:miss:pex_spiral_capacitance the parallel-equivalent end capacitance at f0 "
-                   "is a third of Magic's figure at the design point, because the substrate resistance is in series")
 def test_explicit_spiral_capacitance_matches_magic(tmp_path):
     inductor = design_inductor()
     magic = spiral_capacitance(tmp_path, inductor)
-    explicit = 2 * float(end_capacitance(*si(inductor), f0=pex.F0))
+    explicit = 2 * float(end_capacitance(*si(inductor)))
     assert explicit == pytest.approx(magic, rel=TOLERANCE, abs=0), f"explicit {explicit * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF"
 
 
@@ -80,7 +78,7 @@ def test_explicit_spiral_capacitance_matches_magic(tmp_path):
 def test_oxide_capacitance_matches_magic(tmp_path, geometry):
     inductor = dict(zip(("w_um", "s_um", "d_um", "nr_r"), geometry))
     magic = spiral_capacitance(tmp_path, inductor)
-    oxide = 2 * float(oxide_capacitance(*si(inductor)))
+    oxide = 2 * float(end_capacitance(*si(inductor)))
     assert oxide == pytest.approx(magic, rel=TOLERANCE, abs=0), f"2 Cox {oxide * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF"
 
 
@@ -93,7 +91,7 @@ def test_tolerance_catches_a_factor_of_two():
 # written netlist
 
 @pytest.mark.slow
-def test_netlist_ports_inductor_and_spiral_capacitors(tmp_path):
+def test_netlist_ports_inductor_and_spiral_branches(tmp_path):
     inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}
     design = tmp_path / "design.toml"
     design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
@@ -106,10 +104,16 @@ def test_netlist_ports_inductor_and_spiral_capacitors(tmp_path):
     assert lines[-1] == [".ends", "vco_core"]
     assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=200u", "nr_r=3", "shunt=0"] in lines
 
-    spiral = {line[1]: float(line[3]) for line in lines if line[0].startswith("CL1")}
-    expected = float(end_capacitance(*si(inductor), f0=pex.F0))
-    assert spiral == {"outp": pytest.approx(expected, rel=1e-5, abs=0), "outn": pytest.approx(expected, rel=1e-5, abs=0)}
-    assert all(line[2] == "vss" for line in lines if line[0].startswith("CL1"))
+    capacitance, resistance = float(end_capacitance(*si(inductor))), float(end_resistance(*si(inductor)))
+    branches = sorted(line for line in lines if line[0][:3] in ("CL1", "RL1"))
+    assert [line[:3] for line in branches] == [
+        ["CL1a", "outp", "nl1a"], ["CL1b", "outn", "nl1b"], ["RL1a", "nl1a", "vss"], ["RL1b", "nl1b", "vss"],
+    ]
+    assert [float(line[3]) for line in branches] == pytest.approx([capacitance] * 2 + [resistance] * 2, rel=1e-5, abs=0)
+
+    # each inner node joins its own capacitor and resistor and nothing else
+    for node in ("nl1a", "nl1b"):
+        assert sum(node in line for line in lines) == 2
 
     # no TopMetal2 is left, so Magic's wiring is the short tank wires only
     wiring = sum(farads(line[3]) for line in lines if line[0].startswith("Cw"))
@@ -133,8 +137,17 @@ def test_ends_in_either_order_are_written_outp_first(tmp_path):
     inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}
     for ends in (["outp", "outn"], ["outn", "outp"]):
         out = tmp_path / "netlist.spice"
-        pex.write_netlist(out, Netlist(ports=[]), ends, inductor, 1e-14, "test")
-        assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=90u", "nr_r=5", "shunt=0"] in read_lines(out)
+        pex.write_netlist(out, Netlist(ports=[]), ends, inductor, (1e-14, 2e3), "test")
+        lines = read_lines(out)
+        assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=90u", "nr_r=5", "shunt=0"] in lines
+        assert ["CL1a", "outp", "nl1a", "1e-14"] in lines and ["CL1b", "outn", "nl1b", "1e-14"] in lines
+
+
+def test_net_named_like_an_inner_node_fails(tmp_path):
+    magic = parse(".subckt vco_core\nC0 nl1b sub 1.5f\n.ends\n", "vco_core")
+    with pytest.raises(pex.PexError, match="net named nl1b"):
+        pex.write_netlist(tmp_path / "x.spice", magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0},
+                          (1e-14, 2e3), "test")
 
 
 def merged(text):
@@ -149,7 +162,7 @@ def test_magic_device_line_keeps_its_model_and_gets_pre_layout(tmp_path):
         "vco_core",
     )
     out = tmp_path / "netlist.spice"
-    pex.write_netlist(out, magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}, 1e-14, "test")
+    pex.write_netlist(out, magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}, (1e-14, 2e3), "test")
     lines = read_lines(out)
     assert ["XM1", "outp", "outn", "n1", "vss", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=1", "ad=0.38p", "pd=2.38u",
             "as=0.68p", "ps=4.68u", "pre_layout=0"] in lines
@@ -282,12 +295,12 @@ def test_kit_that_is_not_there_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.slow
-def test_spiral_report_prints_all_three_figures(tmp_path, capsys):
+def test_spiral_report_prints_magic_and_the_branch(tmp_path, capsys):
     design = tmp_path / "design.toml"
     design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
     assert pex.main(["--spiral", "--design", str(design), "--work", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "Magic " in printed and "2 Cox " in printed and "2 x end_capacitance " in printed
+    assert "Magic " in printed and "2 Cox " in printed and "ohm per end" in printed
 
 
 def test_fault_script_needs_a_layout(tmp_path):

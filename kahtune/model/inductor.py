@@ -131,42 +131,24 @@ def series_resistance(w, s, d, nr_r, temp=27.0, freq=2.6e9):
     return (turns + feed) * (1 + TC1 * (np.asarray(temp, dtype=float) - TNOM))
 
 
-def oxide_capacitance(w, s, d, nr_r):
+def end_capacitance(w, s, d, nr_r):
     """Oxide capacitance of one end (half the spiral)."""
     w, s, d, nr_r = drawn(w, s, d, nr_r)
     return OXIDE_CAPACITANCE * w * turn_length(w, s, d, nr_r) / 2
 
 
-def substrate_resistance(w, s, d, nr_r):
+def end_resistance(w, s, d, nr_r):
     """Substrate resistance of one end, from the spreading resistance of a disc of the spiral's footprint."""
     outer = outer_dimension(w, s, d, nr_r)
     radius = np.sqrt(2 * TAN8 * outer**2 / np.pi)
     return 2 * SUBSTRATE_RESISTIVITY / (4 * radius)
 
 
-def series_to_parallel(resistance, capacitance, freq):
-    """Parallel conductance and capacitance equal to a series R-C at one frequency."""
-    omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    x = omega * capacitance * resistance
-    conductance = omega**2 * capacitance**2 * resistance / (1 + x**2)
-    return conductance, capacitance / (1 + x**2)
-
-
-def end_capacitance(w, s, d, nr_r, f0=2.6e9):
-    """Capacitance per end that the extraction writes beside an instance with shunt = 0.
-
-    This is the parallel-equivalent capacitance at f0, not Cox, because the
-    subcircuit keeps the matching parallel conductance at f0.
-    """
-    _, capacitance = series_to_parallel(substrate_resistance(w, s, d, nr_r), oxide_capacitance(w, s, d, nr_r), f0)
-    return capacitance
-
-
 def impedance(w, s, d, nr_r, freq, temp=27.0, f0=2.6e9):
     """Differential impedance between p and m with sub grounded, as the subcircuit with shunt = 1."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     series = series_resistance(w, s, d, nr_r, temp, f0) + 1j * omega * inductance(w, s, d, nr_r)
-    shunt = substrate_resistance(w, s, d, nr_r) + 1 / (1j * omega * oxide_capacitance(w, s, d, nr_r))
+    shunt = end_resistance(w, s, d, nr_r) + 1 / (1j * omega * end_capacitance(w, s, d, nr_r))
     return series * 2 * shunt / (series + 2 * shunt)
 
 
@@ -209,19 +191,15 @@ L1 p x {{lser}}
 R1 x m r={{rturns+rfeed}} tc1={tc1}
 
 * substrate branches
-* shunt=0 shrinks the Cox capacitors to 1e-21 F and moves the branch loss into Rpp and Rmm at f0
+* shunt=0 leaves them out, because the extraction writes them next to the instance
 .param cox={{{oxide_capacitance}*wd*turns/2}}
 .param rsub={{2*{resistivity}/(4*sqrt(2*(sqrt(2)-1)*dout*dout/{pi}))}}
-.param wcr={{2*{pi}*f0*cox*rsub}}
-.param gpar={{(2*{pi}*f0*cox)*(2*{pi}*f0*cox)*rsub/(1+wcr*wcr)}}
-.param cbranch={{shunt==1 ? cox : 1e-21}}
-.param rpar={{shunt==1 ? 1e15 : 1/gpar}}
-Cp p np {{cbranch}}
+.if (shunt==1)
+Cp p np {{cox}}
 Rp np sub {{rsub}}
-Rpp p sub r={{rpar}}
-Cm m nm {{cbranch}}
+Cm m nm {{cox}}
 Rm nm sub {{rsub}}
-Rmm m sub r={{rpar}}
+.endif
 .ends inductor2
 """
 
@@ -270,8 +248,8 @@ def main(argv=None):
     width, height = bounding_box(*geometry)
     print(f"drawn w {w * 1e6:.3f} um, s {s * 1e6:.3f} um, d {d * 1e6:.3f} um (minimum {minimum_inner(w, s, nr_r) * 1e6:.3f} um), nr_r {int(nr_r)}")
     print(f"outer dimension {outer_dimension(*geometry) * 1e6:.3f} um, box with keep-out {width * 1e6:.2f} x {height * 1e6:.2f} um")
-    print(f"series L {inductance(*geometry) * 1e9:.4f} nH, Cox per end {oxide_capacitance(*geometry) * 1e15:.2f} fF, "
-          f"Rsub per end {substrate_resistance(*geometry):.1f} ohm, end capacitance {end_capacitance(*geometry) * 1e15:.2f} fF")
+    print(f"series L {inductance(*geometry) * 1e9:.4f} nH, Cox per end {end_capacitance(*geometry) * 1e15:.2f} fF, "
+          f"Rsub per end {end_resistance(*geometry):.1f} ohm")
     for row in figures(*geometry):
         print(f"{row['temp']:5.1f} C  L {row['inductance'] * 1e9:.4f} nH  Re(Z) {row['resistance']:.3f} ohm  "
               f"series R {row['series_resistance']:.3f} ohm  Q {row['q']:.2f}")

@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from kahtune.model.inductor import end_capacitance, oxide_capacitance
+from kahtune.model.inductor import end_capacitance, end_resistance
 from kahtune.pex import layout as gds
 from kahtune.pex.kit import KitError, inductor_gds
 from kahtune.pex.magic import MagicError, Probe, run
@@ -12,7 +12,6 @@ from kahtune.pex.magic import MagicError, Probe, run
 CELL = "vco_core"
 PORTS = ["outp", "outn", "vtune", "ibias", "vdd", "vss"]
 GROUND = "vss"
-F0 = 2.6e9
 
 # Magic's name for the p-substrate, which the guard rings tie to vss
 SUBSTRATE = "sub"
@@ -123,15 +122,28 @@ def um(value):
     return f"{value:g}u"
 
 
-def write_netlist(path, magic, ends, inductor, capacitance, source):
+def inner_node(end):
+    return f"nl1{end}"
+
+
+def write_netlist(path, magic, ends, inductor, branch, source):
     renamed = {}
+    capacitance, resistance = branch
+
+    # Magic keeps a labelled net's own name, which could be an inner node's
+    nets = {node for words in magic.devices for node in words[1:] if "=" not in node}
+    nets |= {node for first, second, _ in magic.capacitors for node in (first, second)} | set(ends)
+    clash = sorted(nets & {inner_node("a"), inner_node("b")})
+    if clash:
+        raise PexError(f"the layout has a net named {', '.join(clash)}, which the spiral's inner nodes use")
+
     lines = [f"* {CELL}, extracted by python -m kahtune.pex from {source}", f".subckt {CELL} {' '.join(PORTS)}"]
 
     lines += ["", "* devices, fingers merged"]
     for index, device in enumerate(merge_fingers(magic.devices, renamed)):
         lines.append(f"XM{index + 1} {device}")
 
-    lines += ["", "* tank inductor without its shunt branches"]
+    lines += ["", "* tank inductor, series branch only"]
     a, b = (node_name(node, renamed) for node in ends)
     if {a, b} == {"outp", "outn"}:
         a, b = "outp", "outn"
@@ -140,9 +152,10 @@ def write_netlist(path, magic, ends, inductor, capacitance, source):
         f"d={um(inductor['d_um'])} nr_r={int(inductor['nr_r'])} shunt=0"
     )
 
-    lines += ["", "* spiral to substrate"]
-    lines.append(f"CL1a {a} {GROUND} {capacitance:.6g}")
-    lines.append(f"CL1b {b} {GROUND} {capacitance:.6g}")
+    lines += ["", "* spiral to substrate, oxide then substrate"]
+    for end, node in zip("ab", (a, b)):
+        lines.append(f"CL1{end} {node} {inner_node(end)} {capacitance:.6g}")
+        lines.append(f"RL1{end} {inner_node(end)} {GROUND} {resistance:.6g}")
 
     lines += ["", "* wiring"]
     for index, (first, second, value) in enumerate(magic.capacitors):
@@ -153,6 +166,11 @@ def write_netlist(path, magic, ends, inductor, capacitance, source):
     lines += [f".ends {CELL}", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
+
+
+def end_branch(inductor):
+    geometry = (inductor["w_um"] * 1e-6, inductor["s_um"] * 1e-6, inductor["d_um"] * 1e-6, inductor["nr_r"])
+    return float(end_capacitance(*geometry)), float(end_resistance(*geometry))
 
 
 def extract(gds_path, design, out, workdir):
@@ -190,10 +208,10 @@ def extract(gds_path, design, out, workdir):
     if ends[0] == ends[1]:
         print("warning: both ends of the spiral are on one net", file=sys.stderr)
 
-    capacitance = float(end_capacitance(inductor["w_um"] * 1e-6, inductor["s_um"] * 1e-6, inductor["d_um"] * 1e-6, inductor["nr_r"], f0=F0))
-    write_netlist(out, magic, ends, inductor, capacitance, gds_path)
+    branch = end_branch(inductor)
+    write_netlist(out, magic, ends, inductor, branch, gds_path)
     wiring = sum(value for _, _, value in magic.capacitors)
-    return {"wiring_f": wiring, "spiral_f": 2 * capacitance, "ends": ends}
+    return {"wiring_f": wiring, "spiral_f": 2 * branch[0], "rsub": branch[1], "ends": ends}
 
 
 def spiral_capacitance(inductor, workdir):
@@ -212,12 +230,10 @@ def spiral_capacitance(inductor, workdir):
 
 def spiral_report(design, workdir):
     inductor = read_inductor(design)
-    geometry = (inductor["w_um"] * 1e-6, inductor["s_um"] * 1e-6, inductor["d_um"] * 1e-6, inductor["nr_r"])
     magic = spiral_capacitance(inductor, workdir)
-    oxide = 2 * float(oxide_capacitance(*geometry))
-    explicit = 2 * float(end_capacitance(*geometry, f0=F0))
+    capacitance, resistance = end_branch(inductor)
     print(f"spiral w={inductor['w_um']:g} s={inductor['s_um']:g} d={inductor['d_um']:g} nr_r={int(inductor['nr_r'])}: "
-          f"Magic {magic * 1e15:.2f} fF, 2 Cox {oxide * 1e15:.2f} fF, 2 x end_capacitance {explicit * 1e15:.2f} fF")
+          f"Magic {magic * 1e15:.2f} fF, 2 Cox {2 * capacitance * 1e15:.2f} fF, Rsub {resistance:.1f} ohm per end")
 
 
 def main(argv=None):
@@ -239,7 +255,8 @@ def main(argv=None):
         return 1
     print(
         f"pex: wrote {args.out}: {summary['wiring_f'] * 1e15:.2f} fF of wiring from Magic, "
-        f"{summary['spiral_f'] * 1e15:.2f} fF of spiral to substrate, ends on {' and '.join(summary['ends'])}"
+        f"{summary['spiral_f'] * 1e15:.2f} fF of spiral to substrate through {summary['rsub']:.1f} ohm per end, "
+        f"ends on {' and '.join(summary['ends'])}"
     )
     return 0
 
