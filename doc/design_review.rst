@@ -31,7 +31,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
      - high
      - Each of the two ``[[fault]]`` entries rebuilds the schematic, the layout and the project's extraction (``make netlists layout pex``), and the CI budget counts both rebuilds.
-     - Faults ``nmos_quarter_amplitude`` and ``nmos_quarter_startup`` in ``signoff/vco.toml``, each built by ``make netlists layout pex``. ``tests/test_netlist.py::test_sizes_follow_design`` and ``tests/test_layout.py::test_vector_box`` hold the schematic and the drawing to the design file. The startup fault needs the loop-gain bench and is carried by ``kahtune:fault:nmos_quarter_startup``.
+     - Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``, built by ``make schematic layout pex`` (``schematic`` is ``netlists`` followed by a copy into ``cells/``, so that the patched copy's schematic and extraction agree). ``tests/test_netlist.py::test_sizes_follow_design`` and ``tests/test_layout.py::test_vector_box`` hold the schematic and the drawing to the design file. The startup fault needs the loop-gain bench and is carried by ``kahtune:fault:nmos_quarter_startup``.
    * - O4
      - The spiral's series R had no temperature coefficient, although the kit's aluminium parasitic resistor (Rparasitic) has TC1 = 3.53e-3 /K. With it the worst start-up corner moves from ss_0 to ss_85, which the sizing loop did not simulate.
      - medium
@@ -56,12 +56,12 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - At a supply-limited design point the NMOS pair cut from 40 to 10 um still oscillates at 1.08 to 1.12 V against the 0.6 V limit at every corner, so the amplitude fault may not fail its row. Loop gain falls to 1.60 at ss_0 and 1.89 at ss_85, so only the start-up row catches the cut.
      - high
      - The osc bench kicks the core and reads amp_diff_v as half of the maximum minus the minimum of v(outp) - v(outn) over its window, so an oscillator that does not start prints about 0 and fails the row instead of voiding the run. If the fault still passes at the chosen point it stays listed as a miss with that reason. The design is not moved to catch it.
-     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``, with ``vco:faults:nmos_quarter_amplitude`` kept in ``signoff/pending`` while it passes. Fault ``nmos_quarter_startup``, carried by ``kahtune:fault:nmos_quarter_startup``.
+     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``. At the first design point the quarter-width pair still reached 0.86 V or more at every corner on the extracted netlist (least at ff_85, Vtune 0; the fault's run in ``signoff run signoff/vco.toml --only faults``, 2026-12-24), so ``vco:faults:nmos_quarter_amplitude`` stays in ``signoff/pending``. Fault ``nmos_quarter_startup``, carried by ``kahtune:fault:nmos_quarter_startup``.
    * - L4
      - Magic extracts the spiral as plain TopMetal2 wire (about 90 to 200 fF), while the plan kept the spiral's shunt capacitance inside the inductor2 model where signoff does not count it. The extracted netlist could then fail signoff's half-capacitance test.
      - medium
-     - ``make pex`` writes the spiral's capacitance to the substrate as explicit capacitors from each end to vss, valued by ``end_capacitance`` in ``kahtune/model/inductor.py``, and instantiates inductor2 with shunt = 0. Each capacitance is counted once.
-     - ``tests/test_pex.py::test_oxide_capacitance_matches_magic`` and ``test_netlist_ports_inductor_and_spiral_capacitors``, the pex check of ``signoff run signoff/vco.toml``, and the schematic-against-extracted osc run at tt_27 in ``doc/extraction.rst``. ``test_explicit_spiral_capacitance_matches_magic`` fails at the design point and is kept as an expected failure under ``kahtune:miss:pex_spiral_capacitance``, because the parallel-equivalent capacitance that the S2 fix writes is about a third of Magic's figure with the substrate resistance in series.
+     - ``make pex`` writes each of the spiral's two substrate branches as explicit elements, the oxide capacitance (``end_capacitance``) to an inner node and the substrate resistance (``end_resistance``) from there to vss, and instantiates inductor2 with shunt = 0, which holds the series branch only. Each capacitance is counted once.
+     - ``tests/test_pex.py::test_explicit_spiral_capacitance_matches_magic`` (twice the oxide capacitance against Magic's figure for the spiral drawn alone, within 30%) and ``test_netlist_ports_inductor_and_spiral_branches``, the pex check of ``signoff run signoff/vco.toml``, and the schematic-against-extracted osc run at tt_27 in ``doc/extraction.rst``.
    * - L5
      - signoff fails a pending row under which nothing fails, so a locked drc, lvs, pex, lef or faults row would fail CI before its part exists.
      - medium
@@ -76,7 +76,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - With a reference run and one per node, 32 impulses 12 cycles apart and the linearity repeats, an ISF run is 650 to 800 simulated ns. The simulations alone then take 34 to 40 minutes on 2 cores and the whole CI run 47 to 57 minutes, with no margin for a slower extracted netlist.
      - high (joins O2)
      - The short form of O2 shares one settled state (about 280 ns a run). The pn bench's ``minutes`` is set to its budget so that an overrun fails signoff before it fails CI. One whole ``signoff run`` is timed on a 2-core machine and each check's time is recorded in ``doc/``. Both NMOS faults count a rebuild of layout and extraction.
-     - Short form and ``minutes`` in the start-up and phase noise step, carried by ``vco:spec:phase_noise``. One extracted short transient is timed in ``doc/extraction.rst``. The timed whole run is carried by ``kahtune:budget:ci_time``.
+     - Short form and ``minutes`` in the start-up and phase noise step, carried by ``vco:spec:phase_noise``. One extracted short transient is timed in ``doc/extraction.rst``. The whole run on two cores is timed in ``doc/timing.rst``.
    * - B3
      - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
      - medium
@@ -108,25 +108,25 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - high
      - Both figures are taken with the bias on. g_active comes from the pairs' gm at the operating point, and g_tank is the measured net conductance plus g_active at the bias-on resonance.
      - not built yet
-     - Added in the start-up and phase noise step, carried by ``kahtune:case:startup_bias_off`` and ``vco:spec:startup``.
+     - Added in the start-up and phase noise step, carried by the row ``vco:spec:startup``, whose reason states the rule.
    * - S2
      - With shunt = 0 the extracted netlist gets back only the spiral's capacitance and loses its substrate loss, so amplitude, loop gain and phase noise look better than the model says.
      - high
-     - With shunt = 0 inductor2 keeps the substrate loss as a parallel conductance from each end to sub (the series Cox and Rsub branch converted at f0), and ``end_capacitance`` gives the capacitance per end that ``make pex`` writes.
+     - The extraction writes each substrate branch of the spiral explicitly (oxide capacitance in series with the substrate resistance, from each end to vss), and inductor2 with shunt = 0 holds the series branch only. The loss is then exact at every frequency and the model has no DC path to the substrate.
      - fixed
-     - ``tests/test_inductor.py::test_shunt_zero_with_end_capacitance_matches_shunt_one`` (ngspice AC, L and Q with shunt = 0 and the explicit capacitors against shunt = 1 at 2.6 GHz within 1%) and ``test_shunt_zero_keeps_substrate_loss``.
+     - ``tests/test_inductor.py::test_shunt_zero_with_explicit_branches_matches_shunt_one`` (ngspice AC, L and Q within 0.1% at 2.6 and 1.2 GHz), ``test_shunt_zero_has_no_dc_path_to_sub``, and ``tests/test_pex.py::test_netlist_ports_inductor_and_spiral_branches``.
    * - S3
      - The mirror diode M6 is left out of the phase-noise sum, although its noise current reaches the tail multiplied by the mirror ratio, which is the ratio squared in power (400 for a 1:20 mirror).
      - high
      - Noise is also injected at the ibias node, and M6's noise with that node's Gamma is added to the sum in both ISF forms.
      - not built yet
-     - ``kahtune:case:mirror_noise``.
+     - Added in the start-up and phase noise step, carried by the row ``vco:spec:phase_noise``, whose reason states the rule.
    * - S4
      - Eq. 7 with one density per device is right only for white noise, so flicker noise has no defined place in the 1 MHz figure. Flicker is converted through the mean of Gamma, not through Gamma_rms.
      - medium
      - Each device contributes two terms, the white density times Gamma_rms squared and the flicker density at 1 MHz times the squared mean of Gamma. The trnoise sources carry the same flicker.
      - not built yet
-     - ``kahtune:case:flicker_isf``.
+     - Added in the start-up and phase noise step, carried by the rows ``vco:spec:phase_noise`` and ``kahtune:isf:trnoise``, whose reasons state the rule.
    * - S5
      - When the steepest point of the tuning curve falls on a 0.2 V grid step, two chords are equally steep and the midpoint pair misses the peak. A tanh centred at 0.4 V with a 0.25 V scale reads 0.854 of the true peak.
      - medium
@@ -138,7 +138,7 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - high
      - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
      - not built yet
-     - ``make check-isf``, carried by ``kahtune:case:isf_tolerance`` with ``kahtune:isf:eq21`` and ``kahtune:isf:trnoise``.
+     - ``make check-isf``, carried by the row ``kahtune:isf:eq21``, whose reason states the 1.5 dB rule.
 
 Budgets that close
 ------------------
