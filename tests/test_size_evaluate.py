@@ -10,8 +10,8 @@ CURRENT = Limit("core_current", "osc", "icore_ma", None, 2.5)
 
 def test_parse_reads_each_figure():
     results = parse("\n".join([OSC, TUNE, "osc ss_0 vtune=0.6 mismatch: f_ghz=2.5..2.7(sigma 0.01)", "Not a sign-off."]))
-    assert results["osc", "ss_0", "vtune=0.6"] == {"f_ghz": 2.61, "amp_diff_v": 0.95, "icore_ma": 1.2}
-    assert results["tune", "ff_85", ""]["f_low_ghz"] == 2.3
+    assert results["osc", "ss_0", "vtune=0.6"] == {"f_ghz": (2.61, 2.61), "amp_diff_v": (0.95, 0.95), "icore_ma": (1.2, 1.2)}
+    assert results["tune", "ff_85", ""]["f_low_ghz"] == (2.3, 2.3)
     assert len(results) == 2
 
 
@@ -22,19 +22,19 @@ def test_parse_refuses_a_garbled_figure():
 
 @pytest.mark.parametrize("value, met", [(0.6, True), (0.599, False)])
 def test_minimum_just_past(value, met):
-    [reading] = judge({("osc", "tt_27", "vtune=0"): {"amp_diff_v": value}}, [AMPLITUDE])
+    [reading] = judge({("osc", "tt_27", "vtune=0"): {"amp_diff_v": (value, value)}}, [AMPLITUDE])
     assert reading.met is met
 
 
 @pytest.mark.parametrize("value, met", [(2.5, True), (2.501, False)])
 def test_maximum_just_past(value, met):
-    [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": value}}, [CURRENT])
+    [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": (value, value)}}, [CURRENT])
     assert reading.met is met
 
 
 def test_missing_figure_fails():
     with pytest.raises(EvaluationError):
-        judge({("osc", "tt_27", "vtune=0"): {"f_ghz": 2.6}}, [AMPLITUDE])
+        judge({("osc", "tt_27", "vtune=0"): {"f_ghz": (2.6, 2.6)}}, [AMPLITUDE])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -57,3 +57,16 @@ def test_missing_or_garbled_specification_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("[[spec]\nname=")
     with pytest.raises(EvaluationError):
         limits(tmp_path / "bad.toml")
+
+
+def test_parse_reads_a_range_of_printed_values():
+    results = parse("tune tt_27: tfirst=4.0026e-08..4.0272e-08, f_low_ghz=2.2")
+    assert results["tune", "tt_27", ""]["tfirst"] == (4.0026e-08, 4.0272e-08)
+
+
+@pytest.mark.parametrize("least, greatest, met", [(0.61, 0.9, True), (0.59, 0.9, False)])
+def test_range_is_judged_at_its_worse_end(least, greatest, met):
+    [reading] = judge({("osc", "tt_27", "vtune=0"): {"amp_diff_v": (least, greatest)}}, [AMPLITUDE])
+    assert reading.met is met and reading.value == least
+    [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": (1.0, 2.4 + (not met) * 0.2)}}, [CURRENT])
+    assert reading.met is met

@@ -8,7 +8,8 @@ from pathlib import Path
 
 SIZING_CORNERS = ("tt_27", "ss_0", "ss_85", "ff_85")
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.+)$")
-PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PAIR = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
 class EvaluationError(RuntimeError):
@@ -52,7 +53,9 @@ def limits(path):
 
 
 def parse(text):
-    """{(bench, corner, at): {figure: value}} from the result lines of signoff sim."""
+    """{(bench, corner, at): {figure: (least, greatest)}} from the result lines of signoff sim.
+
+    A figure that a deck printed more than once comes as a range (2.1..2.4)."""
     results = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
@@ -64,7 +67,7 @@ def parse(text):
             pair = PAIR.match(item.strip())
             if not pair:
                 raise EvaluationError(f"cannot read '{item}' in: {line.strip()[:120]}")
-            figures[pair[1]] = float(pair[2])
+            figures[pair[1]] = (float(pair[2]), float(pair[3] or pair[2]))
         results[bench, corner, at.strip()] = figures
     return results
 
@@ -78,7 +81,8 @@ def judge(results, rows):
                 continue
             if limit.figure not in figures:
                 raise EvaluationError(f"{bench} at {corner} {at} printed no {limit.figure}")
-            value = figures[limit.figure]
+            least, greatest = figures[limit.figure]
+            value = greatest if limit.low is None or (limit.high is not None and greatest - limit.high > limit.low - least) else least
             met = (limit.low is None or value >= limit.low) and (limit.high is None or value <= limit.high)
             readings.append(Reading(limit.row, corner, at, value, met))
     return readings
