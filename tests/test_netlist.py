@@ -1,5 +1,6 @@
 import os
 import re
+import tomllib
 import shutil
 import subprocess
 import sys
@@ -62,13 +63,16 @@ def test_devices_and_connections():
 
 
 def test_sizes_follow_design():
+    design = tomllib.loads(DESIGN.read_text())
+    pair_n, pair_p, mirror = design["pair_n"], design["pair_p"], design["mirror"]
+    varactor, inductor = design["varactor"], design["inductor"]
     devices = instances(render(DESIGN))
-    assert devices["XM1"][5:] == ["w=60u", "l=0.13u", "ng=12"]
-    assert devices["XM3"][5:] == ["w=160u", "l=0.13u", "ng=32"]
-    assert devices["XM5"][5:] == ["w=192u", "l=0.5u", "ng=8"]
-    assert devices["XM6"][5:] == ["w=24u", "l=0.5u", "ng=1"]
-    assert devices["XMV1"][5:] == ["w=170u", "l=0.5u", "ng=34"]
-    assert devices["XL1"][4:] == ["w=8u", "s=2.1u", "d=129u", "nr_r=5"]
+    assert devices["XM1"][5:] == [f"w={pair_n['w_um']:g}u", f"l={pair_n['l_um']:g}u", f"ng={pair_n['fingers']}"]
+    assert devices["XM3"][5:] == [f"w={pair_p['w_um']:g}u", f"l={pair_p['l_um']:g}u", f"ng={pair_p['fingers']}"]
+    assert devices["XM5"][5:] == [f"w={mirror['unit_w_um'] * mirror['ratio']:g}u", f"l={mirror['unit_l_um']:g}u", f"ng={mirror['ratio']}"]
+    assert devices["XM6"][5:] == [f"w={mirror['unit_w_um']:g}u", f"l={mirror['unit_l_um']:g}u", "ng=1"]
+    assert devices["XMV1"][5:] == [f"w={varactor['w_um']:g}u", f"l={varactor['l_um']:g}u", f"ng={varactor['fingers']}"]
+    assert devices["XL1"][4:] == [f"w={inductor['w_um']:g}u", f"s={inductor['s_um']:g}u", f"d={inductor['d_um']:g}u", f"nr_r={inductor['nr_r']}"]
 
 
 def test_no_ideal_element_and_no_multiplier():
@@ -117,7 +121,7 @@ def test_inductor_minimum_matches_pcell_default():
 def test_inductor_d_just_under_minimum_fails(tmp_path, turns):
     least = inductor_min_d(8, 2.1, turns)
     path = variant(tmp_path, "nr_r = 5", f"nr_r = {turns}")
-    path.write_text(path.read_text().replace("d_um = 129.0", f"d_um = {least - 0.01:.3f}"))
+    path.write_text(re.sub(r"(?m)^d_um = .*$", f"d_um = {least - 0.01:.3f}", path.read_text(), count=1))
     with pytest.raises(DesignError):
         render(path)
 
@@ -126,7 +130,8 @@ def test_inductor_d_just_under_minimum_fails(tmp_path, turns):
 def test_inductor_d_at_minimum_passes(tmp_path, turns):
     least = inductor_min_d(8, 2.1, turns)
     path = variant(tmp_path, "nr_r = 5", f"nr_r = {turns}")
-    path.write_text(path.read_text().replace("d_um = 129.0", f"d_um = {least}"))
+    path.write_text(re.sub(r"(?m)^d_um = .*$", f"d_um = {least}", path.read_text(), count=1))
+    assert f"d_um = {least}" in path.read_text()
     assert f"nr_r={turns}" in render(path)
 
 
