@@ -56,7 +56,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - At a supply-limited design point the NMOS pair cut from 40 to 10 um still oscillates at 1.08 to 1.12 V against the 0.6 V limit at every corner, so the amplitude fault may not fail its row. Loop gain falls to 1.60 at ss_0 and 1.89 at ss_85, so only the start-up row catches the cut.
      - high
      - The osc bench kicks the core and reads amp_diff_v as half of the maximum minus the minimum of v(outp) - v(outn) over its window, so an oscillator that does not start prints about 0 and fails the row instead of voiding the run. If the fault still passes at the chosen point it stays listed as a miss with that reason. The design is not moved to catch it.
-     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``. At the first design point the quarter-width pair still reached 0.86 V or more at every corner on the extracted netlist (least at ff_85, Vtune 0; the fault's run in ``signoff run signoff/vco.toml --only faults``, 2026-12-24), so ``vco:faults:nmos_quarter_amplitude`` stays in ``signoff/pending``. Fault ``nmos_quarter_startup``, carried by ``kahtune:fault:nmos_quarter_startup``.
+     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``. At the first design point the quarter-width pair still reached 0.740 V or more at every corner on the extracted netlist, against 0.744 V for the design itself (least at ff_85, Vtune 0; the fault's run in the timed CI run of ``doc/timing.rst``), so ``vco:faults:nmos_quarter_amplitude`` stays in ``signoff/pending``. Fault ``nmos_quarter_startup``, carried by ``kahtune:fault:nmos_quarter_startup``.
    * - L4
      - Magic extracts the spiral as plain TopMetal2 wire (about 90 to 200 fF), while the plan kept the spiral's shunt capacitance inside the inductor2 model where signoff does not count it. The extracted netlist could then fail signoff's half-capacitance test.
      - medium
