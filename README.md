@@ -19,6 +19,20 @@ On a fresh machine of the project's kind (Debian with the IHP SG13G2 kit in `$PD
 
 The project needs the `signoff` command of this machine. It judges what the project builds (DRC, LVS, extraction, the specification over corners and mismatch, the planted faults) and is the project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
+## First design point
+
+The committed point meets every measured row of the specification at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit eb022ea on 2026-12-24 (`doc/timing.rst`), are:
+
+| Row | Limit | Worst |
+|---|---|---|
+| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.2158 GHz at ss_0, 2.7964 GHz at ff_0 |
+| core_current | at most 2.5 mA | 1.0023 mA at ff_85 |
+| amplitude | at least 0.6 V | 0.744 V at ff_85 |
+| area | at most 150,000 um2 | 98,601 um2 |
+| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.6653 to 2.6769 GHz, at least 1.0647 V |
+
+Phase noise and start-up are not benched yet. `doc/report.rst` gives the margins and the known limits, and `doc/first_design_point.rst` the sizing.
+
 ## Packages
 
 The Python package needs numpy, scipy, jinja2, spicelib, gdstk and klayout from PyPI, and pytest for the tests. `make setup` installs them into `.venv`. Optuna and pymoo, which the sizing will use, are served by PyPI and are added with the optimiser.
