@@ -154,7 +154,7 @@ def test_broken_spiral_raises(design_gds, tmp_path):
 
 
 def test_missing_kit_folder_raises(tmp_path):
-    environment = dict(os.environ, KLAYOUT_PATH=str(tmp_path / "nokit"))
+    environment = dict(os.environ, KLAYOUT_PATH=str(tmp_path / "nokit"), PDK_ROOT=str(tmp_path / "nokit"))
     result = subprocess.run([sys.executable, "-c", "from kahtune.model import spiral; spiral.load_pcell_library()"],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert result.returncode != 0 and "not found" in result.stderr
+    assert result.returncode != 0 and "klayout folder found" in result.stderr

@@ -1,5 +1,4 @@
 import os
-import sys
 
 import numpy as np
 
@@ -14,27 +13,9 @@ THICKNESS = {TOP_METAL2: 3.0e-6, TOP_METAL1: 2.0e-6}
 
 def load_pcell_library():
     """Register the kit's SG13_dev PCell library in a standalone klayout.db and return it."""
-    import klayout.db as db
+    from kahtune.layout.kit import library
 
-    library = db.Library.library_by_name("SG13_dev")
-    if library is not None:
-        return library
-
-    root = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    for folder in ("python", os.path.join("python", "pycell4klayout-api", "source", "python")):
-        path = os.path.join(root, folder)
-        if not os.path.isdir(path):
-            raise FileNotFoundError(f"kit folder {path} not found")
-        if path not in sys.path:
-            sys.path.append(path)
-
-    # importing the package registers the library as a side effect
-    import sg13g2_pycell_lib  # noqa: F401
-
-    library = db.Library.library_by_name("SG13_dev")
-    if library is None:
-        raise RuntimeError("SG13_dev PCell library did not register")
-    return library
+    return library()
 
 
 def build(path, w, s, d, nr_r, top="inductor2_probe"):

@@ -1,12 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-
-class KitError(RuntimeError):
-    pass
+from kahtune.layout.kit import KitError, library
 
 
 def pdk_root():
@@ -26,27 +23,8 @@ def magicrc():
     return path
 
 
-def device_library():
-    library = db.Library.library_by_name("SG13_dev")
-    if library is not None:
-        return library
-
-    # the kit's PCell code imports pya, which the standalone module provides as klayout.db
-    python = pdk_root() / "libs.tech" / "klayout" / "python"
-    for folder in (python / "pycell4klayout-api" / "source" / "python", python):
-        if str(folder) not in sys.path:
-            sys.path.insert(0, str(folder))
-    sys.modules.setdefault("pya", db)
-    import sg13g2_pycell_lib  # noqa: F401
-
-    library = db.Library.library_by_name("SG13_dev")
-    if library is None:
-        raise KitError("the kit's PCell library SG13_dev did not load")
-    return library
-
-
 def place(layout, parent, pcell, params, trans=db.Trans()):
-    device_library()
+    library()
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         raise KitError(f"no PCell {pcell} in SG13_dev")
