@@ -141,8 +141,18 @@ under the spiral, so the substrate there is the bulk wafer of RSBLK.
 Results at 2.6 GHz
 ------------------
 
+At the committed geometry (w = 8 um, s = 2.1 um, d = 152 um, nr_r = 5; outer dimension 248.88 um, box 308.90 um by 309.90 um with the keep-out) ``python -m kahtune.model.inductor --table design/vco_core.toml`` printed, on 2026-12-24 at 23:10 UTC, a series L of 7.613 nH, Cox of 42.24 fF and Rsub of 1956.1 ohm per end, and at 2.6 GHz with shunt = 1:
+
+=============  ======  ===========  ======
+Temperature    L (nH)  Re(Z) (ohm)  Q
+=============  ======  ===========  ======
+0 C            7.703   11.920       10.56
+27 C           7.700   12.897       9.75
+85 C           7.695   14.994       8.38
+=============  ======  ===========  ======
+
 The figures below are for w = 8 um, s = 2.1 um, d = 129 um and nr_r = 5, the geometry of
-``design/vco_core.toml`` when they were taken. The PCell draws it as given, above its least inner dimension of 123.965 um, with an
+``design/vco_core.toml`` when the ngspice runs were made. The PCell draws it as given, above its least inner dimension of 123.965 um, with an
 outer dimension of 225.88 um and a box of 285.90 um by 286.90 um with the keep-out. L, Re(Z) and Q
 are those of the differential impedance between ``p`` and ``m`` with ``sub`` grounded and
 shunt = 1.
