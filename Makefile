@@ -25,7 +25,8 @@ layout:
 pex:
 	$(PY) -m kahtune.pex
 
-size: setup schematic
+size: setup
+	$(MAKE) schematic layout pex
 	$(VENV)/bin/python -m kahtune.size
 
 pytest:

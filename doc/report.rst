@@ -29,6 +29,8 @@ Known limits
 
 The extracted devices carry ``pre_layout=0``, the form that signoff writes for its own Magic netlists, and the kit model then leaves out its allowance for the capacitance at the gate edges. Magic's extraction does not add that capacitance back. A run of the same extracted netlist with ``pre_layout=1`` read 2.586 GHz at tt_27 and Vtune 0.6 V against 2.914 GHz with ``pre_layout=0``, at an earlier point with d = 129 um (``doc/extraction.rst``). The true frequency is expected to lie between the two, so the top of the band, with 1.7% of margin at ff_0, is the figure to watch on silicon.
 
+The point was centred on the extracted netlist, which oscillates 3.6% higher than the schematic at tt_27 (``doc/extraction.rst``). On the schematic alone it misses tuning_high at ff_85 (2.7056 GHz against 2.75 GHz, by ``signoff sim signoff/vco.toml tune --schematic --samples 0 --corner tt_27,ss_0,ss_85,ff_85`` in a fresh clone on 2026-12-24 at 23:05 UTC), so a schematic-only evaluation of this point must not be read as a miss of the signed-off cell.
+
 The peak local Kvco is 995 to 1107 MHz/V over the corners. The Vtune pad front-end adds phase noise in proportion to Kvco squared, so this core will need the front-end's low-pass or a narrower tuning curve when that cell is designed.
 
 Phase noise, start-up loop gain and the figure of merit have no bench yet, and the sizing tool, the equation model, the layout rules of the project, the views and the pad front-end are not built. ``signoff/pending`` lists each of them.

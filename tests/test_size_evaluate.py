@@ -1,6 +1,6 @@
 import pytest
 
-from kahtune.size.evaluate import EvaluationError, Limit, Reading, judge, limits, parse, worst
+from kahtune.size.evaluate import EvaluationError, Limit, Reading, covered, judge, limits, parse, worst
 
 OSC = "osc ss_0 vtune=0.6: f_ghz=2.61, amp_diff_v=0.95, icore_ma=1.2"
 TUNE = "tune ff_85: f_low_ghz=2.3, f_high_ghz=2.9, kvco_ratio=1.7"
@@ -70,3 +70,12 @@ def test_range_is_judged_at_its_worse_end(least, greatest, met):
     assert reading.met is met and reading.value == least
     [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": (1.0, 2.4 + (not met) * 0.2)}}, [CURRENT])
     assert reading.met is met
+
+
+def test_every_corner_must_print():
+    results = parse("\n".join([TUNE, "tune ss_0: f_low_ghz=2.2, f_high_ghz=2.9"]))
+    covered(results, "tune", ["ff_85", "ss_0"])
+    with pytest.raises(EvaluationError, match="tt_27"):
+        covered(results, "tune", ["ff_85", "ss_0", "tt_27"])
+    with pytest.raises(EvaluationError):
+        covered(results, "osc", ["ff_85"])

@@ -15,7 +15,7 @@ def main():
     if not readings:
         raise EvaluationError("signoff sim printed no result line")
 
-    lines = ["Design point design/vco_core.toml on the schematic, made by make size (signoff sim, --schematic).", "",
+    lines = ["Design point design/vco_core.toml on its extracted netlist, made by make size (make schematic layout pex, then signoff sim).", "",
              f"{'row':<14} {'corner':<7} {'at':<12} {'value':>10}  verdict"]
     lines += [f"{one.row:<14} {one.corner:<7} {one.at or '-':<12} {one.value:>10.4g}  {'met' if one.met else 'MISSED'}" for one in readings]
     lines += ["", "Least margin per row:"]

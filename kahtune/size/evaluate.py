@@ -1,4 +1,4 @@
-"""Schematic evaluation of one design point at the sizing corners, through signoff sim."""
+"""Evaluation of one design point at the sizing corners on its extracted netlist, through signoff sim."""
 
 import re
 import subprocess
@@ -105,12 +105,23 @@ def worst(readings, rows):
     return picked
 
 
+def covered(results, bench, corners):
+    """Raise unless every corner printed a result line for the bench."""
+    found = {corner for name, corner, _ in results if name == bench}
+    lost = [corner for corner in corners if corner not in found]
+    if lost:
+        raise EvaluationError(f"{bench} printed no result at {', '.join(lost)}")
+
+
 def simulate(config, bench, corners, folder, at=None):
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--samples", "0", "--corner", ",".join(corners),
-               "--out", str(folder)]
+    """Run one bench on the extracted netlist. signoff sim exits non-zero when a row is missed, so the
+    printed result lines decide, and a run that printed none at some corner fails."""
+    command = ["signoff", "sim", str(config), bench, "--samples", "0", "--corner", ",".join(corners), "--out", str(folder)]
     if at:
         command += ["--at", at]
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise EvaluationError(f"signoff sim {bench} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    try:
+        covered(parse(done.stdout), bench, corners)
+    except EvaluationError as error:
+        raise EvaluationError(f"signoff sim {bench} failed ({error}): {(done.stdout + done.stderr).strip()[-400:]}") from None
     return done.stdout

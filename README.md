@@ -10,7 +10,7 @@ On a fresh machine of the project's kind (Debian with the IHP SG13G2 kit in `$PD
 
 | Command | What it does |
 |---|---|
-| `make size` | the main job: evaluates the committed design point `design/vco_core.toml` against the embedded default specification at the sizing corners and writes `build/size/report.txt` |
+| `make size` | the main job: builds the schematic, layout and extraction of the committed design point `design/vco_core.toml`, evaluates it against the embedded default specification at the sizing corners (tt_27, ss_0, ss_85, ff_85) and writes `build/size/report.txt`; the area optimiser that will write the design point is not built yet |
 | `make test` | sets up `.venv`, runs pytest, builds the schematic, layout and extraction from source and runs `signoff run signoff/vco.toml` |
 
 `.ci/run` installs the system packages it uses and calls `make test`, then prints `signoff/pending`.
