@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kahtune.layout import design as design_file
+from kahtune.model.inductor import minimum_inner
 
 # drawing rules, in nm
 GAP = 700            # Activ to Activ between units of a row
@@ -111,14 +112,8 @@ def keepout_um(spiral):
     w = gridfix(spiral.w * 0.5) * 2
     s = gridfix(spiral.s)
     d = gridfix(spiral.d * 0.5) * 2
-    var = 1 + math.sqrt(2)
     nr = spiral.nr_r
-    if nr == 1:
-        dmin = gridfix((s + 2 * w) * var / 2 + 0.02) * 2
-    elif nr == 2:
-        dmin = gridfix((gridfix(w / math.sqrt(2) + s / 2) + gridfix(s * 0.4143) + 0.02 + w) * 2 * var + 0.01)
-    else:
-        dmin = gridfix(((gridfix(w / math.sqrt(2) + s / 2) + gridfix(s * 0.4143)) * 2 + 2 * s + 4 * w) * var)
+    dmin = round(float(minimum_inner(w * 1e-6, s * 1e-6, nr)) * 1e6, 6)
     if d < dmin:
         raise design_file.DesignError(
             f"[inductor] d_um of {spiral.d:g} um is under the inductor2 PCell's least inner diameter of "

@@ -1,9 +1,10 @@
 import argparse
-import math
 import tomllib
 from pathlib import Path
 
 import jinja2
+
+from kahtune.model.inductor import minimum_inner
 
 TEMPLATES = Path(__file__).parent / "templates"
 GATE_CHOICES = ("vtune", "tank")
@@ -13,19 +14,9 @@ class DesignError(ValueError):
     pass
 
 
-def grid_fix(value, grid=0.005):
-    return round(math.floor(value / grid + 1e-6) * grid, 6)
-
-
 def inductor_min_d(w, s, turns):
     """Least inner dimension that the inductor2 PCell draws, in um."""
-    ratio = 1 + math.sqrt(2)
-    if turns == 1:
-        return round(grid_fix((s + 2 * w) * ratio / 2 + 0.02) * 2, 6)
-    side = grid_fix(w / math.sqrt(2) + s / 2) + grid_fix(s * 0.4143)
-    if turns == 2:
-        return grid_fix((side + 0.02 + w) * 2 * ratio + 0.01)
-    return grid_fix((side * 2 + 2 * s + 4 * w) * ratio)
+    return round(float(minimum_inner(w * 1e-6, s * 1e-6, turns)) * 1e6, 6)
 
 
 def microns(value):
