@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic layout pex size test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex size test pytest signoff clean
 
 all: netlists layout pex
 
@@ -19,6 +19,16 @@ netlists:
 schematic: netlists
 	cp build/cells/vco_core.spice cells/vco_core.spice
 
+# build/fit holds the fresh device fit, and signoff's rebuilt check holds the committed fixture to it
+fit-fresh:
+	$(PY) -m kahtune.model.fit --out build/fit/sg13g2_lv_fit.toml
+
+fit: fit-fresh
+	cp build/fit/sg13g2_lv_fit.toml models/sg13g2_lv_fit.toml
+
+agreement:
+	$(PY) -m kahtune.model.compare
+
 layout:
 	$(PY) -m kahtune.layout.vco_core
 
@@ -32,7 +42,7 @@ size: setup
 pytest:
 	$(PY) -m pytest -q
 
-signoff: netlists layout pex
+signoff: netlists fit-fresh layout pex
 	signoff run signoff/vco.toml
 
 test: setup

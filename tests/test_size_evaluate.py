@@ -79,3 +79,13 @@ def test_every_corner_must_print():
         covered(results, "tune", ["ff_85", "ss_0", "tt_27"])
     with pytest.raises(EvaluationError):
         covered(results, "osc", ["ff_85"])
+
+
+def test_covered_needs_every_tuning_point():
+    results = parse("\n".join([
+        "osc tt_27 vtune=0.0: f_ghz=2.1, amp_diff_v=0.9, icore_ma=0.9",
+        "osc tt_27 vtune=1.2: f_ghz=2.8, amp_diff_v=1.0, icore_ma=0.9",
+    ]))
+    covered(results, "osc", ["tt_27"], at="vtune=0,1.2")
+    with pytest.raises(EvaluationError, match="vtune=0.6"):
+        covered(results, "osc", ["tt_27"], at="vtune=0,0.6,1.2")

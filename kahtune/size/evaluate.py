@@ -105,23 +105,39 @@ def worst(readings, rows):
     return picked
 
 
-def covered(results, bench, corners):
-    """Raise unless every corner printed a result line for the bench."""
-    found = {corner for name, corner, _ in results if name == bench}
-    lost = [corner for corner in corners if corner not in found]
+def _point(text):
+    """'vtune=0.60' and 'vtune=0.6' name one point."""
+    name, _, value = text.partition("=")
+    return (name, float(value)) if value else ()
+
+
+def covered(results, bench, corners, at=None):
+    """Raise unless every corner, and every point of at, printed a result line for the bench."""
+    if at:
+        name, _, values = at.partition("=")
+        points = [(name, float(value)) for value in values.split(",")]
+    else:
+        points = [()]
+    found = {(corner, _point(point)) for bench_name, corner, point in results if bench_name == bench}
+    lost = [f"{corner} {'='.join(map(str, point))}".strip() for corner in corners for point in points
+            if (corner, point) not in found]
     if lost:
         raise EvaluationError(f"{bench} printed no result at {', '.join(lost)}")
 
 
-def simulate(config, bench, corners, folder, at=None):
-    """Run one bench on the extracted netlist. signoff sim exits non-zero when a row is missed, so the
-    printed result lines decide, and a run that printed none at some corner fails."""
+def simulate(config, bench, corners, folder, at=None, schematic=False, jobs=None):
+    """Run one bench, on the extracted netlist unless schematic is set. signoff sim exits non-zero when a row
+    is missed, so the printed result lines decide, and a run that printed none at some corner fails."""
     command = ["signoff", "sim", str(config), bench, "--samples", "0", "--corner", ",".join(corners), "--out", str(folder)]
     if at:
         command += ["--at", at]
+    if schematic:
+        command.append("--schematic")
+    if jobs:
+        command += ["-j", str(jobs)]
     done = subprocess.run(command, capture_output=True, text=True)
     try:
-        covered(parse(done.stdout), bench, corners)
+        covered(parse(done.stdout), bench, corners, at)
     except EvaluationError as error:
         raise EvaluationError(f"signoff sim {bench} failed ({error}): {(done.stdout + done.stderr).strip()[-400:]}") from None
     return done.stdout

@@ -1,0 +1,216 @@
+import argparse
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from kahtune.layout.design import DesignError, load as load_design
+from kahtune.model import fixture, vco
+from kahtune.netlist import render
+from kahtune.size.evaluate import EvaluationError, parse, simulate
+
+CORNERS = ("tt_27", "ss_0", "ss_85", "ff_85")
+CONFIG = Path("signoff/vco.toml")
+SCHEMATIC = Path("cells/vco_core.spice")
+LOOP_GAIN_DECK = "benches/model/loop_gain.sp"
+
+# relative error of the model that the sizing's screen can take up by relaxing its rows; past it the
+# screen would pass or drop so much of the space that the schematic stage does the screen's work
+ABSORBED = {
+    "f_low": 0.03,
+    "f_high": 0.03,
+    "amplitude": 0.20,
+    "i_core": 0.20,
+    "loop_gain": 0.30,
+}
+
+# parts of the loop gain, shown to locate an error and judged by the loop gain alone
+PARTS = ("f_small_signal", "g_active", "g_tank", "common_mode", "v_tail")
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pair:
+    figure: str
+    corner: str
+    vtune: float | None
+    model: float
+    simulated: float
+
+    @property
+    def error(self):
+        return (self.model - self.simulated) / abs(self.simulated)
+
+
+def loop_gain_config(folder):
+    """A copy of the sign-off configuration's cells and models with the schematic loop-gain bench alone."""
+    try:
+        config = tomllib.loads(CONFIG.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"cannot read {CONFIG}: {error}") from None
+
+    def quoted(value):
+        return "[" + ", ".join(f'"{item}"' for item in value) + "]" if isinstance(value, list) else f'"{value}"'
+
+    lines = [f'include = "{config["include"]}"', 'name = "vco_model"', "", "[library]"]
+    lines += [f"{key} = {quoted(value)}" for key, value in config["library"].items()]
+    for cell in config["cell"]:
+        lines += ["", "[[cell]]"] + [f"{key} = {quoted(value)}" for key, value in cell.items()]
+    lines += ["", "[spice]"] + [f"{key} = {quoted(value)}" for key, value in config["spice"].items()]
+    lines += ["", "[[bench]]", 'name = "loopgain"', f'deck = "{LOOP_GAIN_DECK}"', ""]
+    path = folder / "loop_gain.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def figure(results, bench, corner, name, vtune=None):
+    at = "" if vtune is None else f"vtune={vtune}"
+    for (bench_name, corner_name, point), figures in results.items():
+        if bench_name != bench or corner_name != corner:
+            continue
+        if vtune is not None and (not point.startswith("vtune=") or float(point.partition("=")[2]) != vtune):
+            continue
+        if name not in figures:
+            raise CompareError(f"{bench} at {corner} {at} printed no {name}")
+        least, greatest = figures[name]
+        if least != greatest:
+            raise CompareError(f"{bench} at {corner} {at} printed {name} more than once ({least}..{greatest})")
+        return least
+    raise CompareError(f"{bench} printed nothing at {corner} {at}".rstrip())
+
+
+def pairs(model, results, corners):
+    """Each model figure beside its ngspice figure, in a fixed order."""
+    found = []
+    for corner in corners:
+        found.append(Pair("f_low", corner, None, model[corner, vco.VTUNE_LOW].frequency / 1e9,
+                          figure(results, "tune", corner, "f_low_ghz")))
+        found.append(Pair("f_high", corner, None, model[corner, vco.VTUNE_HIGH].frequency / 1e9,
+                          figure(results, "tune", corner, "f_high_ghz")))
+        for vtune in (vco.VTUNE_LOW, vco.VTUNE_MID, vco.VTUNE_HIGH):
+            point = model[corner, vtune]
+            found.append(Pair("amplitude", corner, vtune, point.amplitude,
+                              figure(results, "osc", corner, "amp_diff_v", vtune)))
+            found.append(Pair("i_core", corner, vtune, point.i_core * 1e3,
+                              figure(results, "osc", corner, "icore_ma", vtune)))
+        for vtune in (vco.VTUNE_LOW, vco.VTUNE_HIGH):
+            point = model[corner, vtune]
+            found.append(Pair("loop_gain", corner, vtune, point.loop_gain,
+                              figure(results, "loopgain", corner, "loop_gain", vtune)))
+            found.append(Pair("f_small_signal", corner, vtune, point.f_small_signal / 1e9,
+                              figure(results, "loopgain", corner, "f_res_ghz", vtune)))
+            found.append(Pair("g_active", corner, vtune, point.g_active * 1e3,
+                              figure(results, "loopgain", corner, "g_active", vtune) * 1e3))
+            found.append(Pair("g_tank", corner, vtune, point.g_tank * 1e3,
+                              figure(results, "loopgain", corner, "g_tank", vtune) * 1e3))
+        found.append(Pair("common_mode", corner, vco.VTUNE_LOW, model[corner, vco.VTUNE_LOW].common_mode,
+                          figure(results, "loopgain", corner, "cm", vco.VTUNE_LOW)))
+        found.append(Pair("v_tail", corner, vco.VTUNE_LOW, model[corner, vco.VTUNE_LOW].v_tail,
+                          figure(results, "loopgain", corner, "v_tail", vco.VTUNE_LOW)))
+    return found
+
+
+def worst(found):
+    """{figure: the pair of largest relative error}, the earlier one on a tie."""
+    picked = {}
+    for pair in found:
+        if pair.figure not in picked or abs(pair.error) > abs(picked[pair.figure].error):
+            picked[pair.figure] = pair
+    return picked
+
+
+def absorbed(pair):
+    if pair.figure in PARTS:
+        return True
+    if pair.figure not in ABSORBED:
+        raise CompareError(f"no absorbed error is set for {pair.figure}")
+    return abs(pair.error) <= ABSORBED[pair.figure]
+
+
+def where(pair):
+    return pair.corner if pair.vtune is None else f"{pair.corner}, {pair.vtune:g} V"
+
+
+def report(found, model, corners, run):
+    lines = [f"Equation model against the schematic in ngspice, {run}.", "",
+             f"{'figure':<14} {'corner':<7} {'vtune':>5} {'model':>9} {'ngspice':>9} {'error':>7}"]
+    for pair in found:
+        vtune = "-" if pair.vtune is None else f"{pair.vtune:g}"
+        lines.append(f"{pair.figure:<14} {pair.corner:<7} {vtune:>5} {pair.model:>9.4g} {pair.simulated:>9.4g} "
+                     f"{pair.error:>+7.1%}")
+
+    lines += ["", f"{'figure':<14} {'worst error':>11}  {'where':<14} {'absorbed':>8}  verdict"]
+    for name, pair in worst(found).items():
+        if name in PARTS:
+            lines.append(f"{name:<14} {pair.error:>+11.1%}  {where(pair):<14} {'-':>8}  part of loop_gain")
+            continue
+        verdict = "within" if absorbed(pair) else "BEYOND"
+        lines.append(f"{name:<14} {pair.error:>+11.1%}  {where(pair):<14} {ABSORBED[name]:>8.0%}  {verdict}")
+
+    lines += ["", "Model figures with no ngspice counterpart yet (the impulse-sensitivity bench is not built):",
+              f"{'corner':<7} {'vtune':>5} {'pn_1mhz':>9} {'fom':>7}"]
+    for corner in corners:
+        for vtune in (vco.VTUNE_LOW, vco.VTUNE_MID, vco.VTUNE_HIGH):
+            point = model[corner, vtune]
+            lines.append(f"{corner:<7} {vtune:>5g} {point.phase_noise:>9.2f} {point.fom:>7.1f}")
+    lines += ["", "Units: f in GHz (f_small_signal is the resonance at the operating point), amplitude in V "
+              "(differential peak), i_core in mA, g in mS, pn_1mhz and fom in dBc/Hz, common_mode (the tank's) and "
+              "v_tail in V at the operating point. The error is (model - ngspice) / ngspice."]
+    return "\n".join(lines) + "\n"
+
+
+def run_name():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"made by python -m kahtune.model.compare at commit {commit or 'unknown'}{' with local changes' if dirty else ''} on {stamp}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kahtune.model.compare")
+    parser.add_argument("--design", default="design/vco_core.toml")
+    parser.add_argument("--fixture", default="models/sg13g2_lv_fit.toml")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--out", default="build/model")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    corners = args.corners.split(",")
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        core = load_design(args.design)
+        if render(args.design) != SCHEMATIC.read_text():
+            raise CompareError(f"{SCHEMATIC} does not follow {args.design}; run make schematic first")
+        fits = fixture.load(args.fixture)
+        lost = [corner for corner in corners if corner not in fits]
+        if lost:
+            raise CompareError(f"{args.fixture} has no corner {', '.join(lost)}")
+        model = vco.sweep(core, [fits[corner] for corner in corners])
+
+        print(f"model evaluated at {len(corners)} corners; running the schematic benches", flush=True)
+        text = simulate(CONFIG, "tune", corners, folder / "tune", schematic=True, jobs=args.jobs)
+        print("tune done", flush=True)
+        text += simulate(CONFIG, "osc", corners, folder / "osc", at="vtune=0,0.6,1.2", schematic=True, jobs=args.jobs)
+        print("osc done", flush=True)
+        text += simulate(loop_gain_config(folder), "loopgain", corners, folder / "loopgain", at="vtune=0,1.2",
+                         schematic=True, jobs=args.jobs)
+        print("loop gain done", flush=True)
+        found = pairs(model, parse(text), corners)
+    except (CompareError, DesignError, EvaluationError, fixture.FixtureError, vco.ModelError, OSError) as error:
+        print(f"kahtune.model.compare: {error}", file=sys.stderr)
+        return 2
+
+    text = report(found, model, corners, run_name())
+    (folder / "agreement.txt").write_text(text)
+    print(text, end="")
+    return 0 if all(absorbed(pair) for pair in worst(found).values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+DEFAULT = "models/sg13g2_lv_fit.toml"
+
+
+class FixtureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    l_um: float
+    w_um: float
+    fingers: int
+    density_ua_um: float
+    kp: float
+    kp_error: float
+    vth: float
+    vgs: float
+    densities: tuple
+    kp_table: tuple
+    vgs_table: tuple
+    lambda_: float
+    e_sat: float
+    gamma: float
+    flicker_1mhz: float
+    c_ox: float
+    c_gg: float
+    c_gd: float
+    c_dg: float
+    c_dd: float
+
+
+@dataclass(frozen=True)
+class Varactor:
+    l_um: float
+    w_um: float
+    fingers: int
+    vtune: tuple
+    node: tuple
+    sheet_channel: float
+    sheet_channel_rf: float
+    c_area: np.ndarray
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    nmos: Mos
+    pmos: Mos
+    nmos_mirror: Mos
+    varactor: Varactor
+
+
+def key(field):
+    # lambda is a Python keyword, so the field carries a trailing underscore
+    return field.name.rstrip("_")
+
+
+MOS_KEYS = tuple(key(field) for field in fields(Mos))
+VARACTOR_KEYS = tuple(key(field) for field in fields(Varactor))
+CORNER_KEYS = tuple(key(field) for field in fields(Corner))
+FIT_KEYS = ("generator", "limits")
+TABLES = ("densities", "kp_table", "vgs_table")
+
+
+class _Reader:
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, where, message):
+        raise FixtureError(f"{self.path}: {where}: {message}")
+
+    def table(self, value, where, keys):
+        if not isinstance(value, dict):
+            self.fail(where, "is not a table")
+        missing = [name for name in keys if name not in value]
+        if missing:
+            self.fail(where, f"missing key {missing[0]!r}")
+        extra = [name for name in value if name not in keys]
+        if extra:
+            self.fail(where, f"unexpected key {extra[0]!r}")
+        return value
+
+    def number(self, value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(where, f"{value!r} is not a finite number")
+        return float(value)
+
+    def count(self, value, where):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            self.fail(where, f"{value!r} is not a whole number from 1")
+        return value
+
+    def text(self, value, where):
+        if not isinstance(value, str) or not value:
+            self.fail(where, f"{value!r} is not a name")
+        return value
+
+    def numbers(self, value, where):
+        if not isinstance(value, list) or not value:
+            self.fail(where, "is not a list of numbers")
+        return tuple(self.number(item, f"{where}[{index}]") for index, item in enumerate(value))
+
+    def mos(self, value, where):
+        entry = self.table(value, where, MOS_KEYS)
+        values = {}
+        for field in fields(Mos):
+            name = key(field)
+            if name == "fingers":
+                values[field.name] = self.count(entry[name], f"{where}.{name}")
+            elif name in TABLES:
+                values[field.name] = self.numbers(entry[name], f"{where}.{name}")
+            else:
+                values[field.name] = self.number(entry[name], f"{where}.{name}")
+        lengths = {len(values[name]) for name in TABLES}
+        if len(lengths) != 1:
+            self.fail(where, f"{', '.join(TABLES)} differ in length")
+        if any(high <= low for low, high in zip(values["densities"], values["densities"][1:])):
+            self.fail(f"{where}.densities", "does not rise")
+        return Mos(**values)
+
+    def varactor(self, value, where):
+        entry = self.table(value, where, VARACTOR_KEYS)
+        vtune = self.numbers(entry["vtune"], f"{where}.vtune")
+        node = self.numbers(entry["node"], f"{where}.node")
+
+        rows = entry["c_area"]
+        shape = (len(vtune), len(node))
+        if not isinstance(rows, list) or len(rows) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in rows):
+            self.fail(f"{where}.c_area", f"is not a {shape[0]} x {shape[1]} list of lists (vtune by node)")
+        c_area = np.array([self.numbers(row, f"{where}.c_area[{index}]") for index, row in enumerate(rows)])
+        c_area.setflags(write=False)
+
+        return Varactor(
+            l_um=self.number(entry["l_um"], f"{where}.l_um"),
+            w_um=self.number(entry["w_um"], f"{where}.w_um"),
+            fingers=self.count(entry["fingers"], f"{where}.fingers"),
+            vtune=vtune,
+            node=node,
+            sheet_channel=self.number(entry["sheet_channel"], f"{where}.sheet_channel"),
+            sheet_channel_rf=self.number(entry["sheet_channel_rf"], f"{where}.sheet_channel_rf"),
+            c_area=c_area,
+        )
+
+    def corner(self, value, index):
+        where = f"corner[{index}]"
+        entry = self.table(value, where, CORNER_KEYS)
+        name = self.text(entry["name"], f"{where}.name")
+        where = f"corner {name}"
+        return Corner(
+            name=name,
+            process=self.text(entry["process"], f"{where}.process"),
+            temp=self.number(entry["temp"], f"{where}.temp"),
+            vdd=self.number(entry["vdd"], f"{where}.vdd"),
+            nmos=self.mos(entry["nmos"], f"{where}.nmos"),
+            pmos=self.mos(entry["pmos"], f"{where}.pmos"),
+            nmos_mirror=self.mos(entry["nmos_mirror"], f"{where}.nmos_mirror"),
+            varactor=self.varactor(entry["varactor"], f"{where}.varactor"),
+        )
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    reader = _Reader(path)
+    try:
+        with open(path, "rb") as handle:
+            document = tomllib.load(handle)
+    except FileNotFoundError:
+        raise FixtureError(f"{path}: no such file, rebuild it with make fit") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise FixtureError(f"{path}: not a readable TOML file ({error})") from None
+
+    reader.table(document, "top level", ("fit", "corner"))
+    fit = reader.table(document["fit"], "fit", FIT_KEYS)
+    for name in FIT_KEYS:
+        reader.text(fit[name], f"fit.{name}")
+
+    tables = document["corner"]
+    if not isinstance(tables, list) or not tables:
+        reader.fail("corner", "holds no [[corner]] table")
+    corners = {}
+    for index, table in enumerate(tables):
+        corner = reader.corner(table, index)
+        if corner.name in corners:
+            reader.fail(f"corner[{index}].name", f"corner {corner.name!r} appears twice")
+        corners[corner.name] = corner
+    return corners
