@@ -257,7 +257,8 @@ def test_numbers_are_written_in_five_digits():
 def fake_result(corner, folder):
     mos = {key: 1.0 for key in fixture.MOS_KEYS}
     mos["fingers"] = 2
-    mos.update(densities=[1.0, 2.0], kp_table=[1e-4, 2e-4], vgs_table=[0.4, 0.5])
+    mos.update(densities=[1.0, 2.0], kp_table=[1e-4, 2e-4], vgs_table=[0.4, 0.5], cv_vgs=[0.0, 1.2], cv_vds=[0.0],
+               c_drain=[[1e-9], [2e-9]], c_gate=[[1e-9], [2e-9]])
     varactor = {"l_um": 0.5, "w_um": 10.0, "fingers": 2, "vtune": [0.0, 1.2], "node": [0.0],
                 "sheet_channel": 1.0, "sheet_channel_rf": 2.0, "c_area": [[1e-3], [2e-3]]}
     return {**corner, "nmos": mos, "pmos": dict(mos), "nmos_mirror": dict(mos), "varactor": varactor}
@@ -337,7 +338,7 @@ def drop_first(pattern):
 @pytest.mark.parametrize("edit,message", [
     (drop_first(r"^kp = .*\n"), r"corner tt_27\.nmos: missing key 'kp'"),
     (lambda text: re.sub(r"^gamma = .*$", "gamma = nan", text, count=1, flags=re.M), r"corner tt_27\.nmos\.gamma: nan is not a finite number"),
-    (drop_first(r"^  \[.*\],\n"), r"corner tt_27\.varactor\.c_area: is not a 13 x 25"),
+    (lambda text: text.replace("c_area = [\n  [", "c_area = [\n  [0.0], [", 1), r"corner tt_27\.varactor\.c_area: is not a 13 x 25"),
     (lambda text: re.sub(r"^vth = ", "vt0 = 0.3\nvth = ", text, count=1, flags=re.M), r"corner tt_27\.nmos: unexpected key 'vt0'"),
     (lambda text: text.replace("[corner.varactor]", "[corner.varactors]", 1), r"corner\[0\]: missing key 'varactor'"),
     (lambda text: text.split("[[corner]]")[0], r"top level: missing key 'corner'"),
@@ -345,6 +346,7 @@ def drop_first(pattern):
     (lambda text: re.sub(r"^kp_table = \[[^,]*, ", "kp_table = [", text, count=1, flags=re.M),
      r"corner tt_27\.nmos: densities, kp_table, vgs_table differ in length"),
     (lambda text: text.replace("densities = [0.5, 1.0,", "densities = [1.0, 0.5,", 1), r"corner tt_27\.nmos\.densities: does not rise"),
+    (lambda text: text.replace("cv_vds = [0.0, ", "cv_vds = [", 1), r"corner tt_27\.nmos\.c_drain: is not a 13 x 6"),
 ])
 def test_broken_fixture_fails(tmp_path, edit, message):
     path = broken_copy(tmp_path, edit)
@@ -397,7 +399,7 @@ VTH = {"nmos": (0.2, 0.6), "pmos": (0.2, 0.6), "nmos_mirror": (0.1, 0.6)}
 def test_mos_values_in_band(corners, entry):
     for corner in corners.values():
         mos = getattr(corner, entry)
-        assert (mos.l_um, mos.w_um, mos.fingers, mos.density_ua_um) == ({"nmos_mirror": 0.5}.get(entry, 0.13), 10.0, 2, 5.0)
+        assert (mos.l_um, mos.w_um, mos.fingers, mos.density_ua_um) == ({"nmos_mirror": 0.5}.get(entry, 0.13), 80.0, 16, 5.0)
         for name, (low, high) in {**BANDS, "vth": VTH[entry]}.items():
             value = getattr(mos, name.replace("lambda", "lambda_"))
             assert low < value < high, f"{corner.name} {entry} {name} = {value}"
@@ -406,6 +408,15 @@ def test_mos_values_in_band(corners, entry):
         assert all(BANDS["kp"][0] < value < BANDS["kp"][1] for value in mos.kp_table), corner.name
         assert all(low < high for low, high in zip(mos.vgs_table, mos.vgs_table[1:])), corner.name
         assert mos.vgs_table[3] == pytest.approx(mos.vgs, abs=2e-3)
+        assert mos.c_drain.shape == mos.c_gate.shape == (13, 7)
+        top = 6e-9 * mos.l_um / 0.13
+        assert np.all((mos.c_drain > 0.3e-9) & (mos.c_drain < top)), corner.name
+        assert np.all((mos.c_gate > 0.3e-9) & (mos.c_gate < top)), corner.name
+
+        # at the reference bias the grid holds the four single capacitances it is made of
+        vgs = int(round(mos.vgs * 10))
+        assert mos.c_drain[vgs, 3] == pytest.approx(mos.c_dd + mos.c_dg, rel=0.15)
+        assert mos.c_gate[vgs, 3] == pytest.approx(mos.c_gg + mos.c_gd, rel=0.15)
 
 
 def test_varactor_values_in_band(corners):
@@ -443,7 +454,7 @@ def test_ngspice_error_fails(tmp_path):
 @pytest.mark.slow
 def test_reference_density_out_of_reach_fails(tmp_path):
     library, environment = kit_folder(tmp_path)
-    deck = fit.mos_deck(fit.DEVICES[0], TT_27, library).replace("when id=5e-05", "when id=0.05")
+    deck = fit.mos_deck(fit.DEVICES[0], TT_27, library).replace(f"when id={fit.spice(fit.reference_current())}", "when id=0.05")
     with pytest.raises(FitError, match="meas dc vref .* failed"):
         fit.run_deck(tmp_path, "nmos", deck, environment)
 

@@ -17,7 +17,8 @@ def mos(**changes):
     values = dict(
         l_um=0.13, w_um=10.0, fingers=2, density_ua_um=5.0, kp=1e-4, kp_error=0.0, vth=0.35, vgs=0.45,
         densities=(1.0, 10.0), kp_table=(1e-4, 1e-4), vgs_table=(0.40, 0.50), lambda_=0.0, e_sat=7e5, gamma=1.2,
-        flicker_1mhz=5.0, c_ox=0.013, c_gg=0.0, c_gd=0.0, c_dg=0.0, c_dd=0.0)
+        flicker_1mhz=5.0, c_ox=0.013, c_gg=0.0, c_gd=0.0, c_dg=0.0, c_dd=0.0, cv_vgs=(0.0, 1.2), cv_vds=(0.0, 1.2),
+        c_drain=np.zeros((2, 2)), c_gate=np.zeros((2, 2)))
     values.update(changes)
     return fixture.Mos(**values)
 
@@ -148,6 +149,38 @@ def test_small_signal_tank_takes_the_varactor_at_the_operating_point():
     small = vco.tank(DESIGN, fit, point, 0.6, swing=False)
     assert small.c_varactor == pytest.approx(vco.varactor_capacitance(fit.varactor, DESIGN, 0.6, point.common_mode, 0.0))
     assert abs(large.c_varactor - small.c_varactor) > 0.01 * small.c_varactor
+
+
+# pair capacitance over the swing
+
+def test_pair_capacitance_at_the_operating_point_by_hand():
+    # c_drain rises with Vgs and c_gate with Vds by 1 nF/m per volt, so at rest the NMOS pair adds
+    # 60 um x 1 nF/m x (Vgs + Vds) to the node and the PMOS pair 160 um x 1 nF/m x (Vsg + Vsd)
+    ramp = np.array([[0.0, 0.0], [1.2e-9, 1.2e-9]])
+    device = mos(c_drain=ramp, c_gate=ramp.T.copy())
+    fit = corner(nmos=device, pmos=device)
+    point = vco.bias(DESIGN, fit)
+    rest_n = point.common_mode - point.v_tail
+    rest_p = 1.2 - point.common_mode
+    expected = 60e-6 * 1e-9 * 2 * rest_n + 160e-6 * 1e-9 * 2 * rest_p
+    assert vco.device_capacitance(DESIGN, fit, point, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_pair_capacitance_linear_in_bias_ignores_the_swing():
+    ramp = np.array([[0.0, 0.0], [1.2, 1.2]]) * 1e-9
+    device = mos(c_drain=ramp, c_gate=ramp.T.copy())
+    fit = corner(nmos=device, pmos=device)
+    point = vco.bias(DESIGN, fit)
+    rest = vco.device_capacitance(DESIGN, fit, point, 0.0)
+    assert vco.device_capacitance(DESIGN, fit, point, 0.2) == pytest.approx(rest, rel=1e-9)
+
+
+def test_pair_capacitance_held_at_the_grid_edges():
+    grid = np.array([[1.0, 2.0], [3.0, 4.0]]) * 1e-9
+    rows = columns = (0.0, 1.2)
+    assert vco._bilinear(grid, rows, columns, -0.5, 2.0) == pytest.approx(2.0e-9)
+    assert vco._bilinear(grid, rows, columns, 0.6, 0.6) == pytest.approx(2.5e-9)
+    assert vco._bilinear(grid, rows, columns, 1.5, -1.0) == pytest.approx(3.0e-9)
 
 
 # whole point

@@ -18,8 +18,8 @@ KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
 BOLTZMANN = 1.380649e-23
 
-WIDTH_UM = 10.0
-FINGERS = 2
+WIDTH_UM = 80.0
+FINGERS = 16
 VDS = 0.6
 DENSITY_UA_UM = 5.0
 FIT_LOW_UA_UM = 1.0
@@ -54,6 +54,8 @@ VARACTOR_CELL = "sg13_lv_pmos"
 VARACTOR_L_UM = 0.5
 VTUNE = tuple(k / 10 for k in range(13))
 NODE = tuple(k / 20 for k in range(25))
+CV_VGS = tuple(k / 10 for k in range(13))
+CV_VDS = tuple(k / 5 for k in range(7))
 SHEET_VTUNE = 0.0
 SHEET_NODE = 0.7
 
@@ -231,6 +233,58 @@ alter vd dc = 0
 ac lin 1 {spice(F_CAP)} {spice(F_CAP)}
 let cap_ox = -imag(i(vg))/{two_pi_f}
 print cap_ox
+.endc
+.end
+"""
+
+
+# In differential drive the gate of a cross-coupled device moves against its drain, so the drain node sees
+# C_dd + C_dg and the gate node C_gg + C_gd. Both sums are taken at each point of a Vgs by Vds grid.
+def cv_deck(device, corner, library):
+    s = device.sign
+    size = len(CV_VGS) * len(CV_VDS)
+    two_pi_f = f"(2*pi*{spice(F_CAP)})"
+    return header(f"{device.name} capacitance grid", corner, library) + f"""
+Vg g 0 dc 0 ac 0
+Vd supply 0 dc 0 ac 0
+Vsense supply d dc 0
+XM d g 0 0 {device.cell} w={spice(WIDTH_UM)}u l={spice(device.l_um)}u ng={FINGERS}
+
+.control
+set num_threads=1
+set numdgt=12
+
+setplot const
+let cdrain = vector({size})
+let cgate = vector({size})
+let point = 0
+foreach vg {' '.join(spice(s * value) for value in CV_VGS)}
+  alter vg dc = $vg
+  foreach vd {' '.join(spice(s * value) for value in CV_VDS)}
+    alter vd dc = $vd
+    alter @vg[acmag] = 1
+    alter @vd[acmag] = 0
+    ac lin 1 {spice(F_CAP)} {spice(F_CAP)}
+    let const.cdrain[const.point] = -imag(i(vsense))/{two_pi_f}
+    let const.cgate[const.point] = -imag(i(vg))/{two_pi_f}
+    destroy $curplot
+    setplot const
+    alter @vg[acmag] = 0
+    alter @vd[acmag] = 1
+    ac lin 1 {spice(F_CAP)} {spice(F_CAP)}
+    let const.cdrain[const.point] = const.cdrain[const.point] + imag(i(vsense))/{two_pi_f}
+    let const.cgate[const.point] = const.cgate[const.point] + imag(i(vg))/{two_pi_f}
+    destroy $curplot
+    setplot const
+    let point = point + 1
+  end
+end
+setplot new
+let index = vector({size})
+let drain_grid = const.cdrain
+let gate_grid = const.cgate
+wrdata {device.name}_cv_drain.txt drain_grid
+wrdata {device.name}_cv_gate.txt gate_grid
 .endc
 .end
 """
@@ -546,8 +600,25 @@ def fit_mos(device, corner, folder, library, environment):
         "c_dd": cap_dd / width,
     }
     require_physical(where, fitted)
-    entry = {"l_um": device.l_um, "w_um": WIDTH_UM, "fingers": FINGERS, "density_ua_um": DENSITY_UA_UM, **fitted}
+    grid = fit_cv(device, corner, folder, library, environment)
+    entry = {"l_um": device.l_um, "w_um": WIDTH_UM, "fingers": FINGERS, "density_ua_um": DENSITY_UA_UM, **fitted,
+             **grid}
     return {key: entry[key] for key in MOS_KEYS}
+
+
+def fit_cv(device, corner, folder, library, environment):
+    run_deck(folder, f"{device.name}_cv", cv_deck(device, corner, library), environment)
+    size = len(CV_VGS) * len(CV_VDS)
+    width = WIDTH_UM * 1e-6
+    tables = {}
+    for side in ("drain", "gate"):
+        _, grid = read_columns(folder / f"{device.name}_cv_{side}.txt", size)
+        tables[f"c_{side}"] = [[grid[row * len(CV_VDS) + column] / width for column in range(len(CV_VDS))]
+                               for row in range(len(CV_VGS))]
+        for row, vgs in zip(tables[f"c_{side}"], CV_VGS):
+            for value, vds in zip(row, CV_VDS):
+                require_physical(f"{corner['name']} {device.name}", {f"c_{side} at {vgs:g}, {vds:g} V": value})
+    return {"cv_vgs": list(CV_VGS), "cv_vds": list(CV_VDS), **tables}
 
 
 def fit_varactor(corner, folder, library, environment):

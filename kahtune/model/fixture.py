@@ -34,6 +34,10 @@ class Mos:
     c_gd: float
     c_dg: float
     c_dd: float
+    cv_vgs: tuple
+    cv_vds: tuple
+    c_drain: np.ndarray
+    c_gate: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -70,6 +74,8 @@ VARACTOR_KEYS = tuple(key(field) for field in fields(Varactor))
 CORNER_KEYS = tuple(key(field) for field in fields(Corner))
 FIT_KEYS = ("generator", "limits")
 TABLES = ("densities", "kp_table", "vgs_table")
+GRID_AXES = ("cv_vgs", "cv_vds")
+GRIDS = ("c_drain", "c_gate")
 
 
 class _Reader:
@@ -110,6 +116,14 @@ class _Reader:
             self.fail(where, "is not a list of numbers")
         return tuple(self.number(item, f"{where}[{index}]") for index, item in enumerate(value))
 
+    def grid(self, rows, where, first, second, axes):
+        shape = (len(first), len(second))
+        if not isinstance(rows, list) or len(rows) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in rows):
+            self.fail(where, f"is not a {shape[0]} x {shape[1]} list of lists ({axes})")
+        array = np.array([self.numbers(row, f"{where}[{index}]") for index, row in enumerate(rows)])
+        array.setflags(write=False)
+        return array
+
     def mos(self, value, where):
         entry = self.table(value, where, MOS_KEYS)
         values = {}
@@ -117,10 +131,14 @@ class _Reader:
             name = key(field)
             if name == "fingers":
                 values[field.name] = self.count(entry[name], f"{where}.{name}")
-            elif name in TABLES:
+            elif name in TABLES or name in GRID_AXES:
                 values[field.name] = self.numbers(entry[name], f"{where}.{name}")
+            elif name in GRIDS:
+                continue
             else:
                 values[field.name] = self.number(entry[name], f"{where}.{name}")
+        for name in GRIDS:
+            values[name] = self.grid(entry[name], f"{where}.{name}", values["cv_vgs"], values["cv_vds"], "Vgs by Vds")
         lengths = {len(values[name]) for name in TABLES}
         if len(lengths) != 1:
             self.fail(where, f"{', '.join(TABLES)} differ in length")
@@ -133,12 +151,7 @@ class _Reader:
         vtune = self.numbers(entry["vtune"], f"{where}.vtune")
         node = self.numbers(entry["node"], f"{where}.node")
 
-        rows = entry["c_area"]
-        shape = (len(vtune), len(node))
-        if not isinstance(rows, list) or len(rows) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in rows):
-            self.fail(f"{where}.c_area", f"is not a {shape[0]} x {shape[1]} list of lists (vtune by node)")
-        c_area = np.array([self.numbers(row, f"{where}.c_area[{index}]") for index, row in enumerate(rows)])
-        c_area.setflags(write=False)
+        c_area = self.grid(entry["c_area"], f"{where}.c_area", vtune, node, "vtune by node")
 
         return Varactor(
             l_um=self.number(entry["l_um"], f"{where}.l_um"),

@@ -113,12 +113,36 @@ def varactor_capacitance(fit, core, vtune, common_mode, swing):
     return float(area * np.sum(c_area * weight) / np.sum(weight))
 
 
-def device_capacitance(core, corner):
-    """Capacitance of the two pairs at one tank node in differential drive, one drain and one gate per pair."""
-    total = 0.0
-    for mos, fit in ((core.pair_n, corner.nmos), (core.pair_p, corner.pmos)):
-        total += mos.w * 1e-6 * (fit.c_dd + fit.c_dg + fit.c_gg + fit.c_gd)
-    return total
+def _bilinear(grid, rows, columns, row, column):
+    """grid[rows, columns] at the points (row, column), held at its edges."""
+    rows, columns = np.asarray(rows), np.asarray(columns)
+    row = np.clip(row, rows[0], rows[-1])
+    column = np.clip(column, columns[0], columns[-1])
+    i = np.clip(np.searchsorted(rows, row, side="right") - 1, 0, len(rows) - 2)
+    j = np.clip(np.searchsorted(columns, column, side="right") - 1, 0, len(columns) - 2)
+    u = (row - rows[i]) / (rows[i + 1] - rows[i])
+    v = (column - columns[j]) / (columns[j + 1] - columns[j])
+    return ((1 - u) * (1 - v) * grid[i, j] + u * (1 - v) * grid[i + 1, j]
+            + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
+
+
+def device_capacitance(core, corner, operating, swing):
+    """Capacitance of the two pairs at one tank node at the fundamental, over one cycle of the swing.
+
+    The node holds the drain of one device and the gate of the other in each pair, and its partner node
+    moves the other way, so the drain side counts C_dd + C_dg and the gate side C_gg + C_gd."""
+    theta = (np.arange(PHASES) + 0.5) * 2 * np.pi / PHASES
+    node = operating.common_mode + swing * np.sin(theta)
+    other = operating.common_mode - swing * np.sin(theta)
+    n, p = corner.nmos, corner.pmos
+    low, high = operating.v_tail, corner.vdd
+    nmos = (_bilinear(n.c_drain, n.cv_vgs, n.cv_vds, other - low, node - low)
+            + _bilinear(n.c_gate, n.cv_vgs, n.cv_vds, node - low, other - low))
+    pmos = (_bilinear(p.c_drain, p.cv_vgs, p.cv_vds, high - other, high - node)
+            + _bilinear(p.c_gate, p.cv_vgs, p.cv_vds, high - node, high - other))
+    total = core.pair_n.w * 1e-6 * nmos + core.pair_p.w * 1e-6 * pmos
+    weight = np.cos(theta) ** 2
+    return float(np.sum(total * weight) / np.sum(weight))
 
 
 def inductor_side(core, temp, freq):
@@ -137,13 +161,13 @@ def tank(core, corner, operating, vtune, swing=True):
     """Resonance, conductance and amplitude of the loaded tank, solved with the swing that eq. 20 gives.
 
     With swing false the varactor is taken at the operating point, as the small-signal loop gain sees it."""
-    c_devices = device_capacitance(core, corner)
     varactor = core.varactor
     amplitude = operating.v_limit
     frequency = F_DESIGN
     for _ in range(ITERATIONS):
-        c_varactor = varactor_capacitance(corner.varactor, core, vtune, operating.common_mode,
-                                          amplitude / 2 if swing else 0.0)
+        node_swing = amplitude / 2 if swing else 0.0
+        c_varactor = varactor_capacitance(corner.varactor, core, vtune, operating.common_mode, node_swing)
+        c_devices = device_capacitance(core, corner, operating, node_swing)
         l_diff, c_inductor, g_inductor = inductor_side(core, corner.temp, frequency)
         c_side = c_varactor + c_devices + c_inductor
         new_frequency = 1 / (2 * np.pi * np.sqrt(l_diff * c_side / 2))
