@@ -26,8 +26,10 @@ fit-fresh:
 fit: fit-fresh
 	cp build/fit/sg13g2_lv_fit.toml models/sg13g2_lv_fit.toml
 
-agreement:
+# the agreement report is committed beside doc/model.rst
+agreement: schematic
 	$(PY) -m kahtune.model.compare
+	cp build/model/agreement.txt doc/model_agreement.txt
 
 layout:
 	$(PY) -m kahtune.layout.vco_core
