@@ -26,10 +26,13 @@ fit-fresh:
 fit: fit-fresh
 	cp build/fit/sg13g2_lv_fit.toml models/sg13g2_lv_fit.toml
 
-# the agreement report is committed beside doc/model.rst
+# the agreement report is committed beside doc/model.rst, and the target still fails while a figure
+# lies beyond what the sizing can absorb
 agreement: schematic
-	$(PY) -m kahtune.model.compare
-	cp build/model/agreement.txt doc/model_agreement.txt
+	rm -f build/model/agreement.txt
+	$(PY) -m kahtune.model.compare; status=$$?; \
+	if [ -f build/model/agreement.txt ]; then cp build/model/agreement.txt doc/model_agreement.txt; fi; \
+	exit $$status
 
 layout:
 	$(PY) -m kahtune.layout.vco_core
