@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from kahtune.model import compare
@@ -74,3 +76,43 @@ def test_loop_gain_config_fails_without_the_signoff_configuration(tmp_path, monk
     monkeypatch.setattr(compare, "CONFIG", tmp_path / "missing.toml")
     with pytest.raises(CompareError):
         compare.loop_gain_config(tmp_path)
+
+
+REPORT = Path(__file__).resolve().parents[1] / "doc" / "model_agreement.txt"
+
+
+def test_verdicts_read_the_summary():
+    text = "\n".join([
+        "figure         worst error  where          absorbed  verdict",
+        "f_low                +2.2%  ss_0                 3%  within",
+        "f_high               +7.1%  ff_85                3%  BEYOND",
+        "amplitude           -30.1%  ss_85, 0 V          20%  BEYOND",
+        "i_core               -6.9%  ss_85, 0 V          20%  within",
+        "loop_gain           +14.4%  ss_0, 0 V           30%  within",
+        "g_active             +9.7%  ss_0, 0 V             -  part of loop_gain",
+        "",
+    ])
+    assert compare.verdicts(text) == {"f_low": "within", "f_high": "BEYOND", "amplitude": "BEYOND",
+                                      "i_core": "within", "loop_gain": "within"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("no summary here", "no summary"),
+    ("figure worst error where absorbed verdict\nf_low +2.2% ss_0 3% maybe\n", "cannot read"),
+    ("figure worst error where absorbed verdict\nf_low +2.2% ss_0 3% within\n\n", "no verdict for f_high"),
+])
+def test_verdicts_refuse_a_garbled_report(text, message):
+    with pytest.raises(CompareError, match=message):
+        compare.verdicts(text)
+
+
+def test_committed_report_is_complete():
+    text = REPORT.read_text()
+    assert text.startswith("Equation model against the schematic in ngspice, made by python -m kahtune.model.compare")
+    assert set(compare.verdicts(text)) >= set(ABSORBED)
+
+
+@pytest.mark.xfail(strict=True, reason="kahtune:miss:model_f_high and kahtune:miss:model_amplitude: the model "
+                   "reads f_high up to 7.1% high and the amplitude up to 30.1% low against the schematic")
+def test_committed_report_within_what_the_sizing_absorbs():
+    assert all(verdict == "within" for verdict in compare.verdicts(REPORT.read_text()).values())

@@ -165,6 +165,28 @@ def report(found, model, corners, run):
     return "\n".join(lines) + "\n"
 
 
+def verdicts(text):
+    """{figure: verdict} from the summary of a written report; a report without one fails."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split()[:3] == ["figure", "worst", "error"])
+    except StopIteration:
+        raise CompareError("the report has no summary of worst errors") from None
+    found = {}
+    for line in lines[start + 1:]:
+        if not line.strip():
+            break
+        words = line.split()
+        if words[-1] in ("within", "BEYOND"):
+            found[words[0]] = words[-1]
+        elif words[-3:] != ["part", "of", "loop_gain"]:
+            raise CompareError(f"cannot read the summary line: {line.strip()}")
+    lost = [name for name in ABSORBED if name not in found]
+    if lost:
+        raise CompareError(f"the summary has no verdict for {', '.join(lost)}")
+    return found
+
+
 def run_name():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()

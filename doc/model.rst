@@ -1,0 +1,99 @@
+Equation model
+==============
+
+The sizing's first stage is the equation model of "Optimizing LC VCO Performances Through a Heuristic", section 4.2, written as numpy functions in ``kahtune/model/equations.py`` and applied to the core in ``kahtune/model/vco.py``. Its device constants are fitted to the kit by ``make fit`` and its inductor is the project's own lumped model (``doc/inductor.rst``), not the paper's tables. The model is held against the schematic in ngspice by ``make agreement``, and the agreement, with the errors that the sizing must allow for, is given below.
+
+Equations
+---------
+
+Every conductance and capacitance of eq. 12 to 16 is a parallel figure of one side of the tank, so the tank conductance and capacitance of eq. 12 and 17 are differential, L_tank is the whole spiral between outp and outn, and V_tank is the differential peak amplitude. The spiral's pi-model gives each side half its series L and R and one substrate branch, which eq. 8 and 9 turn into a parallel pair.
+
+================  ===========================================================================
+Equation          Use
+================  ===========================================================================
+1                 varactor series resistance, read per finger (see below)
+2, 3, 6, 19       current, amplitude and diameter margins
+4                 band coverage as two margins in Hz
+8, 9, 14          parallel conductance and capacitance of the spiral at the resonance
+10, 11, 12        start-up margin with alpha_min = 2, g_active and g_tank
+13, 16, 17, 18    widths and capacitances of the paper's forward sizing
+15                varactor conductance
+20                tank amplitude, clamped at the supply-limited swing
+21, 22, 23        phase noise at 1 MHz, with one gamma for each device type
+24                figure of merit, positive as in the paper's Table 7
+================  ===========================================================================
+
+Three readings differ from the printed text. Eq. 1 is taken per finger, R_sv = (R_channel l / W_f + R_poly W_f / l) / (12 N_g) with W_f = W_v / N_g, because the printed poly term is not in ohms and the printed channel term makes N_g fingers of one size cut R_sv by N_g squared. Eq. 24 as printed gives -184.1 for the paper's own example, so its sign is flipped. The clamp of eq. 20 is the supply less the tail's saturation voltage, because the tank cannot swing lower than the tail holds its current.
+
+The model evaluates one design at one corner and tuning voltage:
+
+=============  ==================================================================================
+Figure         How
+=============  ==================================================================================
+bias           tail current from the mirror ratio, corrected by the mirror's output conductance for the tail's drain voltage; common mode and tail voltage from the pairs' fitted Vgs at their current density
+frequency      1 / (2 pi sqrt(L_tank C_tank)), with the varactor's C-V and the pairs' capacitance averaged over one cycle of the swing (weighted by cos^2 of the phase, as the fundamental sees them)
+amplitude      eq. 20 at that frequency, solved together with it
+core current   tail current plus the 100 uA reference
+loop gain      eq. 11 over eq. 12, with the varactor and the pairs at the operating point and g_tank at the small-signal resonance
+phase noise    eq. 21 at the large-signal frequency and amplitude
+fom            eq. 24 with the supply power
+=============  ==================================================================================
+
+Eq. 11 uses mu Cox at the pairs' own current density rather than one constant, because the square law does not hold at the densities where the pairs run. A single mu Cox fitted over 1 to 20 uA/um misses gm by up to 96% at the ends of that range (``kp_error`` in the fixture).
+
+Device fit
+----------
+
+``make fit`` runs ``python -m kahtune.model.fit``, which simulates single devices with the kit's models at the seven corners of ``signoff/vco.limits.toml`` and writes ``models/sg13g2_lv_fit.toml``. The devices are drawn as the core draws them, 80 um in 16 fingers of 5 um, so that the share of the diffusion at the finger ends matches the layout. The fit takes about 5 s on two cores.
+
+============  =============  =====================================================================
+Entry         Device         Fitted
+============  =============  =====================================================================
+nmos, pmos    L = 0.13 um    mu Cox and Vgs from 0.5 to 50 uA/um, lambda, E_sat from g_d0 at Vds = 0, gamma from the white drain noise at 2 GHz, the 1 MHz flicker ratio, C_ox, and the drain-side and gate-side capacitances over a Vgs by Vds grid
+nmos_mirror   L = 0.5 um     the same, for the tail and the diode
+varactor      L = 0.5 um     C-V per gate area over Vtune and the tank node, with the gate on vtune and the body on vdd, and the channel sheet of eq. 1
+============  =============  =====================================================================
+
+The fixture is rebuilt in every CI run into ``build/fit/`` and signoff's ``rebuilt`` check requires it to equal the committed file byte for byte. Its numbers are written to five digits for that reason. The loader in ``kahtune/model/fixture.py`` is its only reader and refuses a missing, garbled or incomplete file. The nmos C_ox at tt_27 is 2% under 3.9 eps0 / t_ox with the gate oxide thickness of the SG13G2 Process Specification (2.45 nm, layer thicknesses), which ``tests/test_fit.py`` checks within 30%. gamma has no second calculation and is only held to a plausible band.
+
+Agreement with ngspice
+----------------------
+
+``make agreement`` evaluates the committed design point with the model and runs the schematic at tt_27, ss_0, ss_85 and ff_85 through ``signoff sim --schematic``: the tune bench for the band ends, the osc bench at Vtune 0, 0.6 and 1.2 V, and ``benches/model/loop_gain.sp`` at Vtune 0 and 1.2 V. The loop-gain deck reads g_active from the pairs' gm at the operating point (it names the devices, so it runs on the schematic only) and g_tank as the net differential conductance at the bias-on resonance plus g_active. The figures below come from the run at commit 994a7ab on 2026-12-25 at 01:37 UTC, whose whole report is ``doc/model_agreement.txt``. The error is (model - ngspice) / ngspice.
+
+==============  ===========  =================  ========  =======
+Figure          Worst error  Where              Bound     Verdict
+==============  ===========  =================  ========  =======
+f_low           +2.2%        ss_0               3%        within
+f_high          +7.1%        ff_85              3%        beyond
+amplitude       -30.1%       ss_85, Vtune 0     20%       beyond
+core current    -6.9%        ss_85, Vtune 0     20%       within
+loop gain       +14.4%       ss_0, Vtune 0      30%       within
+==============  ===========  =================  ========  =======
+
+The bound is the error that the sizing's screen can take up by relaxing its rows. It was set before the model was run and is not moved. Its parts agree more closely: the small-signal resonance within 0.8%, g_active within 9.7%, g_tank within 9.4% and the tank's common mode within 1.4% at every corner. The tail's voltage at the operating point reads 11 to 16% high except at ss_0.
+
+The top of the band is read 4.5 to 7.1% high at every corner. At Vtune 1.2 V the varactor is depleted and the pairs hold three quarters of the tank's capacitance, and in the schematic that capacitance grows by about 22% from the operating point to full swing, while the model's average of the small-signal grid over the swing grows by about 5%. Two runs located it, both plain ngspice at tt_27 on copies of the schematic on 2026-12-25. With the varactors taken out the core oscillated at 3.085 GHz against a small-signal resonance of 3.406 GHz. With 100 pF from the tail to ground the frequency at Vtune 1.2 V moved from 2.775 to 2.752 GHz only, so the tail's motion at twice the frequency is not the cause. Until the large-signal capacitance is modelled, the screen must relax tuning_high by the error of each corner, and the model reads the band's top optimistically.
+
+The amplitude is read low at every point, by 3 to 30%, most at Vtune 0 where the tank is current-limited. Eq. 20 takes the tail current as a square wave in the tank, whose fundamental is 4/pi of it. The schematic reaches more than that at the same current, and the cause was not isolated here. The model is pessimistic, so the screen rejects points that meet the row unless it relaxes the row by the error of each corner.
+
+The two misses stay in ``signoff/pending`` as ``kahtune:miss:model_f_high`` and ``kahtune:miss:model_amplitude``, and ``tests/test_model_compare.py`` holds the committed report to them as expected failures.
+
+Eq. 21 reads -109.15 to -113.60 dBc/Hz at the committed point, worst at ss_85 and Vtune 1.2 V, which lies above the -110 dBc/Hz row. It uses the model's amplitude, which is 15% low there, and it has no ngspice counterpart until the impulse-sensitivity bench exists.
+
+The varactor's card
+-------------------
+
+The default sg13_lv_pmos (rfmode=0) is a quasi-static card with no gate or channel resistance, so the schematic and the extracted netlist see an almost lossless varactor. At the first point's varactor (164 um in 32 fingers of 0.5 um, Vtune 0, node 0.7 V, tt_27) an AC run of the one device in plain ngspice on 2026-12-25 showed 0.0075 ohm in series, while the kit's rf card (rfmode=1) showed 33 to 41 ohm from 1 to 3 GHz, with the capacitance falling from 1.08 to 0.79 pF as the channel's distributed resistance takes over. Through eq. 1 the rf card's loss is a channel sheet of 32 to 46 kohm/sq with 2 fingers of 5 um (the fixture of commit 4def7cf) and 79 to 97 kohm/sq with 16 (the committed fixture), which is the order of 1 / (mu Cox Vov) for a PMOS at 0.3 V of overdrive. The rf card's loss therefore does not scale with the finger count as eq. 1 does. The fixture records both sheets (``sheet_channel`` and ``sheet_channel_rf``), and the model uses the first, because it is held to the netlists that sign-off simulates.
+
+With rfmode=1 on both varactors the first point's schematic swings far less. The run was ``signoff sim build/rf/vco_rf.toml osc --schematic --samples 0 --corner tt_27,ss_85,ff_85 --at vtune=0,0.6,1.2`` at 01:35 UTC on 2026-12-25, where the configuration is a copy of ``signoff/vco.toml`` naming a copy of ``cells/vco_core.spice`` with ``rfmode=1`` on XMV1 and XMV2.
+
+======  ==============  ================  ================
+Corner  Vtune 0         Vtune 0.6 V       Vtune 1.2 V
+======  ==============  ================  ================
+tt_27   0.266 V         0.731 V           0.985 V
+ss_85   0.218 V         0.732 V           0.948 V
+ff_85   0.265 V         0.537 V           0.896 V
+======  ==============  ================  ================
+
+The amplitude row (at least 0.6 V) fails at Vtune 0 at all three corners with that card. Which card the signed-off netlists must carry is open and stands in ``signoff/pending`` as ``kahtune:miss:varactor_card``, held by an expected failure in ``tests/test_varactor_card.py``. The channel's RC product grows with the square of the varactor's length, so a shorter varactor is the sizing's answer once the card is settled.

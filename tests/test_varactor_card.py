@@ -1,0 +1,37 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kahtune.model.compare import figure
+from kahtune.size.evaluate import parse, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = Path("build/varactor_card")
+
+
+def rf_copy():
+    """The committed schematic with the kit's rf card on both varactors, and a configuration naming it."""
+    (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
+    schematic = (ROOT / "cells/vco_core.spice").read_text()
+    changed, count = re.subn(r"^(XMV[12] .*)$", r"\1 rfmode=1", schematic, flags=re.M)
+    assert count == 2
+    (ROOT / RUNS / "vco_core.spice").write_text(changed)
+
+    config = (ROOT / "signoff/vco.toml").read_text().split("[[rebuilt]]")[0]
+    config = config.replace('name = "vco"', 'name = "vco_rf"', 1)
+    config = config.replace('schematic = "cells/{cell}.spice"', f'schematic = "{RUNS.as_posix()}/{{cell}}.spice"', 1)
+    assert f"{RUNS.as_posix()}/{{cell}}.spice" in config
+    path = RUNS / "vco_rf.toml"
+    (ROOT / path).write_text(config)
+    return path
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="kahtune:miss:varactor_card: with the rf card the first point swings about 0.27 V at "
+                          "tt_27, Vtune 0, against the 0.6 V amplitude row")
+def test_amplitude_row_holds_with_the_rf_varactor_card(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = simulate(rf_copy(), "osc", ["tt_27"], RUNS / "osc", at="vtune=0", schematic=True)
+    assert figure(parse(text), "osc", "tt_27", "amp_diff_v", 0.0) >= 0.6
