@@ -116,3 +116,25 @@ def test_committed_report_is_complete():
                    "reads f_high up to 7.1% high and the amplitude up to 30.1% low against the schematic")
 def test_committed_report_within_what_the_sizing_absorbs():
     assert all(verdict == "within" for verdict in compare.verdicts(REPORT.read_text()).values())
+
+
+@pytest.mark.parametrize("option, path, message", [
+    ("--design", "no/such/design.toml", "not found"),
+    ("--fixture", "no/such/fit.toml", "no such file"),
+])
+def test_missing_input_fails_before_any_run(tmp_path, capsys, option, path, message):
+    assert compare.main([option, path, "--out", str(tmp_path)]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "agreement.txt").exists()
+
+
+def test_garbled_design_fails(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text("[pair_n\nw_um = 60")
+    assert compare.main(["--design", str(design), "--out", str(tmp_path)]) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+
+
+def test_unfitted_corner_fails(tmp_path, capsys):
+    assert compare.main(["--corners", "tt_27,nokit_27", "--out", str(tmp_path)]) == 2
+    assert "no corner nokit_27" in capsys.readouterr().err
