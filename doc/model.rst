@@ -44,7 +44,7 @@ Eq. 11 uses mu Cox at the pairs' own current density rather than one constant, b
 Device fit
 ----------
 
-``make fit`` runs ``python -m kahtune.model.fit``, which simulates single devices with the kit's models at the seven corners of ``signoff/vco.limits.toml`` and writes ``models/sg13g2_lv_fit.toml``. The devices are drawn as the core draws them, 80 um in 16 fingers of 5 um, so that the share of the diffusion at the finger ends matches the layout. The fit took 7.8 s on two cores in the CI run at commit 994a7ab (``doc/timing.rst``).
+``make fit`` runs ``python -m kahtune.model.fit``, which simulates single devices with the kit's models at the seven corners of ``signoff/vco.limits.toml`` and writes ``models/sg13g2_lv_fit.toml``. The devices are drawn as the core draws them, 80 um in 16 fingers of 5 um, so that the share of the diffusion at the finger ends matches the layout. The fit took 6.5 s on two cores in the CI run at commit 1dec906 (``doc/timing.rst``).
 
 ============  =============  =====================================================================
 Entry         Device         Fitted
