@@ -40,6 +40,6 @@ One osc transient of the extracted netlist (50 ns at a 2.5 ps maximum step, tt_2
 Budget
 ------
 
-The equation model's step added the device fit (``make fit-fresh``, seven corners), 156 tests and one slow expected failure. In the same kind of run at commit 1dec906 on 2026-12-25 the fit took 6.5 s, pytest 40 s and the whole of ``.ci/run`` 389 s, ending with ``SIGNOFF OPEN`` and exit status 0.
+The equation model's step added the device fit (``make fit-fresh``, seven corners) and its tests, so pytest now runs 336 tests and two expected failures. In the same kind of run at commit 1dec906 on 2026-12-25 the fit took 6.5 s, pytest 40 s and the whole of ``.ci/run`` 389 s, ending with ``SIGNOFF OPEN`` and exit status 0.
 
 Of the 60 minutes, about 7 are spent now. The start-up and phase-noise benches will add 14 loop-gain runs, 21 ISF runs of about 280 simulated ns (about 23 s each at the rate above, about 4 minutes on two cores), a second NMOS fault with its rebuild and the ISF fault. The pn bench's ``minutes`` limit will be set from one timed pn run at ss_0 on the extracted netlist when that bench exists.
