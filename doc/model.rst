@@ -73,7 +73,7 @@ loop gain       +14.4%       ss_0, Vtune 0      30%       within
 
 The bound is the error that the sizing's screen can take up by relaxing its rows. It was set before the model was run and is not moved. Its parts agree more closely: the small-signal resonance within 0.8%, g_active within 9.7%, g_tank within 9.4% and the tank's common mode within 1.4% at every corner. The tail's voltage at the operating point reads 11 to 16% high except at ss_0.
 
-The top of the band is read 4.5 to 7.1% high at every corner. At Vtune 1.2 V the varactor is depleted and the pairs hold three quarters of the tank's capacitance, and in the schematic that capacitance grows by about 22% from the operating point to full swing, while the model's average of the small-signal grid over the swing grows by about 5%. Two runs located it, both plain ngspice at tt_27 on copies of the schematic on 2026-12-25. With the varactors taken out the core oscillated at 3.085 GHz against a small-signal resonance of 3.406 GHz. With 100 pF from the tail to ground the frequency at Vtune 1.2 V moved from 2.775 to 2.752 GHz only, so the tail's motion at twice the frequency is not the cause. Until the large-signal capacitance is modelled, the screen must relax tuning_high by the error of each corner, and the model reads the band's top optimistically.
+The top of the band is read 4.5 to 7.1% high at every corner. At Vtune 1.2 V the varactor is depleted and the pairs hold three quarters of the tank's capacitance. In the oscillating schematic the tank behaves as if that capacitance grew by about 22% from the operating point to full swing, while the model's average of the small-signal grid over the swing grows by about 5%. Three runs, all plain ngspice at tt_27 on copies of the schematic on 2026-12-25, narrowed it down. With the varactors taken out the core oscillated at 3.085 GHz against a small-signal resonance of 3.406 GHz. With 100 pF from the tail to ground the frequency at Vtune 1.2 V moved from 2.775 to 2.752 GHz only, so the tail's motion at twice the frequency is not the cause. With the spiral and the varactors taken out and outp and outn driven by sinusoids of 0.55 V about 0.75 V at 2.8 GHz, the pairs drew 595 fF per side at the fundamental, against 586 fF from the model's average at the same swing and bias. The average therefore holds for a sinusoidal drive, and the difference lies in the oscillator's own waveform and the phase of the pairs' current, which eq. 4 does not carry. Until it is modelled, the screen must relax tuning_high by the error of each corner, and the model reads the band's top optimistically.
 
 The amplitude is read low at every point, by 3 to 30%, most at Vtune 0 where the tank is current-limited. Eq. 20 takes the tail current as a square wave in the tank, whose fundamental is 4/pi of it. The schematic reaches more than that at the same current, and the cause was not isolated here. The model is pessimistic, so the screen rejects points that meet the row unless it relaxes the row by the error of each corner.
 
