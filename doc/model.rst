@@ -79,7 +79,7 @@ The amplitude is read low at every point, by 3 to 30%, most at Vtune 0 where the
 
 The two misses stay in ``signoff/pending`` as ``kahtune:miss:model_f_high`` and ``kahtune:miss:model_amplitude``, and ``tests/test_model_compare.py`` holds the committed report to them as expected failures.
 
-Eq. 21 reads -109.15 to -113.60 dBc/Hz at the committed point, worst at ss_85 and Vtune 1.2 V, which lies above the -110 dBc/Hz row. It uses the model's amplitude, which is 15% low there, and it has no ngspice counterpart until the impulse-sensitivity bench exists.
+In the same run eq. 21 reads -109.15 to -113.60 dBc/Hz at the committed point, worst at ss_85 and Vtune 1.2 V, which lies above the -110 dBc/Hz row. It uses the model's amplitude, which is 15% low there, and it has no ngspice counterpart until the impulse-sensitivity bench exists.
 
 The varactor's card
 -------------------

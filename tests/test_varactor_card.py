@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kahtune.model.compare import figure
+from kahtune.model.compare import config_copy, figure
 from kahtune.size.evaluate import parse, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,16 +15,12 @@ def rf_copy():
     (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
     schematic = (ROOT / "cells/vco_core.spice").read_text()
     changed, count = re.subn(r"^(XMV[12] .*)$", r"\1 rfmode=1", schematic, flags=re.M)
-    assert count == 2
+    # a missed edit must not pass as the expected failure, so it raises something else
+    if count != 2:
+        raise RuntimeError(f"cells/vco_core.spice holds {count} varactor lines, not 2")
     (ROOT / RUNS / "vco_core.spice").write_text(changed)
-
-    config = (ROOT / "signoff/vco.toml").read_text().split("[[rebuilt]]")[0]
-    config = config.replace('name = "vco"', 'name = "vco_rf"', 1)
-    config = config.replace('schematic = "cells/{cell}.spice"', f'schematic = "{RUNS.as_posix()}/{{cell}}.spice"', 1)
-    assert f"{RUNS.as_posix()}/{{cell}}.spice" in config
-    path = RUNS / "vco_rf.toml"
-    (ROOT / path).write_text(config)
-    return path
+    return config_copy(RUNS / "vco_rf.toml", "vco_rf", {"osc": "benches/vco/osc.sp"},
+                       schematic=f"{RUNS.as_posix()}/{{cell}}.spice")
 
 
 @pytest.mark.slow

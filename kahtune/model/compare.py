@@ -9,7 +9,7 @@ from pathlib import Path
 from kahtune.layout.design import DesignError, load as load_design
 from kahtune.model import fixture, vco
 from kahtune.netlist import render
-from kahtune.size.evaluate import EvaluationError, parse, simulate
+from kahtune.size.evaluate import EvaluationError, parse, point, simulate
 
 CORNERS = ("tt_27", "ss_0", "ss_85", "ff_85")
 CONFIG = Path("signoff/vco.toml")
@@ -47,33 +47,42 @@ class Pair:
         return (self.model - self.simulated) / abs(self.simulated)
 
 
-def loop_gain_config(folder):
-    """A copy of the sign-off configuration's cells and models with the schematic loop-gain bench alone."""
+def config_copy(path, name, benches, schematic=None):
+    """A configuration with the sign-off configuration's cells and models, another name, the given
+    benches as {name: deck} and, if given, another schematic pattern."""
     try:
         config = tomllib.loads(CONFIG.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CompareError(f"cannot read {CONFIG}: {error}") from None
+    library = dict(config["library"])
+    if schematic:
+        library["schematic"] = schematic
 
     def quoted(value):
         return "[" + ", ".join(f'"{item}"' for item in value) + "]" if isinstance(value, list) else f'"{value}"'
 
-    lines = [f'include = "{config["include"]}"', 'name = "vco_model"', "", "[library]"]
-    lines += [f"{key} = {quoted(value)}" for key, value in config["library"].items()]
+    lines = [f'include = "{config["include"]}"', f'name = "{name}"', "", "[library]"]
+    lines += [f"{key} = {quoted(value)}" for key, value in library.items()]
     for cell in config["cell"]:
         lines += ["", "[[cell]]"] + [f"{key} = {quoted(value)}" for key, value in cell.items()]
     lines += ["", "[spice]"] + [f"{key} = {quoted(value)}" for key, value in config["spice"].items()]
-    lines += ["", "[[bench]]", 'name = "loopgain"', f'deck = "{LOOP_GAIN_DECK}"', ""]
-    path = folder / "loop_gain.toml"
-    path.write_text("\n".join(lines))
+    for bench, deck in benches.items():
+        lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "{deck}"']
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def loop_gain_config(folder):
+    """The sign-off configuration's cells and models with the schematic loop-gain bench alone."""
+    return config_copy(folder / "loop_gain.toml", "vco_model", {"loopgain": LOOP_GAIN_DECK})
 
 
 def figure(results, bench, corner, name, vtune=None):
     at = "" if vtune is None else f"vtune={vtune}"
-    for (bench_name, corner_name, point), figures in results.items():
-        if bench_name != bench or corner_name != corner:
-            continue
-        if vtune is not None and (not point.startswith("vtune=") or float(point.partition("=")[2]) != vtune):
+    wanted = () if vtune is None else ("vtune", float(vtune))
+    for (bench_name, corner_name, at_text), figures in results.items():
+        if bench_name != bench or corner_name != corner or (vtune is not None and point(at_text) != wanted):
             continue
         if name not in figures:
             raise CompareError(f"{bench} at {corner} {at} printed no {name}")

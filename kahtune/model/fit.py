@@ -11,12 +11,11 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kahtune.model.equations import varactor_series_resistance
+from kahtune.model.equations import BOLTZMANN, varactor_series_resistance
 from kahtune.model.fixture import CORNER_KEYS, MOS_KEYS, VARACTOR_KEYS
 
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
-BOLTZMANN = 1.380649e-23
 
 WIDTH_UM = 80.0
 FINGERS = 16

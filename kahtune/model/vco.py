@@ -188,6 +188,8 @@ def evaluate(core, corner, vtune):
     """The equation model's figures of one design at one corner and tuning voltage."""
     if core.gate_on != "vtune":
         raise ModelError("the C-V fit holds the varactor with its gate on vtune only")
+    if core.pair_p.l != core.pair_n.l:
+        raise ModelError("eq. 11 takes one channel length for both pairs")
     operating = bias(core, corner)
     large = tank(core, corner, operating, vtune)
     small = tank(core, corner, operating, vtune, swing=False)
@@ -197,8 +199,6 @@ def evaluate(core, corner, vtune):
     g_active = float(equations.active_conductance(
         kp_at(n, half, core.pair_n.w, "the NMOS pair"), core.pair_n.w * 1e-6,
         kp_at(p, half, core.pair_p.w, "the PMOS pair"), core.pair_p.w * 1e-6, core.pair_n.l * 1e-6, operating.i_tail))
-    if core.pair_p.l != core.pair_n.l:
-        raise ModelError("eq. 11 takes one channel length for both pairs")
 
     l_diff = inductor_side(core, corner.temp, large.frequency)[0]
     g_d0_n = equations.channel_conductance(operating.i_tail, core.pair_n.l * 1e-6, n.e_sat)

@@ -105,7 +105,7 @@ def worst(readings, rows):
     return picked
 
 
-def _point(text):
+def point(text):
     """'vtune=0.60' and 'vtune=0.6' name one point."""
     name, _, value = text.partition("=")
     return (name, float(value)) if value else ()
@@ -118,9 +118,9 @@ def covered(results, bench, corners, at=None):
         points = [(name, float(value)) for value in values.split(",")]
     else:
         points = [()]
-    found = {(corner, _point(point)) for bench_name, corner, point in results if bench_name == bench}
-    lost = [f"{corner} {'='.join(map(str, point))}".strip() for corner in corners for point in points
-            if (corner, point) not in found]
+    found = {(corner, point(at_text)) for bench_name, corner, at_text in results if bench_name == bench}
+    lost = [f"{corner} {'='.join(map(str, wanted))}".strip() for corner in corners for wanted in points
+            if (corner, wanted) not in found]
     if lost:
         raise EvaluationError(f"{bench} printed no result at {', '.join(lost)}")
 
