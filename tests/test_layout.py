@@ -172,8 +172,18 @@ def test_port_labels_on_metal(reference_gds):
                 point = shape.text.trans.disp
                 on_metal = not drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
                 found[shape.text.string] = on_metal
-    assert sorted(found) == sorted(vco_core.PORTS)
+    assert sorted(found) == sorted(vco_core.PORTS + vco_core.NAMED)
     assert all(found.values()), found
+
+
+@pytest.mark.slow
+def test_tail_label_on_its_track_without_pin(reference_gds):
+    texts = top_cell(reference_gds).shapes(layer(reference_gds, "Metal4", vco_core.kit.TEXT))
+    points = [shape.text.trans.disp for shape in texts.each() if shape.is_text() and shape.text.string == "tail"]
+    assert len(points) == 1
+    assert db.Box(*plan(REFERENCE).tracks["tail"]).contains(points[0])
+    probe = db.Region(db.Box(points[0], points[0]).enlarged(1, 1))
+    assert own_shapes(reference_gds, "Metal4", vco_core.kit.PIN).interacting(probe).is_empty()
 
 
 def ring_holes(region):

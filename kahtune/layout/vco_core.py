@@ -12,6 +12,9 @@ CELL = "vco_core"
 PORTS = ("outp", "outn", "vtune", "ibias", "vdd", "vss")
 TANK = ("outp", "outn")
 
+# inner nets that the benches probe, named by a bare text label so that extraction keeps the name
+NAMED = ("tail",)
+
 # cut size and space in nm, with the wider V4.b1 space for Via4 because the tank landings are large arrays
 VIAS = {
     "Cont": (160, 180),
@@ -58,12 +61,12 @@ class Drawing:
                 self.rect(layer, x, y, x + size, y + size)
         return columns * rows
 
-    def label(self, layer, text, box):
+    def label(self, layer, text, box, pin=True):
         number, _ = kit.LAYERS[layer]
         x1, y1, x2, y2 = box
-        pin = self.layout.layer(number, kit.PIN)
+        if pin:
+            self.top.shapes(self.layout.layer(number, kit.PIN)).insert(db.Box(x1, y1, x2, y2))
         note = self.layout.layer(number, kit.TEXT)
-        self.top.shapes(pin).insert(db.Box(x1, y1, x2, y2))
         self.top.shapes(note).insert(db.Text(text, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
     def pcell(self, name, params):
@@ -255,6 +258,8 @@ def build(design_path):
         drawing.rect("Metal4", x1, y1, x2, y2)
         if net in PORTS and net not in TANK:
             drawing.label("Metal4", net, (x1, y1, x1 + 2000, y2))
+        elif net in NAMED:
+            drawing.label("Metal4", net, (x1, y1, x1 + 2000, y2), pin=False)
 
     for ring in layout_plan.rings:
         draw_ring(drawing, ring, layout_plan.tracks)

@@ -1,0 +1,15 @@
+vco_core start-up case that prints no loop gain
+
+Vdd vdd 0 {vdd}
+Vtune vtune 0 {vtune}
+Ibias vdd ibias 100u
+Xdut outp outn vtune ibias vdd 0 vco_core
+
+.control
+set num_threads=1
+set numdgt=7
+op
+let f_res_ghz = 2.5
+print f_res_ghz
+.endc
+.end
