@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex size test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex check-isf trnoise size test pytest signoff clean
 
 all: netlists layout pex
 
@@ -40,6 +40,14 @@ layout:
 pex:
 	$(PY) -m kahtune.pex
 
+# the full impulse-sensitivity form at tt_27 against eq. 21 and the short form of the pn bench
+check-isf: netlists layout pex
+	$(PY) -m kahtune.isf.check
+
+# one slow transient-noise run at tt_27 and mid-band, outside CI
+trnoise: netlists layout pex
+	$(PY) -m kahtune.isf.trnoise
+
 size: setup
 	$(MAKE) schematic layout pex
 	$(VENV)/bin/python -m kahtune.size
@@ -50,8 +58,9 @@ pytest:
 signoff: netlists fit-fresh layout pex
 	signoff run signoff/vco.toml
 
+# -k so that signoff still runs when an earlier check fails; the exit status still fails
 test: setup
-	$(MAKE) pytest signoff
+	$(MAKE) -k pytest check-isf signoff
 
 clean:
 	rm -rf build

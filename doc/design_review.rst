@@ -26,7 +26,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - A reference run plus one injected run per node, each with 40 ns of settling and 32 impulses 12 cycles apart, is about 840 simulated ns, or about 170 s at the plan's rate instead of 60 s. The 10 ns signoff short form holds only two impulses.
      - high
      - Signoff runs a short form of 16 phases 8 cycles apart that injects at outp and tail and takes outn by symmetry. The full 32-phase form stays in ``make check-isf``. The short form's Gamma_rms must be within 10% of the full form's at tt_27, and the budget is set from one timed pn run at ss_0 on the extracted netlist.
-     - Added in the start-up and phase noise step. Until then ``vco:spec:phase_noise`` carries it.
+     - Bench ``pn`` of ``signoff/vco.toml`` (the short form, which also injects at ibias for S3), with ``minutes = 1`` against 16 s for one run at ss_0 on the extracted netlist (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
    * - O3
      - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
      - high
@@ -81,7 +81,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
      - medium
      - The maximum time step is T/100 or finer and crossings are read from the raw file in double precision. The linearity phases sit at the largest ``|Gamma|`` and the tolerance is stated against the largest step (``|dphi(2q) - 2 dphi(q)|`` at most ``0.1 x 2 max|dphi(q)|``).
-     - Added in the start-up and phase noise step. On the ideal LC fixture Gamma_rms must be 0.707 within 3% with the linearity check passing, and a planted run at a 10 ps step must fail. Until then ``vco:spec:phase_noise`` carries it.
+     - ``tests/test_isf.py::test_ideal_lc_gamma_is_a_unit_cosine`` (an ideal LC oscillator built in the testbench, Gamma_rms within 3% of 0.707, first harmonic within 5% of 1 and 0.1 rad of cos(theta), linearity passing) and ``test_ideal_lc_at_a_10_ps_step_fails_the_gamma_rms_tolerance``. ``make check-isf`` runs the linearity check on the extracted core at tt_27.
    * - B4
      - Held 1.0 V beyond the rail with no series resistor, dantenna and dpantenna reach only 0.0009 to 0.0035 mA/um2 at any size, 29 to 110 times under the limit, so diode_density cannot fail with them.
      - medium (joins L2)
@@ -107,8 +107,8 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - The start-up bench takes g_tank from a bias-off run, which measures a different tank. With the bias off the pairs' output conductance drops out of g_tank and the PMOS pair pulls the tank nodes toward vdd, so the loop gain reads high.
      - high
      - Both figures are taken with the bias on. g_active comes from the pairs' gm at the operating point, and g_tank is the measured net conductance plus g_active at the bias-on resonance.
-     - not built yet
-     - Added in the start-up and phase noise step, carried by the row ``vco:spec:startup``, whose reason states the rule.
+     - fixed
+     - ``benches/vco/startup.sp`` keeps the bias on for the loop gain itself and takes g_active from ports only, as half the change of the common-mode less differential conductance from bias off to bias on (``doc/phase_noise.rst``). The pairs' output conductance stays in g_tank. ``tests/test_startup.py`` holds it within 5% of the gm-based ``benches/model/loop_gain.sp`` at tt_27, and the ``startup`` row of signoff judges it at every corner.
    * - S2
      - With shunt = 0 the extracted netlist gets back only the spiral's capacitance and loses its substrate loss, so amplitude, loop gain and phase noise look better than the model says.
      - high
@@ -119,14 +119,14 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - The mirror diode M6 is left out of the phase-noise sum, although its noise current reaches the tail multiplied by the mirror ratio, which is the ratio squared in power (400 for a 1:20 mirror).
      - high
      - Noise is also injected at the ibias node, and M6's noise with that node's Gamma is added to the sum in both ISF forms.
-     - not built yet
-     - Added in the start-up and phase noise step, carried by the row ``vco:spec:phase_noise``, whose reason states the rule.
+     - fixed
+     - Both ISF forms inject at ibias, and M6's noise enters the sum with Gamma(ibias). It is the largest source of the first design point (``doc/phase_noise.rst``), and the phase_noise row, which it makes miss, is listed in ``signoff/pending``.
    * - S4
      - Eq. 7 with one density per device is right only for white noise, so flicker noise has no defined place in the 1 MHz figure. Flicker is converted through the mean of Gamma, not through Gamma_rms.
      - medium
      - Each device contributes two terms, the white density times Gamma_rms squared and the flicker density at 1 MHz times the squared mean of Gamma. The trnoise sources carry the same flicker.
-     - not built yet
-     - Added in the start-up and phase noise step, carried by the rows ``vco:spec:phase_noise`` and ``kahtune:isf:trnoise``, whose reasons state the rule.
+     - fixed
+     - ``kahtune.isf.Term.power`` and ``tests/test_isf.py::test_flicker_enters_through_the_mean_only``. The trnoise sources carry each device's flicker density (``tests/test_trnoise.py``).
    * - S5
      - When the steepest point of the tuning curve falls on a 0.2 V grid step, two chords are equally steep and the midpoint pair misses the peak. A tanh centred at 0.4 V with a 0.25 V scale reads 0.854 of the true peak.
      - medium

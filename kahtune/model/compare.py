@@ -196,11 +196,11 @@ def verdicts(text):
     return found
 
 
-def run_name():
+def run_name(program="python -m kahtune.model.compare"):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"made by python -m kahtune.model.compare at commit {commit or 'unknown'}{' with local changes' if dirty else ''} on {stamp}"
+    return f"made by {program} at commit {commit or 'unknown'}{' with local changes' if dirty else ''} on {stamp}"
 
 
 def main(argv=None):

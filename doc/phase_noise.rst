@@ -1,0 +1,68 @@
+Start-up and phase noise
+========================
+
+Two benches judge the rows of the VCO core that the transient benches cannot: the start-up loop gain (bench ``startup``, a plain deck) and the phase noise at 1 MHz (bench ``pn``, the command ``python -m kahtune.isf``). Both run on the extracted netlist at every corner of the specification. The figures of the first design point are in ``doc/report.rst``.
+
+Start-up loop gain
+------------------
+
+``benches/vco/startup.sp`` drives the tank nodes with unit AC currents, differentially and in common mode, and reads the real part of each node's admittance at f_res, the frequency where the bias-on differential admittance is real. The cross-coupled pairs add +gm to a node in common mode and -gm in differential mode, while their output conductance and the varactors load both modes alike. Per node:
+
+* g_active = ((G_cm - G_dm) with the bias on - (G_cm - G_dm) with bias and supply off) / 2
+* g_tank = G_dm with the bias on + g_active
+* loop_gain = g_active / g_tank
+
+The bias-off difference removes the coil, which loads the differential mode only. The supply goes off with the bias because the tail alone still leaks 6 uA at ff_85, which leaves the pairs enough gm to read the loop gain 5% high. In the common-mode run the tail is held at AC ground by a 1 uF bench capacitor on the labelled net ``tail``, because the tail otherwise degenerates the NMOS pair and the loop gain reads several times too high. In the terms of "Optimizing LC VCO Performances Through a Heuristic", section 4.2.1, g_active is (gm_n + gm_p)/2 of eq. 11, g_tank is ((gds_n + gds_p) + g_v + g_L)/2 of eq. 12 with the pairs' gds for lambda I/2, and the limit of 2 is alpha_min of eq. 10. g_active and g_tank are printed as these differential figures, the node values over 2.
+
+A bench that took g_tank from the bias-off run alone would leave out the pairs' output conductance. On the schematic at tt_27 it read 4.41 at Vtune 0 and 8.18 at Vtune 1.2 V against 3.63 and 5.64 from the pairs' gm. The second calculation is ``benches/model/loop_gain.sp``, which reads the pairs' gm by device name and so runs on the schematic only. ``tests/test_startup.py`` holds the two within 5% at tt_27 (they agree within 0.03% at every corner and both tuning voltages).
+
+Phase noise by the impulse-sensitivity function
+-----------------------------------------------
+
+The phase noise is eq. 7 of the same paper, with one-sided densities::
+
+    L(f_off) = 1 / (8 pi^2 f_off^2 q_max^2) * sum over sources of (S_white Gamma_rms^2 + S_flicker(f_off) Gamma_dc^2)
+
+A charge dq injected into a net at phase theta moves the oscillator's phase by Gamma(theta) dq / q_max. The definitions are written once in ``kahtune/isf``:
+
+==============  ================================================================================================
+Quantity        Definition
+==============  ================================================================================================
+phase           0 at the rising zero crossing of v(outp) - v(outn), so an ideal LC has Gamma = cos(theta)
+q_max           the node's capacitance times its peak, C_node V_peak, single-ended. C_node = 1/(w0^2 L_node), and a
+                node of the differential tank sees half the coil (L_node = L_diff/2) and half the differential peak,
+                so q_max also equals C_diff times the differential peak.
+Gamma           the phase step times q_max over the injected charge, positive for an advance
+source          a noise current from one net to another (a MOS drain to its source), whose Gamma is
+                Gamma(to) - Gamma(from). A source between outp and outn is a differential noise current.
+white, flicker  the source's density at the carrier, and its excess over that density at the offset
+==============  ================================================================================================
+
+A charge injected at outp alone is half differential and half common mode, so a perfectly linear tank would give it Gamma = cos(theta)/2 (Gamma_rms 0.354), and the coil across the tank sees Gamma_outp - Gamma_outn = cos(theta). q_max cancels from L, and only sets the size of the impulses and the scale of the reported Gamma.
+
+Impulses
+~~~~~~~~
+
+One settling run of a single copy (30 ns from the DC operating point with the kick of the osc bench) gives the period, a rising crossing and the peak. One transient then carries the reference copy and one copy for each injected net, all in one netlist from the same operating point, so every copy is integrated on one time grid and is identical to the reference until its first impulse. Each copy receives triangular charge impulses of 1% of q_max, 2% of a period wide, at successive phases of the cycle, one every few cycles. The maximum time step is T/100. The crossings are read from the raw file in double precision, each from a cubic through its four nearest samples. The phase of a copy is followed crossing by crossing, and the step of an impulse is the phase change over the last rising and falling crossings before the next impulse. The phase that an impulse met is read from the copy's own crossings, because the steps build up over a run (past a radian at the ibias net at Vtune 1.2 V).
+
+==============  ==========================  ==============================  ====================================
+Form            Phases and spacing          Nets injected                   Used by
+==============  ==========================  ==============================  ====================================
+short           16, 8 cycles apart          outp, tail, ibias; outn is      bench ``pn`` of signoff
+                                            outp shifted by half a cycle
+full            32, 12 cycles apart         outp, outn, tail, ibias         ``make check-isf``
+==============  ==========================  ==============================  ====================================
+
+The ibias net is injected so that the noise of the mirror diode, which the mirror multiplies into the tail current, enters the sum. Its response decays over about 3.5 cycles, so at 8 and 12 cycles a small part of each step is still read into the next one.
+
+The full form also checks linearity: the three phases of largest ``|Gamma|`` at each net are injected again with the charge and with twice the charge, and ``|dphi(2q) - 2 dphi(q)|`` must stay within a tenth of twice the net's largest step.
+
+Noise sources
+~~~~~~~~~~~~~
+
+Each MOS device is benched alone with its gate, source and bulk held at their operating-point voltages and its drain held through a 0 V source, whose current a unit-gain CCVS turns into the output of ``.noise``. The varactors have drain and source on one net and inject nothing. The passive part of the cell (coil, spiral substrate branches, wiring) is run alone with every outer net held, and its short-circuit noise currents and their cross-spectrum are split into a source across the tank and one from each tank net to vss. The densities are those of the DC operating point. The swing of the pairs through triode and cut-off over a cycle is not carried, nor is the induced gate noise.
+
+``make check-isf``
+~~~~~~~~~~~~~~~~~~
+
+``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check and the noise sources, and writes ``build/isf/check/check.txt``. Eq. 21 counts the white noise of the tank and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.

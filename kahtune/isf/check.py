@@ -1,0 +1,141 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from kahtune.isf import F_OFFSET, IsfError, phase_noise, tank_terms, terms
+from kahtune.isf import bench, noise, spice
+from kahtune.layout.design import DesignError, load as load_design
+from kahtune.model import fixture, vco
+from kahtune.model.compare import run_name
+
+EQ21_GATE_DB = 3.0
+EQ21_TARGET_DB = 1.5
+SHORT_AGREEMENT = 0.10
+CORNER = "tt_27"
+VTUNE = 0.6
+
+
+def cpu_seconds(started):
+    now = os.times()
+    return sum(now[:4]) - sum(started[:4])
+
+
+def breakdown(found, q):
+    lines = ["  source            white A2/Hz  flicker A2/Hz  Gamma_rms  Gamma_dc   white dBc/Hz  flicker dBc/Hz"]
+    for term in sorted(found, key=lambda item: -item.power):
+        white = term.white * term.gamma_rms**2
+        flicker = term.flicker * term.gamma_mean**2
+
+        def level(power):
+            return 10 * math.log10(power / (8 * math.pi**2 * F_OFFSET**2 * q**2)) if power > 0 else -math.inf
+
+        lines.append(f"  {term.name:<16}  {term.white:11.3e}  {term.flicker:13.3e}  {term.gamma_rms:9.4f}  "
+                     f"{term.gamma_mean:8.4f}  {level(white):12.2f}  {level(flicker):14.2f}")
+    return lines
+
+
+def judge(pn_tank, pn_model, full, short, linear):
+    """Failures of the check, each a line; the eq. 21 gate, the short form against the full and the linearity."""
+    failures = []
+    gap = pn_tank - pn_model
+    if abs(gap) > EQ21_GATE_DB:
+        failures.append(f"the ISF figure of the tank's sources differs from eq. 21 by {gap:+.2f} dB, more than "
+                        f"{EQ21_GATE_DB:g} dB")
+    for net, curve in sorted(full.items()):
+        if net not in short:
+            failures.append(f"the short form has no Gamma at {net}")
+            continue
+        error = short[net].rms / curve.rms - 1
+        if abs(error) > SHORT_AGREEMENT:
+            failures.append(f"the short form's Gamma_rms at {net} is {error:+.1%} from the full form's, past "
+                            f"{SHORT_AGREEMENT:.0%}")
+    for item in linear:
+        if not item.passed:
+            failures.append(f"the step at {item.net} is not linear in the charge: |dphi(2q) - 2 dphi(q)| = "
+                            f"{item.error:.3e} rad against {item.tolerance:.3e}")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kahtune.isf.check",
+                                     description="the full impulse-sensitivity form against eq. 21 and the short form")
+    parser.add_argument("--netlist", default="build/pex/vco_core.spice")
+    parser.add_argument("--design", default="design/vco_core.toml")
+    parser.add_argument("--fixture", default="models/sg13g2_lv_fit.toml")
+    parser.add_argument("--out", default="build/isf/check")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    started = os.times()
+
+    try:
+        netlist = Path(args.netlist)
+        if not netlist.is_file():
+            raise IsfError(f"no netlist {netlist}; run make netlists layout pex first")
+        corner = spice.corner(CORNER)
+        header = spice.header(corner)
+        model = vco.evaluate(load_design(args.design), fixture.load(args.fixture)[CORNER], VTUNE)
+
+        oscillator = bench.Vco(header, netlist, VTUNE, bench.coil(netlist))
+        print(f"settling {CORNER} at Vtune {VTUNE:g} V", flush=True)
+        state = bench.settle(oscillator, folder)
+        print("full form: 32 phases, 12 cycles apart", flush=True)
+        full = bench.measure(oscillator, folder, bench.FULL, state=state)
+        print("linearity at twice the charge", flush=True)
+        linear = bench.linearity(oscillator, folder, bench.FULL, full)
+        print("short form: 16 phases, 8 cycles apart", flush=True)
+        short = bench.measure(oscillator, folder / "short", bench.SHORT, state=state)
+        print("noise densities", flush=True)
+        sources = noise.sources(netlist, header, VTUNE, folder / "noise", 1 / state.period, F_OFFSET)
+        found = terms(sources, full.curves)
+        pn_full = phase_noise(found, full.q)
+        pn_tank = phase_noise(tank_terms(found), full.q)
+        pn_short = phase_noise(terms(sources, short.curves), short.q)
+    except (IsfError, spice.SpiceError, noise.NoiseError, DesignError, fixture.FixtureError, vco.ModelError,
+            OSError) as error:
+        print(f"kahtune.isf.check: {error}", file=sys.stderr)
+        return 2
+
+    failures = judge(pn_tank, model.phase_noise, full.curves, short.curves, linear)
+    gap = pn_tank - model.phase_noise
+    amplitude_db = 20 * math.log10(model.amplitude / state.amplitude)
+    lines = [
+        f"Impulse-sensitivity phase noise at {CORNER}, Vtune {VTUNE:g} V, netlist {netlist}",
+        f"{run_name('python -m kahtune.isf.check')}, {cpu_seconds(started):.0f} s of CPU",
+        "",
+        f"carrier {1e-9 / state.period:.4f} GHz, differential peak {state.amplitude:.4f} V, "
+        f"supply current {state.current * 1e3:.4f} mA, q_max {full.q:.4e} C",
+        "",
+        "  net     Gamma_rms full  short   Gamma_dc full  short",
+    ]
+    for net in sorted(full.curves):
+        lines.append(f"  {net:<7} {full.curves[net].rms:14.4f}  {short.curves[net].rms:6.4f}  "
+                     f"{full.curves[net].mean:13.4f}  {short.curves[net].mean:6.4f}")
+    lines += ["", "  linearity   phases (rad)          |dphi(2q)-2dphi(q)|  tolerance"]
+    for item in linear:
+        phases = " ".join(f"{value:.2f}" for value in item.phase)
+        lines.append(f"  {item.net:<10}  {phases:<20}  {item.error:19.3e}  {item.tolerance:9.3e}")
+    lines += ["", f"noise sources at L(1 MHz), full form:", *breakdown(found, full.q), ""]
+    lines += [
+        f"L(1 MHz), every source, full form   {pn_full:8.2f} dBc/Hz",
+        f"L(1 MHz), every source, short form  {pn_short:8.2f} dBc/Hz",
+        f"L(1 MHz), the tank's sources white  {pn_tank:8.2f} dBc/Hz (the pairs, the coil and its substrate)",
+        f"L(1 MHz), eq. 21                    {model.phase_noise:8.2f} dBc/Hz (equation model, differential peak "
+        f"{model.amplitude:.4f} V at {model.frequency * 1e-9:.4f} GHz)",
+        "",
+        f"tank's sources less eq. 21 {gap:+.2f} dB; the gate is {EQ21_GATE_DB:g} dB, and the open target of "
+        f"{EQ21_TARGET_DB:g} dB is {'met' if abs(gap) <= EQ21_TARGET_DB else 'not met'}",
+        f"of which the model's amplitude accounts for {amplitude_db:+.2f} dB (eq. 21 goes as 1/V^2)",
+        "",
+    ]
+    lines += [f"FAIL: {failure}" for failure in failures] or ["PASS"]
+    text = "\n".join(lines) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "check.txt").write_text(text)
+    print(text, end="")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

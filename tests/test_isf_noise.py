@@ -1,0 +1,205 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kahtune.isf import noise, spice
+from kahtune.isf.noise import NoiseError
+from kahtune.model import fixture, inductor
+from kahtune.model.equations import BOLTZMANN
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FOUR_KT = 4 * BOLTZMANN * 300.15
+F_CARRIER = 2.6e9
+
+
+@pytest.fixture(scope="module")
+def header():
+    return spice.header(spice.corner("tt_27", ROOT / "signoff" / "vco.limits.toml"))
+
+
+def by_name(found):
+    names = [source.name for source in found]
+    assert len(names) == len(set(names))
+    return {source.name: source for source in found}
+
+
+# passive part
+
+@pytest.mark.slow
+def test_resistors_between_held_nets(header, tmp_path):
+    found = by_name(noise.sources(CASES / "isf_noise_resistor.spice", header, 0.6, tmp_path, F_CARRIER))
+    expected = {"passive_outp_outn": ("outp", "outn", 2e3), "passive_outp_vss": ("outp", "vss", 5e3),
+                "passive_outn_vss": ("outn", "vss", 10e3)}
+    for name, (plus, minus, resistance) in expected.items():
+        source = found[name]
+        assert (source.plus, source.minus) == (plus, minus)
+        assert source.white == pytest.approx(FOUR_KT / resistance, rel=0.01)
+        assert source.flicker == 0.0
+    assert set(found) == set(expected) | {"XM1"}
+
+
+@pytest.mark.slow
+def test_rc_branch_to_ground(header, tmp_path):
+    found = by_name(noise.sources(CASES / "isf_noise_rc.spice", header, 0.6, tmp_path, F_CARRIER))
+    branch = 1 / (1e3 + 1 / (2j * math.pi * F_CARRIER * 50e-15))
+    assert found["passive_outp_vss"].white == pytest.approx(FOUR_KT * (branch.real + 1 / 1e6), rel=0.01)
+    assert found["passive_outn_vss"].white == pytest.approx(FOUR_KT / 1e6, rel=0.01)
+    assert "passive_outp_outn" not in found
+
+
+# The design's coil between outp and outn against 4kT Re(1/(R + j w L)), and its substrate branches
+# against 4kT Re(1/(R_sub + 1/(j w C_ox))), from the Python form of the spiral.
+@pytest.mark.slow
+def test_design_coil_and_substrate(header, tmp_path):
+    design = tomllib.loads((ROOT / "design" / "vco_core.toml").read_text())["inductor"]
+    geometry = (design["w_um"] * 1e-6, design["s_um"] * 1e-6, design["d_um"] * 1e-6, int(design["nr_r"]))
+    omega = 2 * math.pi * F_CARRIER
+    coil = 1 / (inductor.series_resistance(*geometry, 27.0, F_CARRIER) + 1j * omega * inductor.inductance(*geometry))
+    substrate = 1 / (inductor.end_resistance(*geometry) + 1 / (1j * omega * inductor.end_capacitance(*geometry)))
+
+    found = by_name(noise.sources(ROOT / "cells" / "vco_core.spice", header, 0.6, tmp_path, F_CARRIER))
+    assert found["passive_outp_outn"].white == pytest.approx(FOUR_KT * float(coil.real), rel=0.03)
+    for net in ("outp", "outn"):
+        assert found[f"passive_{net}_vss"].white == pytest.approx(FOUR_KT * float(substrate.real), rel=0.03)
+
+    devices = {name for name in found if not name.startswith("passive_")}
+    assert devices == {"XM1", "XM2", "XM3", "XM4", "XM5", "XM6"}
+    assert all(found[name].flicker > 0 for name in devices)
+
+
+# MOS devices
+
+@pytest.mark.slow
+def test_nmos_drain_noise_against_the_device_fit(header, tmp_path):
+    fit = fixture.load(ROOT / "models" / "sg13g2_lv_fit.toml")["tt_27"].nmos
+    g_d0 = fit.density_ua_um * 1e-6 * fit.w_um / (fit.l_um * 1e-6 * fit.e_sat)
+    white = fit.gamma * FOUR_KT * g_d0
+
+    found = by_name(noise.sources(CASES / "isf_noise_mos.spice", header, 0.6, tmp_path, 2e9))
+    device = found["XM1"]
+    assert (device.plus, device.minus) == ("vtune", "vss")
+    assert device.white == pytest.approx(white, rel=0.25)
+    assert device.flicker / device.white == pytest.approx(fit.flicker_1mhz - 1, rel=0.3)
+
+
+def test_flicker_below_zero_past_rounding_raises():
+    element = noise.Element("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos", "")
+    with pytest.raises(NoiseError, match="below"):
+        noise.mos_source(element, 1e-22 * (1 - 2 * noise.ROUNDING), 1e-22)
+    assert noise.mos_source(element, 1e-22 * (1 - noise.ROUNDING / 2), 1e-22).flicker == 0.0
+    source = noise.mos_source(element, 3e-22, 1e-22)
+    assert (source.plus, source.minus, source.white) == ("outp", "tail", 1e-22)
+    assert source.flicker == pytest.approx(2e-22, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), 0.0, -1e-22])
+def test_unphysical_drain_density_raises(value):
+    element = noise.Element("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos", "")
+    with pytest.raises(NoiseError, match="XM1"):
+        noise.mos_source(element, 1e-21, value)
+
+
+# decomposition
+
+def spectra(ground_a, ground_b, between):
+    return {("a",): ground_a + between, ("b",): ground_b + between, ("a", "b"): ground_a + ground_b}
+
+
+@pytest.mark.parametrize("ground_a, ground_b", [(1e-24, 3e-24), (3e-24, 1e-24)])
+def test_branches_recover_the_network(ground_a, ground_b):
+    found = by_name(noise.branches(spectra(ground_a, ground_b, 2e-24)))
+    assert found["passive_a_b"].white == pytest.approx(2e-24, rel=1e-12)
+    assert found["passive_a_vss"].white == pytest.approx(ground_a, rel=1e-12)
+    assert found["passive_b_vss"].white == pytest.approx(ground_b, rel=1e-12)
+
+
+def test_negative_branch_past_rounding_raises():
+    scale = 3e-24
+    with pytest.raises(NoiseError, match="a to b"):
+        noise.branches(spectra(1e-24, 2e-24, -2 * noise.ROUNDING * scale))
+    found = by_name(noise.branches(spectra(1e-24, 2e-24, -noise.ROUNDING * scale / 10)))
+    assert "passive_a_b" not in found
+
+
+def test_negative_ground_branch_raises():
+    with pytest.raises(NoiseError, match="a to vss"):
+        noise.branches(spectra(-1e-25, 1e-24, 1e-24))
+
+
+def test_unphysical_net_density_raises():
+    with pytest.raises(NoiseError, match="of a"):
+        noise.branches({("a",): float("nan")})
+
+
+# inputs
+
+def test_garbled_device_line_raises():
+    with pytest.raises(NoiseError, match="XM3 has 3 terminals"):
+        noise.sources(CASES / "isf_noise_garbled.spice", "", 0.6, "unused", F_CARRIER)
+
+
+def test_missing_subckt_raises():
+    with pytest.raises(NoiseError, match="no .subckt vco_core"):
+        noise.sources(CASES / "isf_noise_other_cell.spice", "", 0.6, "unused", F_CARRIER)
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(NoiseError, match="cannot read"):
+        noise.read_cell(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("D1 outp vss dnwpsub", "neither a MOS device"),
+    ("XQ1 outp outn vss npn13G2", "npn13g2"),
+    ("R1 outp", "cannot read"),
+    ("XL1 outp outn inductor2 w=8u", "XL1 has 2 terminals"),
+])
+def test_unsupported_lines_raise(tmp_path, line, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt vco_core outp outn vtune ibias vdd vss\n"
+                    "XM1 ibias ibias vss vss sg13_lv_nmos w=20u l=0.13u ng=4\n"
+                    f"{line}\n.ends vco_core\n")
+    with pytest.raises(NoiseError, match=message):
+        noise.read_cell(path)
+
+
+def test_ports_out_of_order_raise(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt vco_core outn outp vtune ibias vdd vss\n"
+                    "XM1 ibias ibias vss vss sg13_lv_nmos w=20u l=0.13u ng=4\n.ends vco_core\n")
+    with pytest.raises(NoiseError, match="ports"):
+        noise.read_cell(path)
+
+
+def test_net_missing_from_the_operating_point_raises():
+    cell = noise.read_cell(CASES / "isf_noise_mos.spice")
+    device = next(element for element in cell.elements if element.name == "XM1")
+    op = {"vtune": 0.6, "vss": 0.0, "0": 0.0}
+    with pytest.raises(NoiseError, match="net ibias is missing"):
+        noise.mos_bench(cell, device, op, "", F_CARRIER, 1e6)
+
+
+def test_continuation_lines_and_comments_are_read(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* other lines around the cell\n.subckt vco_tank a b\nR1 a b 1\n.ends\n"
+                    ".subckt vco_core outp outn vtune ibias vdd vss\n"
+                    "XM1 outp outn tail vss sg13_lv_nmos ; the pair\n+ w=60u l=0.13u ng=12\n"
+                    "XMV1 outp vtune outp vdd sg13_lv_pmos w = 164u l=0.5u ng=32\n"
+                    ".ends vco_core\n")
+    cell = noise.read_cell(path)
+    assert [(element.name, element.nets, element.model) for element in cell.elements] == [
+        ("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos"),
+        ("XMV1", ("outp", "vtune", "outp", "vdd"), "sg13_lv_pmos"),
+    ]
+
+
+def test_ideal_inductors_between_held_nets_raise():
+    passive = [noise.Element("L1", ("vdd", "outp"), "l", "L1 vdd outp 1u"),
+               noise.Element("L2", ("outp", "mid"), "l", "L2 outp mid 1u"),
+               noise.Element("R1", ("mid", "outn"), "r", "R1 mid outn 1k")]
+    with pytest.raises(NoiseError, match="outp, vdd"):
+        noise.inductor_loops(passive, {"vdd", "outp", "outn", "0"})
+    noise.inductor_loops(passive[1:], {"vdd", "outp", "outn", "0"})
