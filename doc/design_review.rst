@@ -31,7 +31,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
      - high
      - Each of the two ``[[fault]]`` entries rebuilds the schematic, the layout and the project's extraction (``make netlists layout pex``), and the CI budget counts both rebuilds.
-     - Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``, built by ``make schematic layout pex`` (``schematic`` is ``netlists`` followed by a copy into ``cells/``, so that the patched copy's schematic and extraction agree). ``tests/test_netlist.py::test_sizes_follow_design`` and ``tests/test_layout.py::test_vector_box`` hold the schematic and the drawing to the design file. The startup fault needs the loop-gain bench and is carried by ``kahtune:fault:nmos_quarter_startup``.
+     - Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``, built by ``make schematic layout pex`` (``schematic`` is ``netlists`` followed by a copy into ``cells/``, so that the patched copy's schematic and extraction agree). ``tests/test_netlist.py::test_sizes_follow_design`` and ``tests/test_layout.py::test_vector_box`` hold the schematic and the drawing to the design file. Fault ``nmos_quarter_startup`` has the same patch and build.
    * - O4
      - The spiral's series R had no temperature coefficient, although the kit's aluminium parasitic resistor (Rparasitic) has TC1 = 3.53e-3 /K. With it the worst start-up corner moves from ss_0 to ss_85, which the sizing loop did not simulate.
      - medium
@@ -56,7 +56,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - At a supply-limited design point the NMOS pair cut from 40 to 10 um still oscillates at 1.08 to 1.12 V against the 0.6 V limit at every corner, so the amplitude fault may not fail its row. Loop gain falls to 1.60 at ss_0 and 1.89 at ss_85, so only the start-up row catches the cut.
      - high
      - The osc bench kicks the core and reads amp_diff_v as half of the maximum minus the minimum of v(outp) - v(outn) over its window, so an oscillator that does not start prints about 0 and fails the row instead of voiding the run. If the fault still passes at the chosen point it stays listed as a miss with that reason. The design is not moved to catch it.
-     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``. At the first design point the quarter-width pair still reached 0.740 V or more at every corner on the extracted netlist, against 0.744 V for the design itself (least at ff_85, Vtune 0; the fault's run in the timed CI run of ``doc/timing.rst``), so ``vco:faults:nmos_quarter_amplitude`` stays in ``signoff/pending``. Fault ``nmos_quarter_startup``, carried by ``kahtune:fault:nmos_quarter_startup``.
+     - ``tests/test_benches.py::test_osc_reads_known_sine`` and ``test_osc_dead_core_reads_zero``. Fault ``nmos_quarter_amplitude`` in ``signoff/vco.toml``. At the first design point the quarter-width pair still reached 0.740 V or more at every corner on the extracted netlist, against 0.744 V for the design itself (least at ff_85, Vtune 0; the fault's run in the timed CI run of ``doc/timing.rst``), so ``vco:faults:nmos_quarter_amplitude`` stays in ``signoff/pending``. Fault ``nmos_quarter_startup`` in ``signoff/vco.toml`` is not caught either: the quarter-width pair still reads a loop gain of 2.52 or more at every corner (least at ss_85, Vtune 0), against 3.17 for the design, because the PMOS pair carries most of g_active. It stays in ``signoff/pending`` as ``vco:faults:nmos_quarter_startup``, and the design is not moved to catch it.
    * - L4
      - Magic extracts the spiral as plain TopMetal2 wire (about 90 to 200 fF), while the plan kept the spiral's shunt capacitance inside the inductor2 model where signoff does not count it. The extracted netlist could then fail signoff's half-capacitance test.
      - medium
@@ -76,7 +76,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - With a reference run and one per node, 32 impulses 12 cycles apart and the linearity repeats, an ISF run is 650 to 800 simulated ns. The simulations alone then take 34 to 40 minutes on 2 cores and the whole CI run 47 to 57 minutes, with no margin for a slower extracted netlist.
      - high (joins O2)
      - The short form of O2 shares one settled state (about 280 ns a run). The pn bench's ``minutes`` is set to its budget so that an overrun fails signoff before it fails CI. One whole ``signoff run`` is timed on a 2-core machine and each check's time is recorded in ``doc/``. Both NMOS faults count a rebuild of layout and extraction.
-     - Short form and ``minutes`` in the start-up and phase noise step, carried by ``vco:spec:phase_noise``. One extracted short transient is timed in ``doc/extraction.rst``. The whole run on two cores is timed in ``doc/timing.rst``.
+     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 1`` set from one timed pn run at ss_0 (16.3 s on one core). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (10 min 50 s at 7f4f95a).
    * - B3
      - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
      - medium
