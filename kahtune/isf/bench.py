@@ -88,32 +88,32 @@ class IdealLc:
 # raw file
 
 def crossings(time, value):
-    """Zero crossings of a sampled waveform, each from a cubic through the four nearest samples.
+    """Zero crossings of a sampled waveform, each the root of the cubic through the two samples on
+    either side, with rising True for an upward crossing."""
+    sign = value > 0
+    index = np.flatnonzero(sign[1:] != sign[:-1])
+    index = index[(index >= 1) & (index + 2 < value.size)]
+    if index.size == 0:
+        return np.empty(0), np.empty(0, dtype=bool)
+    window = index[:, None] + np.arange(-1, 3)
+    origin = time[index]
+    x = time[window] - origin[:, None]
+    y = value[window]
 
-    Returns (times, rising) with rising True for an upward crossing."""
-    sign = value >= 0
-    index = np.nonzero(sign[1:] != sign[:-1])[0]
-    index = index[(index >= 1) & (index <= len(time) - 3)]
-    found = np.empty(len(index))
-    for n, i in enumerate(index):
-        t = time[i - 1:i + 3]
-        y = value[i - 1:i + 3]
-        origin, scale = t[1], t[2] - t[1]
-        poly = np.polyfit((t - origin) / scale, y, 3)
-        guess = -y[1] / (y[2] - y[1])
-        x = guess
-        for _ in range(20):
-            slope = np.polyval(np.polyder(poly), x)
-            if slope == 0:
-                break
-            step = np.polyval(poly, x) / slope
-            x -= step
-            if abs(step) < 1e-12:
-                break
-        if not (-0.5 <= x <= 1.5):
-            x = guess
-        found[n] = origin + x * scale
-    return found, value[index + 1] > value[index]
+    # divided differences of the cubic
+    first = np.diff(y, axis=1) / (x[:, 1:] - x[:, :-1])
+    second = np.diff(first, axis=1) / (x[:, 2:] - x[:, :-2])
+    third = (second[:, 1] - second[:, 0]) / (x[:, 3] - x[:, 0])
+
+    root = -y[:, 1] / first[:, 1]
+    for _ in range(4):
+        a, b, c = root - x[:, 0], root - x[:, 1], root - x[:, 2]
+        level = y[:, 0] + first[:, 0] * a + second[:, 0] * a * b + third * a * b * c
+        slope = first[:, 0] + second[:, 0] * (a + b) + third * (a * b + b * c + a * c)
+        root = root - level / slope
+    if not np.all(np.isfinite(root)) or np.any(root < 0) or np.any(root > x[:, 2]):
+        raise IsfError("a zero crossing left the interval between its two samples")
+    return origin + root, value[index + 1] > value[index]
 
 
 def period(time, value, start):
