@@ -295,3 +295,19 @@ def test_ideal_lc_at_a_10_ps_step_fails_the_gamma_rms_tolerance(tmp_path):
     steps_per_period = (1 / 2.6e9) / 10e-12
     result = bench.measure(oscillator, tmp_path, bench.Form(32, 12, ("a",)), steps_per_period=steps_per_period)
     assert abs(result.curves["a"].rms / (1 / math.sqrt(2)) - 1) > 0.03
+
+
+# commands
+
+def test_pn_command_outside_signoff_fails(monkeypatch, capsys):
+    from kahtune.isf.__main__ import main
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VTUNE", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert main([]) == 1
+    assert "runs under signoff" in capsys.readouterr().err
+
+
+def test_check_without_a_netlist_fails(tmp_path, capsys):
+    from kahtune.isf.check import main
+    assert main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "check")]) == 2
+    assert "no netlist" in capsys.readouterr().err
