@@ -44,9 +44,11 @@ pex:
 check-isf: netlists layout pex
 	$(PY) -m kahtune.isf.check
 
-# one slow transient-noise run at tt_27 and mid-band, outside CI
+# one transient-noise run at tt_27 and mid-band, about 1.6 CPU-hours, not part of make test; its
+# report is committed beside doc/phase_noise.rst
 trnoise: netlists layout pex
 	$(PY) -m kahtune.isf.trnoise
+	cp build/isf/trnoise.txt doc/trnoise.txt
 
 size: setup
 	$(MAKE) schematic layout pex

@@ -137,8 +137,8 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - A 3 dB agreement between the ISF figure and eq. 21 lets a factor of 2 in phase noise pass unnoticed against the binding phase_noise row.
      - high
      - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
-     - not built yet
-     - ``make check-isf``, carried by the row ``kahtune:isf:eq21``, whose reason states the 1.5 dB rule.
+     - fixed
+     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). Against eq. 21 the sum of the tank's own sources is 1.62 dB low, which ``make check-isf`` reports on every CI run beside its 3 dB gate. The gap is the model's amplitude (1.75 dB), carried by ``kahtune:miss:model_amplitude``.
 
 Budgets that close
 ------------------

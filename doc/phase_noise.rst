@@ -66,3 +66,12 @@ Each MOS device is benched alone with its gate, source and bulk held at their op
 ~~~~~~~~~~~~~~~~~~
 
 ``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check and the noise sources, and writes ``build/isf/check/check.txt``. Eq. 21 counts the white noise of the tank and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+
+Transient noise
+~~~~~~~~~~~~~~~
+
+``make trnoise`` is the second simulation of the figure. It runs the extracted core at tt_27 and Vtune 0.6 V for 90 us after 40 ns of start-up, with a ``trnoise`` current source in parallel with each noise source of the sum, sized to the same white and flicker densities. A source of rms value NA and sample time NT has a one-sided white density of 2 NA^2 NT, and its 1/f part a density of NAMP^2 / (pi f). ``tests/test_trnoise.py`` holds both in short ngspice runs. Every source uses one NT of 10 ps, the maximum step is 10 ps and reltol is 1e-4, because with the sources at zero the default reltol of 1e-3 alone reads a phase random walk of -110 dBc/Hz at 1 MHz. The phase is read at the rising zero crossings of v(outp) - v(outn) against the mean period, and L(1 MHz) is S_phi/2 averaged over 17 Hann segments of 10 us and the bins from 0.8 to 1.4 MHz.
+
+ngspice 45 seeds the trnoise generator from its process id and ignores the seed options, so each transient-noise run is started in a new PID namespace (``unshare --map-root-user --pid --fork``), where that id is always 1, and runs repeat exactly.
+
+The committed report ``doc/trnoise.txt`` is the run of 2026-12-25 from 03:32 to 05:04 UTC (92.1 CPU minutes), made from the working tree before the ISF code was committed in 7f4f95a, as its commit line records. It reads -106.67 dBc/Hz with an uncertainty of 0.52 dB (one sigma, from the averages), against -106.08 dBc/Hz from the full ISF form of ``make check-isf`` at the same point (CI run at 7f4f95a). The two agree within 0.59 dB, inside the 1.5 dB of the second review. Both use the same densities of the DC operating point, so the agreement holds the Gamma extraction and the sum, not the densities, which ``tests/test_isf_noise.py`` holds against hand figures. Scaled to 1 MHz, S_phi f^2 / 2 is flat at -109.0 to -109.5 dBc/Hz from 11 to 88 MHz and rises below, to -107.0 dBc/Hz at 1.4 to 2.8 MHz, so part of the 1 MHz figure is upconverted flicker noise.

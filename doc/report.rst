@@ -43,6 +43,8 @@ ff_85   -109.67   -111.52   -96.57    174.8 178.9 165.0  3.19 5.28
 
 Only ff_85 at mid-band meets -110 dBc/Hz. The first point spends its phase noise on its bias. At tt_27 and mid-band, ``make check-isf`` (same CI run) reads -106.08 dBc/Hz with every source, against -112.59 dBc/Hz for the pairs and the tank alone. The mirror diode M6 alone gives -113.27 dBc/Hz white and -110.62 dBc/Hz flicker, because the 1:8 mirror multiplies its noise current into the tail, whose current moves the tank's common mode, and the varactors turn the common mode into frequency. At the ends of the band Gamma at ibias rises from 2.2 to 5 to 7 and the common-mode share of Gamma at outp rises with it, so phase noise there is 4 to 10 dB worse than at mid-band. The hand figure of the second tail review (frequency pushing of 6.8 MHz per 10 uA of ibias at tt_27) gives -113.8 dBc/Hz for M6's white noise by K^2 S_I / (2 f_m^2), against -113.27 dBc/Hz from the full ISF form. The tail-gate low-pass and the area search, the next issues, must close this row, and it is listed in ``signoff/pending`` meanwhile.
 
+At the same point the recorded transient-noise run (``make trnoise``, ``doc/trnoise.txt``, 2026-12-25 from 03:32 to 05:04 UTC) reads -106.67 dBc/Hz with 0.52 dB of uncertainty, against -106.08 dBc/Hz from the full ISF form, within 0.59 dB.
+
 ``make check-isf`` holds the ISF sum of the sources that eq. 21 also counts (the pairs, the coil and its substrate, white) at 1.62 dB below eq. 21, inside its 3 dB gate. The whole gap is the model's amplitude (0.888 V against 1.085 V simulated, 1.75 dB), the miss of ``kahtune:miss:model_amplitude``. The short form reads the sum of every source 0.16 dB below the full form, and its Gamma_rms is within 5.1% of the full form's at every net (least close at ibias, whose response outlasts the 8-cycle spacing).
 
 Known limits
@@ -56,6 +58,6 @@ The peak local Kvco is 995 to 1107 MHz/V over the corners. The Vtune pad front-e
 
 The start-up loop gain reads higher on the extracted netlist than on the schematic (3.84 against 3.63 at tt_27, Vtune 0), because the extracted tank's conductance is lower (1.51 against 1.60 mS) and its resonance higher (2.04 against 1.97 GHz). The cause was not isolated.
 
-The phase noise is computed with the noise densities of the DC operating point, so the pairs' swing through triode and cut-off over a cycle is not carried. The slow transient-noise run (``make trnoise``) is the second simulation of the figure.
+The phase noise is computed with the noise densities of the DC operating point, so the pairs' swing through triode and cut-off over a cycle is not carried. The transient-noise run carries the same densities, so its agreement does not test them.
 
 The sizing tool, the tail-gate low-pass, the layout rules of the project, the views and the pad front-end are not built. ``signoff/pending`` lists each of them.

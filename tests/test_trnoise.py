@@ -85,7 +85,7 @@ def test_crossings_of_a_sine_on_an_uneven_grid():
     period = 1 / 2.67e9
     times = np.cumsum(rng.uniform(2e-12, 10e-12, 20000))
     wave = np.sin(2 * np.pi * (times - 3e-12) / period) + 0.05 * np.sin(6 * np.pi * (times - 3e-12) / period)
-    edges = trnoise.crossings(times, wave)
+    edges = trnoise.rising_edges(times, wave)
     cycles = np.round((edges - 3e-12) / period)
     assert np.all(np.diff(cycles) == 1) and edges.size > 300
     assert np.max(np.abs(edges - 3e-12 - cycles * period)) < 1e-15
@@ -94,7 +94,7 @@ def test_crossings_of_a_sine_on_an_uneven_grid():
 def test_no_oscillation_raises():
     times = np.linspace(0, 1e-9, 200)
     with pytest.raises(TrnoiseError, match="rising crossings"):
-        trnoise.crossings(times, np.full(times.size, 0.3))
+        trnoise.rising_edges(times, np.full(times.size, 0.3))
 
 
 # Edges with a random walk of jitter have S_phi = 2 sigma^2 / (T^3 f^2), so L(f) = sigma^2 / (T^3 f^2).

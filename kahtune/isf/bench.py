@@ -6,11 +6,13 @@ import numpy as np
 
 from kahtune.isf import CHARGE_FRACTION, Curve, IsfError, gamma, q_max
 from kahtune.isf import spice
+from kahtune.isf.noise import IBIAS, read_cell
 
 STEPS_PER_PERIOD = 100
 PULSE_FRACTION = 0.02
 SETTLE = 30e-9
 TAIL_CYCLES = 2
+KICK = "pulse(0 200u 0.1n 50p 50p 0.5n 1)"
 
 
 @dataclass(frozen=True)
@@ -40,9 +42,9 @@ class Vco:
                 f"Vtune vtune 0 {self.vtune:g}\n")
 
     def copy(self, k):
-        return (f"Ibias{k} vdd ibias{k} 100u\n"
+        return (f"Ibias{k} vdd ibias{k} {IBIAS:g}\n"
                 f"Xdut{k} outp{k} outn{k} vtune ibias{k} vdd 0 vco_core\n"
-                f"Ikick{k} outn{k} outp{k} pulse(0 200u 0.1n 50p 50p 0.5n 1)\n")
+                f"Ikick{k} outn{k} outp{k} {KICK}\n")
 
     def node(self, k, net):
         if net in ("outp", "outn", "ibias"):
@@ -369,7 +371,6 @@ def linearity(oscillator, folder, form, result, settle_time=SETTLE, steps_per_pe
 
 def coil(netlist, cell="vco_core"):
     """Inductance of the one inductor2 instance of the cell, from the closed form that its model card uses."""
-    from kahtune.isf.noise import read_cell
     from kahtune.model import inductor
 
     found = []

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kahtune.isf import noise, spice
+from kahtune.isf import IsfError, bench, noise, spice
 
 CORNER = "tt_27"
 VTUNE = 0.6
@@ -33,7 +33,6 @@ SETTLE = 40e-9
 LENGTH = 90e-6
 SEGMENT = 10e-6
 BAND = (F_OFFSET / math.sqrt(2), F_OFFSET * math.sqrt(2))
-KICK = "pulse(0 200u 0.1n 50p 50p 0.5n 1)"
 PROBE = 50e-9
 MIN_AMPLITUDE = 0.1
 HEARTBEAT = 600
@@ -79,7 +78,7 @@ def noise_lines(sources, noise_step=NOISE_STEP, offset=F_OFFSET):
 
 # decks
 
-def bench(cell_text, header, vtune, stop, start, step, title):
+def deck(cell_text, header, vtune, stop, start, step, title):
     return f"""{title}
 {header.rstrip()}
 
@@ -89,7 +88,7 @@ Vdd vdd 0 {{vdd}}
 Vtune vtune 0 {vtune:.12g}
 Ibias vdd ibias {noise.IBIAS:g}
 Xdut outp outn vtune ibias vdd 0 vco_core
-Ikick outn outp {KICK}
+Ikick outn outp {bench.KICK}
 Ediff diff 0 outp outn 1
 
 .options reltol={RELTOL:g}
@@ -114,31 +113,16 @@ def waveform(folder):
 
 # phase
 
-def crossings(times, signal):
-    """Rising zero crossings, each from the cubic through the two points either side."""
-    rising = np.flatnonzero((signal[:-1] <= 0) & (signal[1:] > 0))
-    rising = rising[(rising >= 1) & (rising + 2 < signal.size)]
-    if rising.size < 2:
-        raise TrnoiseError(f"only {rising.size} rising crossings in the waveform")
-    index = rising[:, None] + np.arange(-1, 3)
-    origin = times[rising]
-    x = times[index] - origin[:, None]
-    y = signal[index]
-
-    # divided differences of the cubic
-    first = np.diff(y, axis=1) / (x[:, 1:] - x[:, :-1])
-    second = np.diff(first, axis=1) / (x[:, 2:] - x[:, :-2])
-    third = (second[:, 1] - second[:, 0]) / (x[:, 3] - x[:, 0])
-
-    root = -y[:, 1] / first[:, 1]
-    for _ in range(4):
-        a, b, c = root - x[:, 0], root - x[:, 1], root - x[:, 2]
-        value = y[:, 0] + first[:, 0] * a + second[:, 0] * a * b + third * a * b * c
-        slope = first[:, 0] + second[:, 0] * (a + b) + third * (a * b + b * c + a * c)
-        root = root - value / slope
-    if not np.all(np.isfinite(root)) or np.any(root < 0) or np.any(root > x[:, 2]):
-        raise TrnoiseError("a zero crossing left the interval between its two samples")
-    return origin + root
+def rising_edges(times, signal):
+    """Rising zero crossings, read as the ISF runs read theirs."""
+    try:
+        edges, rising = bench.crossings(times, signal)
+    except IsfError as error:
+        raise TrnoiseError(str(error)) from None
+    edges = edges[rising]
+    if edges.size < 2:
+        raise TrnoiseError(f"only {edges.size} rising crossings in the waveform")
+    return edges
 
 
 def phase_deviation(edges):
@@ -231,13 +215,13 @@ def heartbeat(stop, started):
 
 def carrier(cell, header, folder):
     """Frequency and amplitude of the noiseless core over 40 to 50 ns."""
-    spice.run(folder / "probe", "probe", bench(cell.text(), header, VTUNE, PROBE, SETTLE, MAX_STEP,
+    spice.run(folder / "probe", "probe", deck(cell.text(), header, VTUNE, PROBE, SETTLE, MAX_STEP,
                                                "vco_core carrier without noise"))
     times, signal = waveform(folder / "probe")
     amplitude = (signal.max() - signal.min()) / 2
     if amplitude < MIN_AMPLITUDE:
         raise TrnoiseError(f"the core does not oscillate: {amplitude:.3g} V differential")
-    edges = crossings(times, signal)
+    edges = rising_edges(times, signal)
     return 1 / phase_deviation(edges)[1], amplitude
 
 
@@ -274,14 +258,14 @@ def main(argv=None):
         beat = threading.Thread(target=heartbeat, args=(done, time.monotonic()), daemon=True)
         beat.start()
         try:
-            spice.run(FOLDER / "noisy", "noisy", bench(noisy, header, VTUNE, stop, SETTLE, MAX_STEP,
+            spice.run(FOLDER / "noisy", "noisy", deck(noisy, header, VTUNE, stop, SETTLE, MAX_STEP,
                                                        "vco_core with transient noise"), prefix=SEEDED)
         finally:
             done.set()
 
         print("phase", flush=True)
         times, signal = waveform(FOLDER / "noisy")
-        phase, period = phase_deviation(crossings(times, signal))
+        phase, period = phase_deviation(rising_edges(times, signal))
         frequencies, density, segments, window, hop = welch(phase, period)
         level, inside = phase_noise(frequencies, density)
         averages = equivalent_averages(window, hop, segments, inside)

@@ -37,7 +37,7 @@ The phase noise is spent on the bias: the mirror diode's noise, multiplied into 
 
 ## Phase noise checks
 
-`make check-isf` runs the full impulse-sensitivity form at tt_27 and mid-band, checks its linearity, holds the short form of the signoff bench to it and holds the sum of the tank's own sources to eq. 21 within 3 dB. It runs in CI. `make trnoise` runs one slow transient-noise simulation at the same point as the second simulation of the figure, outside CI.
+`make check-isf` runs the full impulse-sensitivity form at tt_27 and mid-band, checks its linearity, holds the short form of the signoff bench to it and holds the sum of the tank's own sources to eq. 21 within 3 dB. It runs in CI. `make trnoise` runs one transient-noise simulation at the same point, about 1.6 CPU-hours, as the second simulation of the figure, outside CI. Its committed run (`doc/trnoise.txt`, 2026-12-25) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form of the CI run at 7f4f95a.
 
 ## Equation model
 
