@@ -14,7 +14,7 @@ Start-up loop gain
 
 The bias-off difference removes the coil, which loads the differential mode only. The supply goes off with the bias because the tail alone still leaks 6 uA at ff_85, which leaves the pairs enough gm to read the loop gain 5% high. In the common-mode run the tail is held at AC ground by a 1 uF bench capacitor on the labelled net ``tail``, because the tail otherwise degenerates the NMOS pair and the loop gain reads several times too high. In the terms of "Optimizing LC VCO Performances Through a Heuristic", section 4.2.1, g_active is (gm_n + gm_p)/2 of eq. 11, g_tank is ((gds_n + gds_p) + g_v + g_L)/2 of eq. 12 with the pairs' gds for lambda I/2, and the limit of 2 is alpha_min of eq. 10. g_active and g_tank are printed as these differential figures, the node values over 2.
 
-A bench that took g_tank from the bias-off run alone would leave out the pairs' output conductance. On the schematic at tt_27 it read 4.41 at Vtune 0 and 8.18 at Vtune 1.2 V against 3.63 and 5.64 from the pairs' gm. The second calculation is ``benches/model/loop_gain.sp``, which reads the pairs' gm by device name and so runs on the schematic only. ``tests/test_startup.py`` holds the two within 5% at tt_27 (they agree within 0.03% at every corner and both tuning voltages).
+A bench that took g_tank from the bias-off run alone would leave out the pairs' output conductance. On the schematic at tt_27 it read 4.41 at Vtune 0 and 8.18 at Vtune 1.2 V against 3.63 and 5.64 from the pairs' gm (ngspice runs of the schematic at a22cb91 on 2026-12-25 near 02:20 UTC, with hand-written decks that are not kept). The second calculation is ``benches/model/loop_gain.sp``, which reads the pairs' gm by device name and so runs on the schematic only. ``tests/test_startup.py`` holds the two within 5% at tt_27. Run at every corner and both tuning voltages on the schematic (``signoff sim`` of both decks with ``--schematic``, 2026-12-25 near 02:40 UTC, before commit 4f066a5), they agreed within 0.03%, and the leakage figure of 6 uA comes from the same runs.
 
 Phase noise by the impulse-sensitivity function
 -----------------------------------------------
@@ -53,7 +53,7 @@ short           16, 8 cycles apart          outp, tail, ibias; outn is      benc
 full            32, 12 cycles apart         outp, outn, tail, ibias         ``make check-isf``
 ==============  ==========================  ==============================  ====================================
 
-The ibias net is injected so that the noise of the mirror diode, which the mirror multiplies into the tail current, enters the sum. Its response decays over about 3.5 cycles, so at 8 and 12 cycles a small part of each step is still read into the next one.
+The ibias net is injected so that the noise of the mirror diode, which the mirror multiplies into the tail current, enters the sum. Its response decays over about 3.5 cycles (full form on the schematic at tt_27 and Vtune 0.6 V, 2026-12-25 near 02:35 UTC), so at 8 and 12 cycles a small part of each step is still read into the next one.
 
 The full form also checks linearity: the three phases of largest ``|Gamma|`` at each net are injected again with the charge and with twice the charge, and ``|dphi(2q) - 2 dphi(q)|`` must stay within a tenth of twice the net's largest step.
 

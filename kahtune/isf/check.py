@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -15,11 +14,6 @@ EQ21_TARGET_DB = 1.5
 SHORT_AGREEMENT = 0.10
 CORNER = "tt_27"
 VTUNE = 0.6
-
-
-def cpu_seconds(started):
-    now = os.times()
-    return sum(now[:4]) - sum(started[:4])
 
 
 def breakdown(found, q):
@@ -67,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/isf/check")
     args = parser.parse_args(argv)
     folder = Path(args.out)
-    started = os.times()
+    started = spice.cpu_seconds()
 
     try:
         netlist = Path(args.netlist)
@@ -102,7 +96,7 @@ def main(argv=None):
     amplitude_db = 20 * math.log10(model.amplitude / state.amplitude)
     lines = [
         f"Impulse-sensitivity phase noise at {CORNER}, Vtune {VTUNE:g} V, netlist {netlist}",
-        f"{run_name('python -m kahtune.isf.check')}, {cpu_seconds(started):.0f} s of CPU",
+        f"{run_name('python -m kahtune.isf.check')}, {spice.cpu_seconds() - started:.0f} s of CPU",
         "",
         f"carrier {1e-9 / state.period:.4f} GHz, differential peak {state.amplitude:.4f} V, "
         f"supply current {state.current * 1e3:.4f} mA, q_max {full.q:.4e} C",

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -162,3 +163,9 @@ def number(text):
         raise SpiceError(f"'{text}' is not a number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
+
+
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -1,6 +1,5 @@
 import argparse
 import math
-import resource
 import shutil
 import subprocess
 import sys
@@ -192,11 +191,6 @@ def uncertainty_db(averages):
 
 # run
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -230,7 +224,7 @@ def main(argv=None):
                                      "(make trnoise)")
     parser.add_argument("--length", type=float, default=LENGTH, help="seconds simulated after the start-up")
     args = parser.parse_args(argv)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
 
     try:
         if shutil.which(SEEDED[0]) is None:
@@ -274,7 +268,7 @@ def main(argv=None):
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
 
-    cpu = cpu_seconds() - started
+    cpu = spice.cpu_seconds() - started
     report = [
         f"Transient-noise phase noise of vco_core ({NETLIST}) at {CORNER}, Vtune {VTUNE:g} V",
         "",
