@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex check-isf trnoise size test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex check-isf bias pn-breakdown trnoise size test pytest signoff clean
 
 all: netlists layout pex
 
@@ -44,6 +44,14 @@ pex:
 check-isf: netlists layout pex
 	$(PY) -m kahtune.isf.check
 
+# the tail-gate low-pass rules and the bias network's power-up at every corner
+bias: netlists layout pex
+	$(PY) -m kahtune.bias
+
+# the phase-noise breakdown at the point where signoff's pn bench read worst, from its last run
+pn-breakdown:
+	$(PY) -m kahtune.isf.worst
+
 # one transient-noise run at tt_27 and mid-band, about 1.6 CPU-hours, not part of make test; its
 # report is committed beside doc/phase_noise.rst
 trnoise: netlists layout pex
@@ -62,7 +70,7 @@ signoff: netlists fit-fresh layout pex
 
 # -k so that signoff still runs when an earlier check fails; the exit status still fails
 test: setup
-	$(MAKE) -k pytest check-isf signoff
+	$(MAKE) -k pytest check-isf bias signoff pn-breakdown
 
 clean:
 	rm -rf build

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kahtune.isf import Curve, IsfError, Term, cycle_mean, device_gamma, gamma, phase_noise, q_max, terms
+from kahtune.isf import BIAS, HARMONICS, Curve, IsfError, Term, cycle_mean, device_gamma, gamma, level, phase_noise, \
+    q_max, shares, terms
 from kahtune.isf import bench, spice
 from kahtune.isf.check import EQ21_GATE_DB, SHORT_AGREEMENT, judge
 from kahtune.isf.noise import Source
@@ -103,6 +104,36 @@ def test_terms_and_sum_of_two_sources():
     assert total == pytest.approx(10 * math.log10(3e-22 * 0.5 / (8 * math.pi**2 * 1e12 * 1e-24)), abs=0.05)
 
 
+# breakdown by device and kind
+
+SUM = [Term("pair", 1e-22, 3e-22, 0.5, 0.1), Term("diode", 0.0, 2e-21, 0.0, 0.3, "tail", "vss", BIAS),
+       Term("tail", 1e-22, 0.0, 0.4, 0.0, "tail", "vss", HARMONICS), Term("coil", 2e-23, 0.0, 0.8, 0.0)]
+
+
+def test_shares_add_up_to_the_sum():
+    parts = shares(SUM)
+    assert level(sum(part.power for part in parts), 1e-12) == pytest.approx(phase_noise(SUM, 1e-12), abs=0.1)
+    assert level(sum(part.power for part in parts), 1e-12) == pytest.approx(phase_noise(SUM, 1e-12), abs=1e-9)
+    assert [(part.name, part.kind) for part in parts] == [
+        ("diode", "bias path"), ("pair", "white"), ("tail", "white at the harmonics"), ("coil", "white"),
+        ("pair", "flicker")]
+
+
+def test_shares_are_sorted_whatever_the_order_of_the_terms():
+    assert shares(SUM) == shares(list(reversed(SUM)))
+
+
+def test_a_device_taken_out_lowers_the_sum():
+    total = phase_noise(SUM, 1e-12)
+    for index in range(len(SUM)):
+        assert phase_noise(SUM[:index] + SUM[index + 1:], 1e-12) < total
+
+
+def test_a_term_of_unknown_kind_fails():
+    with pytest.raises(IsfError, match="unknown kind"):
+        shares([Term("m", 1e-22, 0.0, 0.5, 0.0, kind="other")])
+
+
 def test_phase_noise_of_nothing_fails():
     with pytest.raises(IsfError):
         phase_noise([], 1e-12)
@@ -111,6 +142,19 @@ def test_phase_noise_of_nothing_fails():
 
 
 # zero crossings and phase steps on synthetic waveforms
+
+def test_period_reads_only_the_settled_part():
+    # samples before the start that no cubic can cross, as the first nanoseconds from the operating point
+    period = 1 / 2.6e9
+    time = np.arange(0, 40 * period, period / 100)
+    value = np.sin(2 * np.pi * time / period)
+    value[(time > 2 * period) & (time < 10 * period) & (np.arange(time.size) % 3 == 0)] = np.nan
+    with pytest.raises(IsfError, match="left the interval"):
+        bench.crossings(time, value)
+    found, last = bench.period(time, value, 20 * period)
+    assert found == pytest.approx(period, rel=1e-6)
+    assert last > 38 * period
+
 
 def test_crossings_of_a_sine_on_an_uneven_grid():
     rng = np.random.default_rng(7)

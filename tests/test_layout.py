@@ -1,16 +1,20 @@
 import copy
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kahtune import netlist
 from kahtune.layout import floorplan
 from kahtune.layout import vco_core
 from kahtune.layout.design import DesignError, Spiral
-from kahtune.layout.floorplan import keepout_um, plan
+from kahtune.layout.floorplan import LOCAL_TRACK, RING_GAP, TRACK_SPACE, WELL_GAP, keepout_um, plan
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN_POINT = ROOT / "design" / "vco_core.toml"
+NO_FILTER = ROOT / "tests" / "cases" / "filter_none.toml"
+POLYRES = (128, 0)
 
 # the hand-sized first point, kept here so these cases do not move with the sizing
 REFERENCE = {
@@ -25,8 +29,12 @@ REFERENCE = {
 def variant(**tables):
     design = copy.deepcopy(REFERENCE)
     for name, values in tables.items():
-        design[name].update(values)
+        design.setdefault(name, {}).update(values)
     return design
+
+
+SHORT_FILTER = {"resistor": "rhigh", "r_w_um": 0.5, "r_l_um": 60.0, "r_count": 5,
+                "c_w_um": 50.0, "c_l_um": 20.0, "c_count": 2}
 
 
 VECTORS = {
@@ -44,6 +52,15 @@ VECTORS = {
     # a core wider than a small spiral sets the width
     "wide_core": variant(pair_p={"w_um": 400.0, "fingers": 80},
                          inductor={"w_um": 2.0, "s_um": 2.1, "d_um": 20.0, "nr_r": 1}),
+    # a low-pass whose tie ring ends left of the nmos ring, one that reaches under the pmos well with
+    # an even chain, and one under a core wider than its spiral
+    "short_filter": variant(filter=SHORT_FILTER),
+    "filter_under_the_well": variant(filter={**SHORT_FILTER, "resistor": "rppd", "r_l_um": 180.0, "r_count": 4,
+                                             "c_w_um": 40.0, "c_l_um": 3.0, "c_count": 3}),
+    "wide_core_with_filter": variant(pair_p={"w_um": 400.0, "fingers": 80},
+                                     inductor={"w_um": 2.0, "s_um": 2.1, "d_um": 20.0, "nr_r": 1},
+                                     filter={**SHORT_FILTER, "r_l_um": 100.0, "r_count": 3, "c_w_um": 30.0,
+                                             "c_l_um": 10.0, "c_count": 1}),
 }
 
 
@@ -98,6 +115,12 @@ def reference_gds(tmp_path_factory):
     return build_gds(folder, write_design(folder, REFERENCE))
 
 
+@pytest.fixture(scope="module")
+def filter_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("filter")
+    return build_gds(folder, write_design(folder, VECTORS["short_filter"]))
+
+
 # floorplan against the drawing
 
 @pytest.mark.slow
@@ -117,6 +140,42 @@ def test_vector_box(tmp_path, name):
     box = top_cell(layout).dbbox()
     assert box.width() == pytest.approx(width, rel=0.01)
     assert box.height() == pytest.approx(height, rel=0.01)
+
+
+def test_core_without_filter_keeps_its_box():
+    width, height = floorplan(NO_FILTER)
+    assert (width, height) == pytest.approx((308.90, 319.20), abs=1e-9)
+    assert round(width * height) == 98_601
+
+
+@pytest.mark.slow
+def test_core_without_filter_draws_its_box(tmp_path):
+    layout = build_gds(tmp_path, NO_FILTER)
+    box = top_cell(layout).dbbox()
+    assert (box.width(), box.height()) == pytest.approx((308.90, 319.20), abs=1e-9)
+
+
+def test_filter_row_lies_under_the_band_and_keepout():
+    for name in ("short_filter", "filter_under_the_well", "wide_core_with_filter"):
+        layout_plan = plan(VECTORS[name])
+        row = layout_plan.low_pass
+        assert max(row.ring[3], row.plate[3]) <= layout_plan.band[1]
+        assert layout_plan.band[3] < layout_plan.spiral_origin[1]
+        assert layout_plan.tracks["tail_gate"][1] > layout_plan.tracks["ibias"][3]
+
+
+def test_filter_adds_its_row_and_a_track_to_the_height():
+    layout_plan = plan(VECTORS["short_filter"])
+    lift = layout_plan.band[1]
+    assert lift == max(layout_plan.low_pass.ring[3] + RING_GAP, layout_plan.low_pass.plate[3])
+    extra = LOCAL_TRACK + TRACK_SPACE
+    assert layout_plan.size_um[1] == pytest.approx(floorplan(REFERENCE)[1] + (lift + extra) / 1000)
+    assert layout_plan.size_um[0] == pytest.approx(floorplan(REFERENCE)[0])
+
+
+def test_filter_under_the_pmos_well_keeps_the_well_gap():
+    layout_plan = plan(VECTORS["filter_under_the_well"])
+    assert layout_plan.band[1] == layout_plan.low_pass.ring[3] + WELL_GAP
 
 
 def test_tallest_finger_sets_height():
@@ -172,18 +231,27 @@ def test_port_labels_on_metal(reference_gds):
                 point = shape.text.trans.disp
                 on_metal = not drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
                 found[shape.text.string] = on_metal
-    assert sorted(found) == sorted(vco_core.PORTS + vco_core.NAMED)
+    assert sorted(found) == sorted(vco_core.PORTS + ("tail",))
     assert all(found.values()), found
 
 
 @pytest.mark.slow
-def test_tail_label_on_its_track_without_pin(reference_gds):
-    texts = top_cell(reference_gds).shapes(layer(reference_gds, "Metal4", vco_core.kit.TEXT))
-    points = [shape.text.trans.disp for shape in texts.each() if shape.is_text() and shape.text.string == "tail"]
+@pytest.mark.parametrize("name", ["tail", "tail_gate"])
+def test_inner_label_on_its_track_without_pin(reference_gds, filter_gds, name):
+    layout, design = (filter_gds, VECTORS["short_filter"]) if name == "tail_gate" else (reference_gds, REFERENCE)
+    texts = top_cell(layout).shapes(layer(layout, "Metal4", vco_core.kit.TEXT))
+    points = [shape.text.trans.disp for shape in texts.each() if shape.is_text() and shape.text.string == name]
     assert len(points) == 1
-    assert db.Box(*plan(REFERENCE).tracks["tail"]).contains(points[0])
+    assert db.Box(*plan(design).tracks[name]).contains(points[0])
     probe = db.Region(db.Box(points[0], points[0]).enlarged(1, 1))
-    assert own_shapes(reference_gds, "Metal4", vco_core.kit.PIN).interacting(probe).is_empty()
+    assert own_shapes(layout, "Metal4", vco_core.kit.PIN).interacting(probe).is_empty()
+
+
+@pytest.mark.slow
+def test_no_tail_gate_without_filter(reference_gds):
+    texts = top_cell(reference_gds).shapes(layer(reference_gds, "Metal4", vco_core.kit.TEXT))
+    assert "tail_gate" not in {shape.text.string for shape in texts.each() if shape.is_text()}
+    assert "tail_gate" not in plan(REFERENCE).tracks
 
 
 def ring_holes(region):
@@ -212,8 +280,8 @@ def test_guard_ring_closed(reference_gds, kind):
     assert ring.interacting(db.Region(devices)).is_empty()
 
 
-def nets_of(layout):
-    """Connectivity of the cell without the spiral, named by the port labels."""
+def nets_of(layout, cut=None):
+    """Connectivity of the cell without the spiral, named by the port labels; cut takes one layer out of another."""
     layout = layout.dup()
     top = layout.cell(vco_core.CELL)
     for instance in list(top.each_inst()):
@@ -223,6 +291,10 @@ def nets_of(layout):
     stack = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
              "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
     regions = {name: l2n.make_layer(layer(layout, name), name) for name in stack}
+    if cut:
+        name, index = cut
+        regions[name] = regions[name] - l2n.make_layer(index, "cut")
+        l2n.register(regions[name], name + "_cut")
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(regions[lower])
         l2n.connect(regions[lower], regions[upper])
@@ -236,6 +308,54 @@ def nets_of(layout):
 def probe(l2n, region, box):
     net = l2n.probe_net(region, box.center())
     return net.name if net is not None and net.name else None
+
+
+@pytest.mark.slow
+def test_filter_wiring(filter_gds):
+    # resistor bodies are taken out of the poly, so that each head is a net of its own
+    l2n, regions = nets_of(filter_gds, cut=("GatPoly", filter_gds.layer(*POLYRES)))
+    row = plan(VECTORS["short_filter"]).low_pass
+    width = row.width
+
+    def net(metal, x, y):
+        return probe(l2n, regions[metal], db.Box(x - 10, y - 10, x + 10, y + 10))
+
+    first_y = row.rows[0][1] + width // 2
+    assert net("Metal1", row.left_end, first_y) == "ibias"
+    assert net("Metal1", *row.free_end()) == "tail_gate"
+    cap = row.caps[0]
+    assert net("TopMetal1", (cap[0] + cap[2]) // 2, (cap[1] + cap[3]) // 2) == "tail_gate"
+    assert net("Metal5", row.plate[0] + 300, row.plate[1] + 300) == "vss"
+    assert net("Metal1", row.ring[0] + 250, (row.ring[1] + row.ring[3]) // 2) == "vss"
+
+    # inner heads: each junction joins two rows, and no two junctions or ports share a net
+    def cluster(x, y):
+        found = l2n.probe_net(regions["Metal1"], db.Point(x, y))
+        assert found is not None
+        return found.cluster_id
+
+    junctions = []
+    for index in range(len(row.rows) - 1):
+        x = row.right_end if index % 2 == 0 else row.left_end
+        lower = cluster(x, row.rows[index][1] + width // 2)
+        assert cluster(x, row.rows[index + 1][1] + width // 2) == lower
+        assert net("Metal1", x, row.rows[index][1] + width // 2) is None
+        junctions.append(lower)
+    ends = {cluster(row.left_end, first_y), cluster(*row.free_end())}
+    assert len(set(junctions) | ends) == len(junctions) + 2
+
+
+@pytest.mark.slow
+def test_filter_tie_ring_closed_around_the_resistors(filter_gds):
+    active = own_shapes(filter_gds, "Activ")
+    ring = active & own_shapes(filter_gds, "pSD")
+    row = plan(VECTORS["short_filter"]).low_pass
+    holes = [hole for hole in ring_holes(ring) if hole.bbox().left == row.ring[0] + vco_core.RING]
+    assert len(holes) == 1
+    bodies = db.Region(top_cell(filter_gds).begin_shapes_rec(filter_gds.layer(*POLYRES)))
+    assert bodies.count() == len(row.rows)
+    for body in bodies.each():
+        assert holes[0].inside(body.bbox().p1) and holes[0].inside(body.bbox().p2)
 
 
 ROWS = {
@@ -334,6 +454,55 @@ def test_design_values_past_a_limit(tables, words):
 ])
 def test_design_values_at_a_limit(tables):
     plan(variant(**tables))
+
+
+BAD_FILTERS = [
+    ({"resistor": "rsil"}, "resistor must be one of"),
+    ({"r_w_um": 0.49}, "r_w_um of 0.49 um is under the rhigh minimum of 0.5 um"),
+    ({"r_l_um": 0.95}, "r_l_um of 0.95 um is under the rhigh minimum of 0.96 um"),
+    ({"resistor": "rppd", "r_l_um": 0.49}, "r_l_um of 0.49 um is under the rppd minimum of 0.5 um"),
+    ({"r_count": 0}, "r_count must be positive"),
+    ({"r_count": 2.5}, "r_count must be a whole number"),
+    ({"c_count": "two"}, "c_count must be a number"),
+    ({"c_w_um": 1.13}, "c_w_um of 1.13 um is under the cap_cmim minimum of 1.14 um"),
+    ({"c_l_um": 1.13}, "c_l_um of 1.13 um is under the cap_cmim minimum of 1.14 um"),
+    ({"c_w_um": 75.0, "c_l_um": 75.01}, "over the 5625 um2"),
+    ({"r_l_um": None}, "lacks r_l_um"),
+    ({"resistor": None}, "lacks resistor"),
+]
+
+
+def bad_filter(values):
+    table = {**SHORT_FILTER, **values}
+    return variant(filter={key: value for key, value in table.items() if value is not None})
+
+
+@pytest.mark.parametrize("values, words", BAD_FILTERS)
+def test_filter_values_past_a_limit(values, words):
+    with pytest.raises(DesignError, match=re.escape(words)):
+        plan(bad_filter(values))
+
+
+@pytest.mark.parametrize("values, words", BAD_FILTERS)
+def test_both_loaders_refuse_a_filter_alike(values, words):
+    design = bad_filter(values)
+    with pytest.raises(DesignError) as layout_error:
+        plan(design)
+    with pytest.raises(netlist.DesignError) as netlist_error:
+        netlist.filter_table(design)
+    assert str(layout_error.value) == str(netlist_error.value)
+
+
+@pytest.mark.parametrize("values", [{"r_w_um": 0.5, "r_l_um": 0.96}, {"resistor": "rppd", "r_l_um": 0.5},
+                                    {"c_w_um": 75.0, "c_l_um": 75.0}, {"c_w_um": 1.14, "c_l_um": 1.14}])
+def test_filter_values_at_a_limit(values):
+    plan(bad_filter(values))
+
+
+def test_filter_table_of_text_fails(tmp_path, capsys):
+    code, message = run_with(tmp_path, "filter = 3\n" + write_design(tmp_path, REFERENCE).read_text(), capsys)
+    assert code == 1
+    assert "[filter]" in message
 
 
 def test_spiral_diameter_at_the_pcell_minimum():

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from kahtune.netlist import DesignError, inductor_min_d, main, render
+from kahtune.netlist import DesignError, filter_capacitance, filter_resistance, filter_table, inductor_min_d, main, render
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design/vco_core.toml"
 COMMITTED = ROOT / "cells/vco_core.spice"
+CASES = ROOT / "tests" / "cases"
 
 IDEAL = re.compile(r"^[RCLVIBEFGH]", re.IGNORECASE)
 
@@ -49,13 +50,16 @@ def test_ports_in_order():
 
 
 def test_devices_and_connections():
+    design = tomllib.loads(DESIGN.read_text())["filter"]
     devices = instances(render(DESIGN))
-    assert sorted(devices) == ["XL1", "XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XMV1", "XMV2"]
+    low_pass = [f"XRF{index}" for index in range(1, design["r_count"] + 1)]
+    low_pass += [f"XCF{index}" for index in range(1, design["c_count"] + 1)]
+    assert sorted(devices) == sorted(["XL1", "XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XMV1", "XMV2"] + low_pass)
     assert devices["XM1"][:5] == ["outp", "outn", "tail", "vss", "sg13_lv_nmos"]
     assert devices["XM2"][:5] == ["outn", "outp", "tail", "vss", "sg13_lv_nmos"]
     assert devices["XM3"][:5] == ["outp", "outn", "vdd", "vdd", "sg13_lv_pmos"]
     assert devices["XM4"][:5] == ["outn", "outp", "vdd", "vdd", "sg13_lv_pmos"]
-    assert devices["XM5"][:5] == ["tail", "ibias", "vss", "vss", "sg13_lv_nmos"]
+    assert devices["XM5"][:5] == ["tail", "tail_gate", "vss", "vss", "sg13_lv_nmos"]
     assert devices["XM6"][:5] == ["ibias", "ibias", "vss", "vss", "sg13_lv_nmos"]
     assert devices["XMV1"][:5] == ["outp", "vtune", "outp", "vdd", "sg13_lv_pmos"]
     assert devices["XMV2"][:5] == ["outn", "vtune", "outn", "vdd", "sg13_lv_pmos"]
@@ -175,8 +179,11 @@ def test_cell_reads_in_ngspice_with_kit_models(tmp_path):
                 "vco_core operating point",
                 ".control",
                 f"pre_osdi {kit}/osdi/psp103.osdi",
+                f"pre_osdi {kit}/osdi/r3_cmc.osdi",
                 ".endc",
                 f".lib {kit}/models/cornerMOSlv.lib mos_tt",
+                f".lib {kit}/models/cornerRES.lib res_typ",
+                f".lib {kit}/models/cornerCAP.lib cap_typ",
                 f".include {ROOT}/models/inductor2.lib",
                 f".include {COMMITTED}",
                 "Vdd vdd 0 1.2",
@@ -187,6 +194,7 @@ def test_cell_reads_in_ngspice_with_kit_models(tmp_path):
                 "set num_threads=1",
                 "op",
                 "print v(outp) v(xdut.tail)",
+                "print v(ibias) v(xdut.tail_gate)",
                 ".endc",
                 ".end",
             ]
@@ -198,6 +206,98 @@ def test_cell_reads_in_ngspice_with_kit_models(tmp_path):
     assert "Error" not in text, text
     common = float(re.search(r"^v\(outp\) = (\S+)", text, re.M).group(1))
     assert 0.3 < common < 0.9
+
+    # the low-pass carries no DC, so the tail's gate sits at the diode's
+    gate = float(re.search(r"^v\(ibias\) = (\S+)", text, re.M).group(1))
+    assert float(re.search(r"^v\(xdut\.tail_gate\) = (\S+)", text, re.M).group(1)) == pytest.approx(gate, abs=1e-3)
+
+
+# tail-gate low-pass
+
+def test_design_without_filter_gives_the_old_netlist(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert render(Path("tests/cases/filter_none.toml")) == (CASES / "filter_none.spice").read_text()
+
+
+def test_filter_gives_the_chain_and_the_capacitors():
+    text = render(CASES / "filter_chain.toml")
+    body = cards(text)
+    start = body.index("XM6 ibias ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=1")
+    assert body[start - 1] == "XM5 tail tail_gate vss vss sg13_lv_nmos w=192u l=0.5u ng=8"
+    assert body[start + 1:start + 6] == [
+        "XRF1 ibias rf1 vss rhigh w=0.5u l=40u b=0",
+        "XRF2 rf1 rf2 vss rhigh w=0.5u l=40u b=0",
+        "XRF3 rf2 tail_gate vss rhigh w=0.5u l=40u b=0",
+        "XCF1 tail_gate vss cap_cmim w=20u l=15u",
+        "XCF2 tail_gate vss cap_cmim w=20u l=15u",
+    ]
+    assert "* tail-gate low-pass" in text.splitlines()
+    assert not [line for line in body if re.search(r"\bm\s*=", line)]
+
+
+def test_one_resistor_runs_from_ibias_to_tail_gate(tmp_path):
+    path = tmp_path / "vco_core.toml"
+    path.write_text((CASES / "filter_chain.toml").read_text().replace("r_count = 3", "r_count = 1"))
+    assert [line for line in cards(render(path)) if line.startswith("XRF")] == [
+        "XRF1 ibias tail_gate vss rhigh w=0.5u l=40u b=0"]
+
+
+def test_hand_values_of_the_example_chain():
+    # nine rhigh of 0.5 x 300 um: 1360 ohm/sq over 0.42 um, and 160 ohm for each head
+    table = {"resistor": "rhigh", "r_w_um": 0.5, "r_l_um": 300.0, "r_count": 9,
+             "c_w_um": 50.0, "c_l_um": 40.0, "c_count": 2}
+    assert filter_resistance(table) == pytest.approx(9 * (1360 * 300 / 0.42 + 320), rel=1e-12)
+    assert filter_capacitance(table) == pytest.approx(2 * (1.5 * 2000 + 0.04 * 180) * 1e-15, rel=1e-12)
+
+
+def test_committed_filter_values():
+    table = filter_table(tomllib.loads(DESIGN.read_text()))
+    assert 5.9e6 <= filter_resistance(table) <= 6.1e6
+    assert 7.4e-12 <= filter_capacitance(table) <= 7.6e-12
+
+
+BAD_FILTERS = [
+    ('resistor = "rhigh"', 'resistor = "rsil"', "resistor must be one of"),
+    ('resistor = "rhigh"', "resistor = 3", "resistor must be one of"),
+    ('resistor = "rhigh"', "", "lacks resistor"),
+    ("r_w_um = 0.5", "r_w_um = 0.49", "r_w_um of 0.49 um is under the rhigh minimum of 0.5 um"),
+    ("r_l_um = 40.0", "r_l_um = 0.95", "r_l_um of 0.95 um is under the rhigh minimum of 0.96 um"),
+    ("r_l_um = 40.0", "", "lacks r_l_um"),
+    ("r_count = 3", "r_count = 0", "r_count must be positive"),
+    ("r_count = 3", "r_count = 2.5", "r_count must be a whole number"),
+    ("r_count = 3", 'r_count = "three"', "r_count must be a number"),
+    ("r_count = 3", "r_count = true", "r_count must be a number"),
+    ("c_w_um = 20.0", "c_w_um = 1.13", "c_w_um of 1.13 um is under the cap_cmim minimum of 1.14 um"),
+    ("c_l_um = 15.0", "c_l_um = 1.13", "c_l_um of 1.13 um is under the cap_cmim minimum of 1.14 um"),
+    ("c_w_um = 20.0\nc_l_um = 15.0", "c_w_um = 75.0\nc_l_um = 75.01", "over the 5625 um2"),
+    ("c_count = 2", "c_count = -1", "c_count must be positive"),
+    ("c_count = 2", "", "lacks c_count"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", BAD_FILTERS)
+def test_bad_filter_entry_fails(tmp_path, old, new, message):
+    text = (CASES / "filter_chain.toml").read_text()
+    assert old in text
+    path = tmp_path / "vco_core.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(DesignError, match=re.escape(message)):
+        render(path)
+
+
+@pytest.mark.parametrize("text", ['r_w_um = 0.5\nr_l_um = 0.96', 'c_w_um = 75.0\nc_l_um = 75.0'])
+def test_filter_at_a_limit_passes(tmp_path, text):
+    design = (CASES / "filter_chain.toml").read_text()
+    old = "r_w_um = 0.5\nr_l_um = 40.0" if text.startswith("r_") else "c_w_um = 20.0\nc_l_um = 15.0"
+    path = tmp_path / "vco_core.toml"
+    path.write_text(design.replace(old, text))
+    assert "XRF1" in render(path)
+
+
+def test_rppd_chain(tmp_path):
+    path = tmp_path / "vco_core.toml"
+    path.write_text((CASES / "filter_chain.toml").read_text().replace('"rhigh"', '"rppd"').replace("r_l_um = 40.0", "r_l_um = 0.5"))
+    assert "XRF2 rf1 rf2 vss rppd w=0.5u l=0.5u b=0" in render(path)
 
 
 def test_text_where_number_expected_fails(tmp_path):

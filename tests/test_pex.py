@@ -1,11 +1,15 @@
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kahtune.isf import noise
+from kahtune.layout import vco_core
 from kahtune.model.inductor import end_capacitance, end_resistance
 from kahtune.pex import __main__ as pex
 from kahtune.pex import layout as gds
@@ -202,6 +206,116 @@ def test_shorted_dummy_is_left_out():
 def test_device_without_width_fails():
     with pytest.raises(pex.PexError, match="unread device"):
         merged("X0 outp outn tail vss sg13_lv_nmos l=0.13u\n")
+
+
+# low-pass
+
+LOW_PASS = """\
+X0 outp outn tail sub sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u
+X1 a_1_2# ibias sub rhigh l=40u w=0.5u
+X2 a_1_2# tail_gate sub rhigh l=40u w=0.5u
+X3 tail_gate vss cap_cmim l=15u w=20u
+C0 a_5_5# sub 2f
+C1 a_5_5# a_6_6# 4f
+C2 a_6_6# outp 2f
+C3 tail outp 1f
+"""
+BODIES = {"a_5_5#": ["ibias", "a_1_2#"], "a_6_6#": ["a_1_2#", "tail_gate"]}
+SPIRAL = {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}
+
+
+def low_pass_netlist(tmp_path, text=LOW_PASS, bodies=BODIES):
+    magic = parse(".subckt vco_core\n" + text + ".ends\n", "vco_core")
+    out = tmp_path / "netlist.spice"
+    pex.write_netlist(out, magic, ["outp", "outn"], SPIRAL, (1e-14, 2e3), "test", bodies)
+    return read_lines(out)
+
+
+def test_low_pass_lines_follow_the_schematic(tmp_path):
+    lines = low_pass_netlist(tmp_path)
+    assert ["XRF1", "ibias", "rf1", "vss", "rhigh", "w=0.5u", "l=40u", "b=0"] in lines
+    assert ["XRF2", "rf1", "tail_gate", "vss", "rhigh", "w=0.5u", "l=40u", "b=0"] in lines
+    assert ["XCF1", "tail_gate", "vss", "cap_cmim", "w=20u", "l=15u"] in lines
+    assert [line[:5] for line in lines if line[0].startswith("XM")] == [["XM1", "outp", "outn", "tail", "vss"]]
+
+
+def test_resistor_bodies_move_to_their_ends(tmp_path):
+    wiring = sorted((*sorted(line[1:3]), round(farads(line[3]) * 1e15, 9)) for line in low_pass_netlist(tmp_path)
+                    if line[0].startswith("Cw"))
+    # body to substrate is the model's, body to body is shared in quarters and body to a net in halves
+    assert wiring == sorted([("ibias", "rf1", 1.0), ("ibias", "tail_gate", 1.0), ("rf1", "tail_gate", 1.0),
+                             ("outp", "rf1", 1.0), ("outp", "tail_gate", 1.0), ("outp", "tail", 1.0)])
+
+
+def test_chain_in_either_orientation_runs_from_ibias():
+    for first in (["ibias", "a_1#"], ["a_1#", "ibias"]):
+        resistors = [{"nodes": [*first, "sub"], "model": "rhigh"}, {"nodes": ["tail_gate", "a_1#", "sub"], "model": "rhigh"}]
+        ordered = pex.chain(list(reversed(resistors)))
+        assert [(near, far) for near, far, _ in ordered] == [("ibias", "a_1#"), ("a_1#", "tail_gate")]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("X1 a_1_2# ibias sub rhigh l=40u w=0.5u\nX2 a_1_2# vdd sub rhigh l=40u w=0.5u\n", "ends on vdd, not tail_gate"),
+    ("X1 a_1_2# ibias sub rhigh l=40u w=0.5u\nX2 a_1_2# tail_gate sub rhigh l=40u w=0.5u\n"
+     "X3 a_1_2# vdd sub rhigh l=40u w=0.5u\n", "meets 2 resistors at a_1_2#"),
+    ("X1 ibias ibias sub rhigh l=40u w=0.5u\n", "both ends on ibias"),
+    ("X1 ibias tail_gate sub rhigh l=40u w=0.5u\nX2 a_3# a_4# sub rhigh l=40u w=0.5u\n", "resistors left over"),
+    ("X1 a_1_2# tail_gate sub rhigh l=40u w=0.5u\n", "meets 0 resistors at ibias"),
+    ("X1 ibias vss sub rhigh l=40u w=0.5u\nX2 vss tail_gate sub rhigh l=40u w=0.5u\n", "named net vss"),
+])
+def test_broken_chain_fails(tmp_path, text, words):
+    with pytest.raises(pex.PexError, match=re.escape(words)):
+        low_pass_netlist(tmp_path, text, {})
+
+
+def test_net_that_no_device_reaches_fails(tmp_path):
+    with pytest.raises(pex.PexError, match=re.escape("a_5_5# reaches no device and is no resistor body")):
+        low_pass_netlist(tmp_path, LOW_PASS, {"a_6_6#": BODIES["a_6_6#"]})
+
+
+def test_body_between_two_resistors_fails(tmp_path):
+    bodies = {**BODIES, "a_5_5#": ["ibias", "tail_gate"]}
+    with pytest.raises(pex.PexError, match="not the ends of one resistor"):
+        low_pass_netlist(tmp_path, LOW_PASS, bodies)
+
+
+def test_net_named_like_a_chain_node_fails(tmp_path):
+    with pytest.raises(pex.PexError, match="net named rf1"):
+        low_pass_netlist(tmp_path, LOW_PASS + "C4 rf1 sub 1f\nX4 rf1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u\n")
+
+
+def test_resistor_without_length_fails(tmp_path):
+    with pytest.raises(pex.PexError, match="unread device"):
+        low_pass_netlist(tmp_path, "X1 ibias tail_gate sub rhigh w=0.5u\n", {})
+
+
+def test_capacitor_with_a_third_terminal_fails(tmp_path):
+    with pytest.raises(pex.PexError, match="unread device"):
+        low_pass_netlist(tmp_path, "X1 tail_gate vss sub cap_cmim w=20u l=15u\n", {})
+
+
+@pytest.mark.slow
+def test_design_point_low_pass_is_extracted_as_drawn(tmp_path):
+    gds = tmp_path / "vco_core.gds"
+    out = tmp_path / "vco_core.spice"
+    assert vco_core.main(["--design", str(DESIGN), "--out", str(gds)]) == 0
+    assert pex.main(["--gds", str(gds), "--design", str(DESIGN), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
+    design = tomllib.loads(DESIGN.read_text())["filter"]
+    lines = read_lines(out)
+    count = design["r_count"]
+    resistors = [line for line in lines if line[0].startswith("XRF")]
+    nets = ["ibias"] + [f"rf{index}" for index in range(1, count)] + ["tail_gate"]
+    assert [line[:5] for line in resistors] == [[f"XRF{index + 1}", nets[index], nets[index + 1], "vss", design["resistor"]]
+                                                for index in range(count)]
+    assert {tuple(line[5:]) for line in resistors} == {(f"w={design['r_w_um']:g}u", f"l={design['r_l_um']:g}u", "b=0")}
+    capacitors = [line for line in lines if line[0].startswith("XCF")]
+    assert capacitors == [[f"XCF{index + 1}", "tail_gate", "vss", "cap_cmim", f"w={design['c_w_um']:g}u",
+                           f"l={design['c_l_um']:g}u"] for index in range(design["c_count"])]
+
+    # the project's noise reader takes every line
+    cell = noise.read_cell(out)
+    assert sum(element.model == design["resistor"] for element in cell.elements) == count
+    assert not re.search(r"\bn\d+\b", out.read_text())
 
 
 # inputs that must fail

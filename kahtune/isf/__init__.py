@@ -98,6 +98,11 @@ def device_gamma(curves, plus, minus):
     return phase, node(minus) - node(plus)
 
 
+# kinds of term: a device's own white and flicker noise, the bias network's low-frequency noise
+# through the tail, and the tail device's white noise at the harmonics of the carrier
+OWN, BIAS, HARMONICS = "own", "bias path", "harmonics"
+
+
 @dataclass(frozen=True)
 class Term:
     name: str
@@ -107,10 +112,12 @@ class Term:
     gamma_mean: float
     plus: str = ""
     minus: str = ""
+    kind: str = OWN
 
     @property
     def power(self):
-        """Noise current power weight of eq. 7: white through Gamma_rms, flicker through the mean of Gamma."""
+        """Noise current power weight of eq. 7: white through Gamma_rms, the density at the offset through
+        the mean of Gamma (a device's flicker, or the whole density of a bias-path term)."""
         return self.white * self.gamma_rms**2 + self.flicker * self.gamma_mean**2
 
 
@@ -130,7 +137,38 @@ def phase_noise(found, q, f_offset=F_OFFSET):
     total = sum(term.power for term in found)
     if not (math.isfinite(total) and total > 0):
         raise IsfError(f"the weighted noise sum is {total}")
-    return 10 * math.log10(total / (8 * math.pi**2 * f_offset**2 * q**2))
+    return level(total, q, f_offset)
+
+
+@dataclass(frozen=True)
+class Share:
+    name: str
+    kind: str
+    power: float
+    nets: str = ""
+
+
+def shares(found):
+    """The sum split by device and by kind, largest first; the parts add up to the sum of the terms."""
+    parts = []
+    for term in found:
+        white = term.white * term.gamma_rms**2
+        low = term.flicker * term.gamma_mean**2
+        nets = f"{term.plus}-{term.minus}" if term.plus or term.minus else ""
+        if term.kind == OWN:
+            parts += [Share(term.name, "white", white, nets), Share(term.name, "flicker", low, nets)]
+        elif term.kind == BIAS:
+            parts.append(Share(term.name, "bias path", white + low, nets))
+        elif term.kind == HARMONICS:
+            parts.append(Share(term.name, "white at the harmonics", white + low, nets))
+        else:
+            raise IsfError(f"term {term.name} has the unknown kind {term.kind!r}")
+    return sorted((part for part in parts if part.power > 0), key=lambda part: -part.power)
+
+
+def level(power, q, f_offset=F_OFFSET):
+    """L(f_offset) in dBc/Hz of one weighted noise power."""
+    return 10 * math.log10(power / (8 * math.pi**2 * f_offset**2 * q**2)) if power > 0 else -math.inf
 
 
 def tank_terms(found, tank=("outp", "outn")):

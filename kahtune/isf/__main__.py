@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from kahtune.isf import F_OFFSET, IsfError, phase_noise, terms
+from kahtune.bias import network
+from kahtune.isf import F_OFFSET, IsfError, level, phase_noise, shares
 from kahtune.isf import bench, noise, spice
 from kahtune.model.equations import figure_of_merit
 
@@ -16,14 +17,26 @@ def environment(name):
 
 
 def evaluate(header, netlist, vtune, vdd, folder, form):
-    """Gamma of every injected net, the noise sources, and L(1 MHz) with the FOM, at one corner and Vtune."""
+    """Gamma of every injected net, the noise terms, and L(1 MHz) with the FOM, at one corner and Vtune."""
     oscillator = bench.Vco(header, netlist, vtune, bench.coil(netlist))
     result = bench.measure(oscillator, Path(folder) / "isf", form)
     f0 = 1 / result.state.period
-    found = terms(noise.sources(netlist, header, vtune, Path(folder) / "noise", f0, F_OFFSET), result.curves)
+    found = network.phase_noise_terms(netlist, header, vtune, folder, result, F_OFFSET).terms
     pn = phase_noise(found, result.q, F_OFFSET)
     power = vdd * result.state.current
     return result, found, pn, float(figure_of_merit(pn, power, f0, F_OFFSET)), power
+
+
+def breakdown(found, q, f_offset=F_OFFSET):
+    """Table of the sum by device and by kind, largest first, with each part's level and share."""
+    parts = shares(found)
+    total = sum(part.power for part in parts)
+    lines = [f"  {'source':<18}  {'nets':<10}  {'kind':<22}  {'dBc/Hz':>8}  {'share':>6}"]
+    for part in parts:
+        lines.append(f"  {part.name:<18}  {part.nets:<10}  {part.kind:<22}  {level(part.power, q, f_offset):8.2f}  "
+                     f"{part.power / total:6.1%}")
+    lines.append(f"  {'sum':<18}  {'':<10}  {'':<22}  {level(total, q, f_offset):8.2f}  {1:6.1%}")
+    return lines
 
 
 def main(argv=None):
@@ -40,6 +53,9 @@ def main(argv=None):
         vtune = spice.number(environment("SIGNOFF_VTUNE"))
         vdd = spice.number(environment("SIGNOFF_VDD"))
         result, found, pn, fom, power = evaluate(header, netlist, vtune, vdd, folder, form)
+        (folder / "breakdown.txt").write_text(
+            f"L(1 MHz) by source at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, Vtune {vtune:g} V\n"
+            + "\n".join(breakdown(found, result.q)) + "\n")
     except (IsfError, spice.SpiceError, noise.NoiseError, OSError, ValueError) as error:
         print(f"kahtune.isf: {error}", file=sys.stderr)
         return 1

@@ -23,18 +23,20 @@ class Form:
     symmetric: dict = field(default_factory=dict)
 
 
-SHORT = Form(16, 8, ("outp", "tail", "ibias"), {"outn": ("outp", math.pi)})
-FULL = Form(32, 12, ("outp", "outn", "tail", "ibias"))
+SHORT = Form(16, 8, ("outp", "tail"), {"outn": ("outp", math.pi)})
+FULL = Form(32, 12, ("outp", "outn", "tail"))
 
 
 class Vco:
     """Copies of vco_core for one transient, with the bias and kick of the osc bench."""
 
-    def __init__(self, header, netlist, vtune, l_diff):
+    def __init__(self, header, netlist, vtune, l_diff, ibias=IBIAS, into_tail=0.0):
         self.header = header
         self.netlist = Path(netlist)
         self.vtune = vtune
         self.l_node = l_diff / 2
+        self.ibias = ibias
+        self.into_tail = into_tail
 
     def shared(self):
         return (f'.include "{self.netlist.resolve()}"\n'
@@ -42,9 +44,10 @@ class Vco:
                 f"Vtune vtune 0 {self.vtune:g}\n")
 
     def copy(self, k):
-        return (f"Ibias{k} vdd ibias{k} {IBIAS:g}\n"
+        extra = f"Itail{k} 0 xdut{k}.tail dc {self.into_tail:.12g}\n" if self.into_tail else ""
+        return (f"Ibias{k} vdd ibias{k} {self.ibias:.12g}\n"
                 f"Xdut{k} outp{k} outn{k} vtune ibias{k} vdd 0 vco_core\n"
-                f"Ikick{k} outn{k} outp{k} {KICK}\n")
+                f"Ikick{k} outn{k} outp{k} {KICK}\n" + extra)
 
     def node(self, k, net):
         if net in ("outp", "outn", "ibias"):
@@ -56,6 +59,9 @@ class Vco:
 
     def supply(self):
         return "Vdd"
+
+    def probe(self):
+        return "xdut0.tail"
 
 
 class IdealLc:
@@ -84,6 +90,9 @@ class IdealLc:
         return f"a{k}", None
 
     def supply(self):
+        return None
+
+    def probe(self):
         return None
 
 
@@ -119,8 +128,12 @@ def crossings(time, value):
 
 
 def period(time, value, start):
-    """Mean period and the last rising crossing of a waveform after start."""
-    times, rising = crossings(time, value)
+    """Mean period and the last rising crossing of a waveform after start.
+
+    Only the samples from start on are read, because the start from the operating point holds spurious
+    crossings near zero difference."""
+    since = max(int(np.searchsorted(time, start)) - 2, 0)
+    times, rising = crossings(time[since:], value[since:])
     up = times[rising & (times >= start)]
     if len(up) < 3:
         raise IsfError(f"only {len(up)} rising crossings after {start * 1e9:.1f} ns; the oscillator did not settle")
@@ -137,10 +150,10 @@ def pulses(times, charge, width):
     return " ".join(points)
 
 
-def deck(oscillator, copies, injections, stop, step, title):
+def deck(oscillator, copies, injections, stop, step, title, probes=()):
     """One transient of several copies; injections maps a copy to (net, times, charge, width)."""
     lines = [f"* {title}", oscillator.header, oscillator.shared()]
-    saved = []
+    saved = [f"v({probe})" for probe in probes]
     for k in range(copies):
         lines.append(oscillator.copy(k))
         plus, minus = oscillator.signal(k)
@@ -189,13 +202,16 @@ class Settled:
     crossing: float
     amplitude: float
     current: float | None
+    tail: float | None = None
 
 
 def settle(oscillator, folder, settle_time=SETTLE, guess=1 / 2.6e9):
-    """One copy run to a settled state; its period, a rising crossing near the end, peak and supply current."""
+    """One copy run to a settled state; its period, a rising crossing near the end, peak, supply current and
+    the tail's mean voltage over the last cycles."""
     step = guess / STEPS_PER_PERIOD
     stop = settle_time + 5 * guess
-    spice.run(folder, "settle", deck(oscillator, 1, {}, stop, step, "settle"))
+    probe = oscillator.probe()
+    spice.run(folder, "settle", deck(oscillator, 1, {}, stop, step, "settle", [probe] if probe else []))
     vectors = read(folder, "settle")
     time = vectors["time"]
     value = waveform(vectors, oscillator, 0)
@@ -208,9 +224,17 @@ def settle(oscillator, folder, settle_time=SETTLE, guess=1 / 2.6e9):
         i = vectors.get(f"i({supply.lower()})")
         if i is None:
             raise IsfError(f"the raw file has no current of {supply}; it holds {', '.join(vectors)}")
-        ends = window & (time <= crossing)
-        current = float(-np.trapezoid(i[ends], time[ends]) / (time[ends][-1] - time[ends][0]))
-    return Settled(t, crossing, amplitude, current)
+    ends = window & (time <= crossing)
+    span = time[ends][-1] - time[ends][0]
+    if supply:
+        current = float(-np.trapezoid(i[ends], time[ends]) / span)
+    tail = None
+    if probe:
+        v = vectors.get(f"v({probe})")
+        if v is None:
+            raise IsfError(f"the raw file has no v({probe}); it holds {', '.join(vectors)}")
+        tail = float(np.trapezoid(v[ends], time[ends]) / span)
+    return Settled(t, crossing, amplitude, current, tail)
 
 
 # impulses

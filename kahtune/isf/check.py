@@ -3,8 +3,10 @@ import math
 import sys
 from pathlib import Path
 
-from kahtune.isf import F_OFFSET, IsfError, phase_noise, tank_terms, terms
+from kahtune.bias import network
+from kahtune.isf import F_OFFSET, IsfError, level, phase_noise, tank_terms, terms
 from kahtune.isf import bench, noise, spice
+from kahtune.isf.__main__ import breakdown
 from kahtune.layout.design import DesignError, load as load_design
 from kahtune.model import fixture, vco
 from kahtune.model.compare import run_name
@@ -12,22 +14,31 @@ from kahtune.model.compare import run_name
 EQ21_GATE_DB = 3.0
 EQ21_TARGET_DB = 1.5
 SHORT_AGREEMENT = 0.10
+PATH_TARGET_DB = 1.5
 CORNER = "tt_27"
 VTUNE = 0.6
 
 
-def breakdown(found, q):
-    lines = ["  source            white A2/Hz  flicker A2/Hz  Gamma_rms  Gamma_dc   white dBc/Hz  flicker dBc/Hz"]
-    for term in sorted(found, key=lambda item: -item.power):
-        white = term.white * term.gamma_rms**2
-        flicker = term.flicker * term.gamma_mean**2
+def low_path(total, mean, q, push, f_offset=F_OFFSET):
+    """The bias network's whole low-frequency density through the mean of Gamma at the tail and through the
+    pushing, in dBc/Hz each."""
+    through_gamma = level(total * mean**2, q, f_offset)
+    through_pushing = 10 * math.log10(total * push.per_tail**2 / (2 * f_offset**2))
+    return through_gamma, through_pushing
 
-        def level(power):
-            return 10 * math.log10(power / (8 * math.pi**2 * F_OFFSET**2 * q**2)) if power > 0 else -math.inf
 
-        lines.append(f"  {term.name:<16}  {term.white:11.3e}  {term.flicker:13.3e}  {term.gamma_rms:9.4f}  "
-                     f"{term.gamma_mean:8.4f}  {level(white):12.2f}  {level(flicker):14.2f}")
-    return lines
+# dc current into the tail of the two runs that read Gamma's mean directly
+INTO_TAIL = 20e-6
+
+
+def injected(header, netlist, folder, current=INTO_TAIL):
+    """df/dI of a dc current into the tail, from settled runs with -current and +current: the mean of Gamma
+    at the tail over 2 pi q_max, without the impulses."""
+    frequencies = []
+    for index, value in enumerate((-current, current)):
+        oscillator = bench.Vco(header, netlist, VTUNE, bench.coil(netlist), into_tail=value)
+        frequencies.append(1 / bench.settle(oscillator, Path(folder) / f"into_tail_{index}").period)
+    return (frequencies[1] - frequencies[0]) / (2 * current)
 
 
 def judge(pn_tank, pn_model, full, short, linear):
@@ -80,12 +91,17 @@ def main(argv=None):
         linear = bench.linearity(oscillator, folder, bench.FULL, full)
         print("short form: 16 phases, 8 cycles apart", flush=True)
         short = bench.measure(oscillator, folder / "short", bench.SHORT, state=state)
-        print("noise densities", flush=True)
-        sources = noise.sources(netlist, header, VTUNE, folder / "noise", 1 / state.period, F_OFFSET)
-        found = terms(sources, full.curves)
+        print("noise densities, bias network and pushing runs", flush=True)
+        total = network.phase_noise_terms(netlist, header, VTUNE, folder, full, F_OFFSET)
+        found = total.terms
         pn_full = phase_noise(found, full.q)
         pn_tank = phase_noise(tank_terms(found), full.q)
-        pn_short = phase_noise(terms(sources, short.curves), short.q)
+        pn_short = phase_noise(terms(total.own, short.curves) + network.terms(
+            total.noise, total.network, short.curves, short.q, total.push, F_OFFSET, 1 / state.period), short.q)
+        density, _ = total.noise.at(F_OFFSET)
+        mean, _ = network.tail_gamma(full.curves)
+        through_gamma, through_pushing = low_path(density, mean, full.q, total.push)
+        direct = injected(header, netlist, folder)
     except (IsfError, spice.SpiceError, noise.NoiseError, DesignError, fixture.FixtureError, vco.ModelError,
             OSError) as error:
         print(f"kahtune.isf.check: {error}", file=sys.stderr)
@@ -110,7 +126,28 @@ def main(argv=None):
     for item in linear:
         phases = " ".join(f"{value:.2f}" for value in item.phase)
         lines.append(f"  {item.net:<10}  {phases:<20}  {item.error:19.3e}  {item.tolerance:9.3e}")
-    lines += ["", f"noise sources at L(1 MHz), full form:", *breakdown(found, full.q), ""]
+    push = total.push
+    lines += ["", "L(1 MHz) by source and kind, full form:", *breakdown(found, full.q), ""]
+    lines += [
+        "bias network's low-frequency path",
+        f"  tail current noise at 1 MHz {density:.4e} A^2/Hz, tail held at {total.op['tail']:.4f} V, the mean of "
+        f"the oscillating core",
+        f"  pushing runs at ibias {push.ibias[0] * 1e6:.2f} and {push.ibias[1] * 1e6:.2f} uA: "
+        f"{push.frequency[0] * 1e-9:.6f} and {push.frequency[1] * 1e-9:.6f} GHz, tail current "
+        f"{push.tail[0] * 1e3:.4f} and {push.tail[1] * 1e3:.4f} mA, supply current {push.supply[0] * 1e3:.4f} and "
+        f"{push.supply[1] * 1e3:.4f} mA",
+        f"  df/dI {push.per_tail * 1e-6 / 1e3:.2f} MHz/mA of tail current, {push.per_core * 1e-6 / 1e3:.2f} MHz/mA "
+        f"of core current",
+        f"  through the mean of Gamma at the tail ({mean:+.4f})   {through_gamma:8.2f} dBc/Hz",
+        f"  through the pushing (2 pi q_max df/dI = {2 * math.pi * full.q * push.per_tail:+.4f})  "
+        f"{through_pushing:8.2f} dBc/Hz",
+        f"  the two differ by {through_gamma - through_pushing:+.2f} dB; the target of {PATH_TARGET_DB:g} dB is "
+        f"{'met' if abs(through_gamma - through_pushing) <= PATH_TARGET_DB else 'not met'}",
+        f"  a dc current of +-{INTO_TAIL * 1e6:g} uA into the tail moves f by {direct * 1e-9:+.2f} MHz/mA, "
+        f"2 pi q_max df/dI = {2 * math.pi * full.q * direct:+.4f}, against the mean of Gamma {mean:+.4f}",
+        "  the sum takes the tail devices' own noise through Gamma and the gate network's through the pushing",
+        "",
+    ]
     lines += [
         f"L(1 MHz), every source, full form   {pn_full:8.2f} dBc/Hz",
         f"L(1 MHz), every source, short form  {pn_short:8.2f} dBc/Hz",

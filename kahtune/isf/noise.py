@@ -307,10 +307,10 @@ def mos_source(element, offset_density, carrier_density):
     return Source(element.name, drain, source, carrier_density, flicker)
 
 
-def mos_sources(cell, op, header, folder, f_carrier, f_offset):
+def mos_sources(cell, op, header, folder, f_carrier, f_offset, exclude=()):
     found = []
     for element in cell.elements:
-        if not element.mos or element.nets[0] == element.nets[2]:
+        if not element.mos or element.nets[0] == element.nets[2] or element.name.lower() in exclude:
             continue
         name = f"mos_{element.name.lower()}"
         output = run(folder, name, mos_bench(cell, element, op, header, f_carrier, f_offset))
@@ -352,9 +352,9 @@ def inductor_loops(passive, held):
                              f"has no DC solution")
 
 
-def passive_bench(cell, op, header, f_carrier, f_offset):
+def passive_bench(cell, op, header, f_carrier, f_offset, exclude=()):
     """Deck of the passive elements alone, every outer net held, with one noise run for each held net and pair."""
-    passive = [element for element in cell.elements if not element.mos]
+    passive = [element for element in cell.elements if not element.mos and element.name.lower() not in exclude]
     outer = outer_nets(cell)
     touched = []
     for element in passive:
@@ -435,10 +435,10 @@ def branches(spectra, rounding=ROUNDING):
     return found
 
 
-def passive_sources(cell, op, header, folder, f_carrier, f_offset):
-    if all(element.mos for element in cell.elements):
+def passive_sources(cell, op, header, folder, f_carrier, f_offset, exclude=()):
+    if all(element.mos or element.name.lower() in exclude for element in cell.elements):
         return []
-    text, runs = passive_bench(cell, op, header, f_carrier, f_offset)
+    text, runs = passive_bench(cell, op, header, f_carrier, f_offset, exclude)
     if not runs:
         return []
     output = run(folder, "passive", text)
@@ -453,8 +453,10 @@ def passive_sources(cell, op, header, folder, f_carrier, f_offset):
     return branches(spectra)
 
 
-def sources(netlist, header, vtune, folder, f_carrier, f_offset=1e6, cell="vco_core"):
-    """Noise current sources of the cell at its operating point: white at the carrier, flicker at the offset."""
+def sources(netlist, header, vtune, folder, f_carrier, f_offset=1e6, cell="vco_core", exclude=()):
+    """Noise current sources of the cell at its operating point: white at the carrier, flicker at the offset.
+
+    Elements named in exclude (lower case) are left out; the bias network is summed on its own."""
     for label, value in (("carrier", f_carrier), ("offset", f_offset)):
         if not (math.isfinite(value) and value > 0):
             raise NoiseError(f"{label} frequency {value} is not a positive number")
@@ -463,5 +465,5 @@ def sources(netlist, header, vtune, folder, f_carrier, f_offset=1e6, cell="vco_c
 
     parsed = read_cell(netlist, cell)
     op = operating_point(parsed, header, vtune, folder)
-    return mos_sources(parsed, op, header, folder, f_carrier, f_offset) + \
-        passive_sources(parsed, op, header, folder, f_carrier, f_offset)
+    return mos_sources(parsed, op, header, folder, f_carrier, f_offset, exclude) + \
+        passive_sources(parsed, op, header, folder, f_carrier, f_offset, exclude)

@@ -6,6 +6,11 @@ GATE_CHOICES = ("vtune", "tank")
 SPIRAL_WIDTH = 2.0
 SPIRAL_SPACE = 2.1
 
+# least straight w and l of the kit's poly resistors, and the cap_cmim side and area rules, in um
+RESISTORS = {"rhigh": (0.5, 0.96), "rppd": (0.5, 0.5)}
+MIM_SIDE = 1.14
+MIM_AREA = 5625.0
+
 
 class DesignError(ValueError):
     pass
@@ -32,6 +37,17 @@ class Spiral:
 
 
 @dataclass(frozen=True)
+class Filter:
+    resistor: str
+    r_w: float
+    r_l: float
+    r_count: int
+    c_w: float
+    c_l: float
+    c_count: int
+
+
+@dataclass(frozen=True)
 class Core:
     pair_n: Mos
     pair_p: Mos
@@ -40,6 +56,7 @@ class Core:
     varactor: Mos
     gate_on: str
     spiral: Spiral
+    filter: Filter = None
 
 
 def _number(table, key, where, kind=float):
@@ -71,6 +88,32 @@ def _split_device(kind, design, name):
     if mos.finger < 0.15:
         raise DesignError(f"[{name}] finger of {mos.finger:g} um is under the kit minimum of 0.15 um")
     return mos
+
+
+def _filter(design):
+    if "filter" not in design:
+        return None
+    table = _table(design, "filter")
+    resistor = table.get("resistor")
+    if resistor is None:
+        raise DesignError("[filter] lacks resistor")
+    if not isinstance(resistor, str) or resistor not in RESISTORS:
+        raise DesignError(f"[filter] resistor must be one of {tuple(RESISTORS)}, not {resistor!r}")
+    least_w, least_l = RESISTORS[resistor]
+    found = Filter(resistor, _number(table, "r_w_um", "filter"), _number(table, "r_l_um", "filter"),
+                   _number(table, "r_count", "filter", int), _number(table, "c_w_um", "filter"),
+                   _number(table, "c_l_um", "filter"), _number(table, "c_count", "filter", int))
+    if found.r_w < least_w:
+        raise DesignError(f"[filter] r_w_um of {found.r_w:g} um is under the {resistor} minimum of {least_w:g} um")
+    if found.r_l < least_l:
+        raise DesignError(f"[filter] r_l_um of {found.r_l:g} um is under the {resistor} minimum of {least_l:g} um")
+    for key, value in (("c_w_um", found.c_w), ("c_l_um", found.c_l)):
+        if value < MIM_SIDE:
+            raise DesignError(f"[filter] {key} of {value:g} um is under the cap_cmim minimum of {MIM_SIDE:g} um")
+    if found.c_w * found.c_l > MIM_AREA:
+        raise DesignError(f"[filter] cap_cmim of {found.c_w:g} x {found.c_l:g} um has {found.c_w * found.c_l:g} um2, "
+                          f"over the {MIM_AREA:g} um2 that the MIM area rule allows")
+    return found
 
 
 def core(design):
@@ -106,6 +149,7 @@ def core(design):
         varactor=_split_device("pmos", design, "varactor"),
         gate_on=gate_on,
         spiral=spiral,
+        filter=_filter(design),
     )
 
 

@@ -21,6 +21,19 @@ TANK_TRACK = 2000
 TRACK_SPACE = 600
 TERMINAL_DROP = 1000  # the PCell terminals reach 1 um below its keep-out
 
+# low-pass row under the band
+RES_SPACE = 180      # poly to poly between resistor rows, the PCell's own ps
+RES_HEAD = 610       # PCell beyond each end of the resistor body
+RES_SIDE = 200       # SalBlock beyond each side of the body
+RES_CLEAR = 600      # resistor PCells to their tie ring
+RING_GAP = 500       # tie ring to the nmos ring above it
+HEAD_VIA = 380       # head via beyond the end of the body
+COLUMN_CLEAR = 650   # ibias column to the nmos ring
+MIM_BORDER = 600     # Metal5 beyond MIM
+LANDING = 600        # tie ring to the centre of the tail_gate landing
+LANDING_PAD = 820    # half the TopMetal1 landing, 1.64 um wide
+PLATE_GAP = 1200     # landing centre to the Metal5 plate, for the wide-metal space
+
 
 def nm(value_um):
     return int(round(value_um * 1000))
@@ -93,6 +106,35 @@ class Ring:
 
 
 @dataclass
+class LowPass:
+    """The RF chain and CF of the low-pass, in nm; rows[0] holds RF1, whose free end is on the left."""
+    resistor: str
+    width: int
+    length: int
+    rows: list
+    ring: tuple
+    caps: list
+    plate: tuple
+    landing: int
+    c_width: int
+    c_length: int
+
+    @property
+    def left_end(self):
+        return self.rows[0][0] - HEAD_VIA
+
+    @property
+    def right_end(self):
+        return self.rows[0][0] + self.length + HEAD_VIA
+
+    def free_end(self):
+        """Head of the last resistor that is not joined to another one, as (x, y)."""
+        x, y = self.rows[-1]
+        on_right = len(self.rows) % 2 == 1
+        return (self.right_end if on_right else self.left_end), y + self.width // 2
+
+
+@dataclass
 class Plan:
     core: object
     rings: list
@@ -101,6 +143,7 @@ class Plan:
     spiral_origin: tuple
     keepout: int
     box: tuple
+    low_pass: LowPass = None
 
     @property
     def size_um(self):
@@ -131,6 +174,28 @@ def terminal_um(spiral):
     if spiral.nr_r <= 2:
         return (w + s) / 2
     return gridfix(w / math.sqrt(2) + s / 2) + gridfix(s * 0.4143) + 0.02 + 1.5 * w + s
+
+
+def low_pass_row(spec, left):
+    """RF rows in a vss tie ring from x = left, with CF to the right, in a row whose bottom is y = 0."""
+    width, length = nm(spec.r_w), nm(spec.r_l)
+    ring_left = left + PSD_ENCLOSURE
+    body_left = ring_left + RING + RES_CLEAR + RES_HEAD
+    bottom = PSD_ENCLOSURE + RING + RES_CLEAR + RES_SIDE
+    rows = [(body_left, bottom + index * (width + RES_SPACE)) for index in range(spec.r_count)]
+    top_body = rows[-1][1] + width
+    ring = (ring_left, PSD_ENCLOSURE, body_left + length + RES_HEAD + RES_CLEAR + RING,
+            top_body + RES_SIDE + RES_CLEAR + RING)
+
+    landing = ring[2] + LANDING
+    plate_left = landing + PLATE_GAP
+    c_width, c_length = nm(spec.c_w), nm(spec.c_l)
+    caps = []
+    for index in range(spec.c_count):
+        x = plate_left + MIM_BORDER + index * (c_width + 2 * MIM_BORDER)
+        caps.append((x, MIM_BORDER, x + c_width, MIM_BORDER + c_length))
+    plate = (plate_left, 0, caps[-1][2] + MIM_BORDER, c_length + 2 * MIM_BORDER)
+    return LowPass(spec.resistor, width, length, rows, ring, caps, plate, landing, c_width, c_length)
 
 
 def _half(mos, name):
@@ -166,7 +231,7 @@ def rows_of(core):
     varactors = _abba(core.varactor, {"name": "MV1", "nets": first}, {"name": "MV2", "nets": second})
 
     # the tail is split around the diode when its finger count allows
-    tail_nets = {"D": "tail", "G": "ibias", "S": "vss"}
+    tail_nets = {"D": "tail", "G": "tail_gate" if core.filter else "ibias", "S": "vss"}
     diode = Unit("M6", "nmos", core.diode.w, core.diode.l, 1, {"D": "ibias", "G": "ibias", "S": "vss"})
     tail = core.tail
     if tail.ng % 2 == 0:
@@ -236,7 +301,10 @@ def plan(source):
     nmos_ring, pmos_ring = rings
     tracks = {}
     y = ring_bottom
-    for pair in (("vss", "vdd"), ("tail", "vtune"), ("ibias", None)):
+    pairs = [("vss", "vdd"), ("tail", "vtune"), ("ibias", None)]
+    if core.filter:
+        pairs.append(("tail_gate", None))
+    for pair in pairs:
         for ring, net in zip(rings, pair):
             if net:
                 tracks[net] = (ring.box[0], y, ring.box[2], y + LOCAL_TRACK)
@@ -267,7 +335,45 @@ def plan(source):
     origin_y = band_top + TERMINAL_DROP
     spiral_box = (-keepout // 2, origin_y - TERMINAL_DROP, keepout - keepout // 2, origin_y + keepout)
     box = (min(band[0], spiral_box[0]), 0, max(band[2], spiral_box[2]), spiral_box[3])
-    return Plan(core, rings, tracks, band, (0, origin_y), keepout, box)
+    if not core.filter:
+        return Plan(core, rings, tracks, band, (0, origin_y), keepout, box)
+    return with_low_pass(Plan(core, rings, tracks, band, (0, origin_y), keepout, box))
+
+
+def with_low_pass(layout_plan):
+    """Put the low-pass row under the band and lift everything else above it."""
+    nmos_ring, pmos_ring = layout_plan.rings
+    column_room = PSD_ENCLOSURE + RING + RES_CLEAR + RES_HEAD - HEAD_VIA + COLUMN_CLEAR
+    left = min(layout_plan.box[0], nmos_ring.box[0] - column_room)
+    row = low_pass_row(layout_plan.core.filter, left)
+
+    # the tie ring keeps the band's well gap where it lies under the pmos NWell
+    well = (pmos_ring.box[0] - NWELL_ENCLOSURE, pmos_ring.box[2] + NWELL_ENCLOSURE)
+    under_well = row.ring[0] < well[1] and row.ring[2] > well[0]
+    lift = max(row.ring[3] + (WELL_GAP if under_well else RING_GAP), row.plate[3])
+
+    for ring in layout_plan.rings:
+        for unit in ring.units:
+            unit.y += lift
+        x1, y1, x2, y2 = ring.box
+        ring.box = (x1, y1 + lift, x2, y2 + lift)
+    tracks = {net: (x1, y1 + lift, x2, y2 + lift) for net, (x1, y1, x2, y2) in layout_plan.tracks.items()}
+
+    # ibias comes down left of the nmos ring, tail_gate goes up at the landing
+    column = row.left_end
+    x1, y1, x2, y2 = tracks["ibias"]
+    tracks["ibias"] = (min(x1, column - 350), y1, x2, y2)
+    x1, y1, x2, y2 = tracks["tail_gate"]
+    tracks["tail_gate"] = (min(x1, row.landing - 600), y1, max(x2, row.landing + 600), y2)
+
+    band = layout_plan.band
+    band = (min([band[0]] + [track[0] for track in tracks.values()]), lift,
+            max([band[2]] + [track[2] for track in tracks.values()]), band[3] + lift)
+    ox, oy = layout_plan.spiral_origin
+    top = layout_plan.box[3] + lift
+    box = (min(band[0], layout_plan.box[0], row.ring[0] - PSD_ENCLOSURE), 0,
+           max(band[2], layout_plan.box[2], row.plate[2]), top)
+    return Plan(layout_plan.core, layout_plan.rings, tracks, band, (ox, oy + lift), layout_plan.keepout, box, row)
 
 
 def floorplan(design):

@@ -6,14 +6,15 @@ import klayout.db as db
 
 from kahtune.layout import kit
 from kahtune.layout.design import DesignError
-from kahtune.layout.floorplan import NWELL_ENCLOSURE, PSD_ENCLOSURE, RING, SLOT, nm, plan, terminal_um
+from kahtune.layout.floorplan import (LANDING_PAD, MIM_BORDER, NWELL_ENCLOSURE, PSD_ENCLOSURE, RES_HEAD, RES_SIDE, RING,
+                                      SLOT, nm, plan, terminal_um)
 
 CELL = "vco_core"
 PORTS = ("outp", "outn", "vtune", "ibias", "vdd", "vss")
 TANK = ("outp", "outn")
 
 # inner nets that the benches probe, named by a bare text label so that extraction keeps the name
-NAMED = ("tail",)
+NAMED = ("tail", "tail_gate")
 
 # cut size and space in nm, with the wider V4.b1 space for Via4 because the tank landings are large arrays
 VIAS = {
@@ -175,14 +176,14 @@ def riser(drawing, x, y, track):
     drawing.rect("Metal3", x - 150, low, x + 150, high)
 
 
-def draw_ring(drawing, ring, tracks):
-    x1, y1, x2, y2 = ring.box
+def draw_tie_ring(drawing, kind, box):
+    x1, y1, x2, y2 = box
     outer = db.Region(db.Box(x1, y1, x2, y2))
     inner = db.Region(db.Box(x1 + RING, y1 + RING, x2 - RING, y2 - RING))
     band = outer - inner
     drawing.region("Activ", band)
     drawing.region("Metal1", band)
-    if ring.kind == "nmos":
+    if kind == "nmos":
         drawing.region("pSD", outer.sized(PSD_ENCLOSURE) - inner.sized(-PSD_ENCLOSURE))
     else:
         drawing.region("NWell", outer.sized(NWELL_ENCLOSURE))
@@ -193,6 +194,12 @@ def draw_ring(drawing, ring, tracks):
     drawing.vias("Cont", x1 + 170, y2 - middle - 80, x2 - 170, y2 - middle + 80)
     drawing.vias("Cont", x1 + middle - 80, y1 + RING + 180, x1 + middle + 80, y2 - RING - 180)
     drawing.vias("Cont", x2 - middle - 80, y1 + RING + 180, x2 - middle + 80, y2 - RING - 180)
+
+
+def draw_ring(drawing, ring, tracks):
+    x1, y1, x2, y2 = ring.box
+    middle = RING // 2
+    draw_tie_ring(drawing, ring.kind, ring.box)
 
     # p+ implant over each pmos row
     if ring.kind == "pmos":
@@ -248,6 +255,95 @@ def draw_tank(drawing, layout_plan, spiral_cell):
         drawing.label("TopMetal1", net, (left, t[1], right, t[3]))
 
 
+def via_stack(drawing, x, y, lowest, highest):
+    """Single cuts at (x, y) from one metal to another, with a pad on every metal between."""
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+    first, last = metals.index(lowest), metals.index(highest)
+    for metal in metals[first:last]:
+        drawing.rect(cuts[metal], x - 95, y - 95, x + 95, y + 95)
+    for metal in metals[first + 1:last]:
+        drawing.rect(metal, x - 250, y - 250, x + 250, y + 250)
+
+
+def draw_low_pass(drawing, layout_plan):
+    low = layout_plan.low_pass
+    tracks = layout_plan.tracks
+    width, length = low.width, low.length
+
+    # resistor rows, each body along x from its row origin
+    cell = drawing.pcell(low.resistor, {"w": width * 1e-9, "l": length * 1e-9, "b": 0})
+    drawn = cell.bbox()
+    expected = (-RES_SIDE, -RES_HEAD, width + RES_SIDE, length + RES_HEAD)
+    if (drawn.left, drawn.bottom, drawn.right, drawn.top) != expected:
+        raise kit.KitError(f"{low.resistor} PCell spans {drawn} where the floorplan expects {expected}")
+    for x, y in low.rows:
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(1, False, x + length, y)))
+    draw_tie_ring(drawing, "nmos", low.ring)
+
+    # heads, joined in a chain that runs up the rows and alternates sides
+    x0 = low.rows[0][0]
+    sides = {"left": (x0 - RES_HEAD, x0 - 150), "right": (x0 + length + 150, x0 + length + RES_HEAD)}
+    for index, (_, y) in enumerate(low.rows):
+        for x1, x2 in sides.values():
+            drawing.rect("Metal1", x1, y + 20, x2, y + width - 20)
+        if index + 1 < len(low.rows):
+            x1, x2 = sides["right" if index % 2 == 0 else "left"]
+            drawing.rect("Metal1", x1, y + 20, x2, low.rows[index + 1][1] + width - 20)
+
+    # RF1 to the ibias track, up a column left of the nmos ring
+    x, y = low.left_end, low.rows[0][1] + width // 2
+    drawing.rect("Via1", x - 95, y - 95, x + 95, y + 95)
+    drawing.rect("Metal2", x - 250, y - 150, x + 250, y + 150)
+    riser(drawing, x, y, tracks["ibias"])
+
+    # the chain's far end to the landing on Metal2, then up to Metal5
+    x, y = low.free_end()
+    drawing.rect("Via1", x - 95, y - 95, x + 95, y + 95)
+    drawing.rect("Metal2", min(x, low.landing) - 250, y - 150, max(x, low.landing) + 250, y + 150)
+    via_stack(drawing, low.landing, y, "Metal2", "Metal5")
+
+    # capacitors, their top plates joined on TopMetal1 to the landing
+    cap = drawing.pcell("cmim", {"w": low.c_width * 1e-9, "l": low.c_length * 1e-9})
+    drawn = cap.bbox()
+    expected = (-MIM_BORDER, -MIM_BORDER, low.c_width + MIM_BORDER, low.c_length + MIM_BORDER)
+    if (drawn.left, drawn.bottom, drawn.right, drawn.top) != expected:
+        raise kit.KitError(f"cmim PCell spans {drawn} where the floorplan expects {expected}")
+    for x1, y1, _, _ in low.caps:
+        drawing.place(cap, x1, y1)
+    drawing.rect("Metal5", low.plate[0], low.plate[1], low.plate[2], low.plate[3])
+
+    # one TopMetal1 sheet over every top plate, because plates that the PCell draws up to the MIM edge
+    # would leave a TopMetal1 gap of the MIM space between neighbours
+    plate = drawing.shapes_of(cap, "TopMetal1").bbox()
+    bottom, top = low.caps[0][1] + plate.bottom, low.caps[0][1] + plate.top
+    landing = low.landing
+    drawing.rect("TopMetal1", landing - LANDING_PAD, bottom, low.caps[-1][0] + plate.right, top)
+    drawing.rect("TopMetal1", landing - LANDING_PAD, min(y - LANDING_PAD, bottom), landing + LANDING_PAD,
+                 max(y + LANDING_PAD, top))
+    drawing.vias("TopVia1", landing - 400, y - 400, landing + 400, y + 400)
+
+    # landing up to the tail_gate track on Metal5
+    track = tracks["tail_gate"]
+    drawing.rect("Metal5", landing - 500, y - 500, landing + 500, track[3])
+    drawing.vias("Via4", landing - 450, track[1] + 50, landing + 450, track[3] - 50)
+
+    # bottom plate to the tie ring's lower right corner
+    x, y = low.ring[2] - RING // 2, low.ring[1] + RING // 2
+    via_stack(drawing, x, y, "Metal1", "Metal5")
+    drawing.rect("Metal5", x - 250, y - 250, low.plate[0] + MIM_BORDER, y + 250)
+
+    # tie ring to the nmos ring above it
+    nmos_ring = layout_plan.rings[0].box
+    low_x, high_x = max(low.ring[0], nmos_ring[0]), min(low.ring[2], nmos_ring[2])
+    if low_x < high_x:
+        centre = (low_x + high_x) // 2
+        low_x, high_x = max(low_x, centre - 1000), min(high_x, centre + 1000)
+    else:
+        low_x, high_x = high_x - RING, low_x + RING
+    drawing.rect("Metal1", low_x, low.ring[3] - RING, high_x, nmos_ring[1] + RING)
+
+
 def build(design_path):
     layout_plan = plan(design_path)
     kit.library()
@@ -270,6 +366,8 @@ def build(design_path):
                                               "d": spiral.d * 1e-6, "nr_r": spiral.nr_r})
     drawing.place(spiral_cell, ox, oy)
     draw_tank(drawing, layout_plan, spiral_cell)
+    if layout_plan.low_pass:
+        draw_low_pass(drawing, layout_plan)
 
     box = drawing.top.bbox()
     drawn = (box.left, box.bottom, box.right, box.top)

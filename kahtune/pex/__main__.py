@@ -19,6 +19,11 @@ SUBSTRATE = "sub"
 # MOS models of the kit that take pre_layout
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
+# the low-pass: kit subcircuits that Magic writes with w and l, and the chain's ends
+RESISTORS = {"rhigh": 3, "rppd": 3}
+CAPACITORS = {"cap_cmim": 2}
+CHAIN = ("ibias", "tail_gate")
+
 # geometry note of the PCell against the design's values, in um
 GEOMETRY_KEYS = {"width": "w_um", "space": "s_um", "diameter": "d_um", "turns": "nr_r"}
 GEOMETRY_TOLERANCE = 0.02
@@ -68,6 +73,18 @@ def number(text):
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
+def device_fields(words):
+    """Terminals and parameters of one device line of Magic's netlist."""
+    terminals, parameters = [], {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            parameters[key] = value
+        else:
+            terminals.append(word)
+    return terminals, parameters
+
+
 def merge_fingers(devices, renamed):
     """One instance for the parallel fingers of a device, as the schematic writes it.
 
@@ -77,13 +94,7 @@ def merge_fingers(devices, renamed):
     """
     groups = {}
     for words in devices:
-        terminals, parameters = [], {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                parameters[key] = value
-            else:
-                terminals.append(word)
+        terminals, parameters = device_fields(words)
         model = terminals.pop() if terminals else ""
         if len(terminals) != 4 or "w" not in parameters or "l" not in parameters:
             raise PexError(f"unread device from Magic: {' '.join(words)}")
@@ -122,11 +133,96 @@ def um(value):
     return f"{value:g}u"
 
 
+def split_devices(devices):
+    """MOS lines as Magic wrote them, and the low-pass's resistors and capacitors read."""
+    mos, resistors, capacitors = [], [], []
+    for words in devices:
+        terminals = [word for word in words[1:] if "=" not in word]
+        model = terminals[-1] if terminals else ""
+        if model in RESISTORS:
+            resistors.append(passive(words, RESISTORS[model]))
+        elif model in CAPACITORS:
+            capacitors.append(passive(words, CAPACITORS[model]))
+        else:
+            mos.append(words)
+    return mos, resistors, capacitors
+
+
+def passive(words, count):
+    terminals, parameters = device_fields(words)
+    model = terminals.pop()
+    if len(terminals) != count or "w" not in parameters or "l" not in parameters:
+        raise PexError(f"unread device from Magic: {' '.join(words)}")
+    return {"nodes": terminals, "model": model, "w": number(parameters["w"]), "l": number(parameters["l"])}
+
+
+def chain(resistors):
+    """The resistors in order from ibias to tail_gate, each as (near node, far node, resistor)."""
+    start, end = CHAIN
+    remaining, ordered, node = list(resistors), [], start
+    while remaining:
+        touching = [resistor for resistor in remaining if node in resistor["nodes"][:2]]
+        if len(touching) != 1:
+            raise PexError(f"the RF chain from {start} meets {len(touching)} resistors at {node}, not 1")
+        resistor = touching[0]
+        first, second = resistor["nodes"][:2]
+        if first == second:
+            raise PexError(f"a {resistor['model']} of the RF chain has both ends on {first}")
+        remaining.remove(resistor)
+        far = second if first == node else first
+        ordered.append((node, far, resistor))
+        node = far
+        if node in (start, end) and remaining:
+            raise PexError(f"the RF chain reaches {node} with {len(remaining)} resistors left over")
+    if ordered and node != end:
+        raise PexError(f"the RF chain from {start} ends on {node}, not {end}")
+    return ordered
+
+
+def name_chain(ordered, renamed):
+    """Name the chain's inner nodes rf1, rf2, ... as the schematic does."""
+    for index, (_, far, _) in enumerate(ordered[:-1]):
+        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", far) or far == SUBSTRATE:
+            raise PexError(f"the RF chain passes through the named net {far}")
+        renamed[far] = f"rf{index + 1}"
+
+
+def fold_bodies(magic, ends, resistors, bodies):
+    """Magic's capacitors with those of each resistor body moved to the resistor's two ends.
+
+    Magic gives a resistor body a net of its own that only capacitors reach. Its capacitance to the
+    substrate is left out, because the kit's model carries it to the bulk terminal, and the rest is
+    shared equally between the two ends. Any other net that no device reaches fails.
+    """
+    touched = {node for words in magic.devices for node in words[1:] if "=" not in node}
+    touched |= set(PORTS) | set(ends) | {SUBSTRATE}
+    nets = {node for first, second, _ in magic.capacitors for node in (first, second)}
+    terminals = [set(resistor["nodes"][:2]) for resistor in resistors]
+    heads = {}
+    for body in sorted(nets - touched):
+        if body not in bodies:
+            raise PexError(f"Magic's net {body} reaches no device and is no resistor body")
+        if set(bodies[body]) not in terminals:
+            raise PexError(f"Magic's resistor body {body} lies between {' and '.join(bodies[body])}, "
+                           f"which are not the ends of one resistor")
+        heads[body] = bodies[body]
+
+    folded = []
+    for first, second, value in magic.capacitors:
+        if (first in heads and second in (SUBSTRATE, GROUND)) or (second in heads and first in (SUBSTRATE, GROUND)):
+            continue
+        near, far = heads.get(first, [first]), heads.get(second, [second])
+        for one in near:
+            for other in far:
+                folded.append((one, other, value / (len(near) * len(far))))
+    return folded
+
+
 def inner_node(end):
     return f"nl1{end}"
 
 
-def write_netlist(path, magic, ends, inductor, branch, source):
+def write_netlist(path, magic, ends, inductor, branch, source, bodies=None):
     renamed = {}
     capacitance, resistance = branch
 
@@ -137,11 +233,31 @@ def write_netlist(path, magic, ends, inductor, branch, source):
     if clash:
         raise PexError(f"the layout has a net named {', '.join(clash)}, which the spiral's inner nodes use")
 
+    mos, resistors, capacitors = split_devices(magic.devices)
+    ordered = chain(resistors)
+    name_chain(ordered, renamed)
+    clash = sorted(nets & {f"rf{index + 1}" for index in range(len(ordered))})
+    if clash:
+        raise PexError(f"the layout has a net named {', '.join(clash)}, which the RF chain's inner nodes use")
+
+    wiring = fold_bodies(magic, ends, resistors, bodies or {})
+
     lines = [f"* {CELL}, extracted by python -m kahtune.pex from {source}", f".subckt {CELL} {' '.join(PORTS)}"]
 
     lines += ["", "* devices, fingers merged"]
-    for index, device in enumerate(merge_fingers(magic.devices, renamed)):
+    for index, device in enumerate(merge_fingers(mos, renamed)):
         lines.append(f"XM{index + 1} {device}")
+
+    if ordered or capacitors:
+        lines += ["", "* tail-gate low-pass"]
+    for index, (near, far, resistor) in enumerate(ordered):
+        nodes = " ".join(node_name(node, renamed) for node in (near, far, resistor["nodes"][2]))
+        lines.append(f"XRF{index + 1} {nodes} {resistor['model']} w={um(resistor['w'] * 1e6)} "
+                     f"l={um(resistor['l'] * 1e6)} b=0")
+    for index, capacitor in enumerate(capacitors):
+        nodes = " ".join(node_name(node, renamed) for node in capacitor["nodes"])
+        lines.append(f"XCF{index + 1} {nodes} {capacitor['model']} w={um(capacitor['w'] * 1e6)} "
+                     f"l={um(capacitor['l'] * 1e6)}")
 
     lines += ["", "* tank inductor, series branch only"]
     a, b = (node_name(node, renamed) for node in ends)
@@ -158,14 +274,17 @@ def write_netlist(path, magic, ends, inductor, branch, source):
         lines.append(f"RL1{end} {inner_node(end)} {GROUND} {resistance:.6g}")
 
     lines += ["", "* wiring"]
-    for index, (first, second, value) in enumerate(magic.capacitors):
+    written = 0.0
+    for index, (first, second, value) in enumerate(wiring):
         first, second = node_name(first, renamed), node_name(second, renamed)
         if first != second:
             lines.append(f"Cw{index} {first} {second} {value:.6g}")
+            written += value
 
     lines += [f".ends {CELL}", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
+    return written
 
 
 def end_branch(inductor):
@@ -197,8 +316,17 @@ def extract(gds_path, design, out, workdir):
         box = terminal.box
         x, y = box.center().x, box.center().y
         probes.append(Probe(terminal.name, gds.MAGIC_METAL[terminal.layer], (x - 0.05, y - 0.05, x + 0.05, y + 0.05)))
+
+    # each resistor body and a point on each of its heads, to tell the body's capacitance apart
+    resistors = gds.resistor_bodies(layout, top)
+    for number, (box, heads) in enumerate(resistors):
+        for name, layer, point in ((f"r{number}", "xres,pres", box.center()), (f"r{number}a", "poly,pc,m1", heads[0]),
+                                   (f"r{number}b", "poly,pc,m1", heads[1])):
+            probes.append(Probe(name, layer, (point.x - 0.05, point.y - 0.05, point.x + 0.05, point.y + 0.05)))
     magic = run(copy, CELL, workdir, probes)
     ends = [magic.nodes[terminal.name] for terminal in terminals]
+    bodies = {magic.nodes[f"r{number}"]: [magic.nodes[f"r{number}a"], magic.nodes[f"r{number}b"]]
+              for number in range(len(resistors))}
 
     nodes = {node for words in magic.devices for node in words[1:] if "=" not in node}
     nodes |= {node for first, second, _ in magic.capacitors for node in (first, second)} | set(ends)
@@ -209,8 +337,7 @@ def extract(gds_path, design, out, workdir):
         print("warning: both ends of the spiral are on one net", file=sys.stderr)
 
     branch = end_branch(inductor)
-    write_netlist(out, magic, ends, inductor, branch, gds_path)
-    wiring = sum(value for _, _, value in magic.capacitors)
+    wiring = write_netlist(out, magic, ends, inductor, branch, gds_path, bodies)
     return {"wiring_f": wiring, "spiral_f": 2 * branch[0], "rsub": branch[1], "ends": ends}
 
 

@@ -10,6 +10,10 @@ DRAWING_DATATYPE = 0
 # Magic's names for the metals that can carry a spiral terminal
 MAGIC_METAL = {8: "m1", 10: "m2", 30: "m3", 50: "m4", 67: "m5", 126: "m6", 134: "m7"}
 
+# marker of a poly resistor's body, and how far past each end of it its head's poly is probed, in um
+POLYRES = (128, 0)
+HEAD_PROBE = 0.1
+
 
 class LayoutError(RuntimeError):
     pass
@@ -118,6 +122,23 @@ def geometry_text(layout, cell):
                 except ValueError:
                     continue
     return values
+
+
+def resistor_bodies(layout, top):
+    """Body of every poly resistor in the flattened top cell, with a point on the poly of each head, in um."""
+    index = layout.find_layer(*POLYRES)
+    if index is None:
+        return []
+    found = []
+    for polygon in db.Region(top.shapes(index)).merged().each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        middle = box.center()
+        if box.width() >= box.height():
+            heads = (db.DPoint(box.left - HEAD_PROBE, middle.y), db.DPoint(box.right + HEAD_PROBE, middle.y))
+        else:
+            heads = (db.DPoint(middle.x, box.bottom - HEAD_PROBE), db.DPoint(middle.x, box.top + HEAD_PROBE))
+        found.append((box, heads))
+    return found
 
 
 def port_labels(layout, top):
