@@ -158,9 +158,9 @@ def shares(found):
         if term.kind == OWN:
             parts += [Share(term.name, "white", white, nets), Share(term.name, "flicker", low, nets)]
         elif term.kind == BIAS:
-            parts.append(Share(term.name, "bias path", white + low, nets))
+            parts.append(Share(term.name, "bias path", white + low, term.plus))
         elif term.kind == HARMONICS:
-            parts.append(Share(term.name, "white at the harmonics", white + low, nets))
+            parts.append(Share(term.name, "white at the harmonics", white + low, term.plus))
         else:
             raise IsfError(f"term {term.name} has the unknown kind {term.kind!r}")
     return sorted((part for part in parts if part.power > 0), key=lambda part: -part.power)

@@ -31,7 +31,7 @@ def breakdown(found, q, f_offset=F_OFFSET):
     """Table of the sum by device and by kind, largest first, with each part's level and share."""
     parts = shares(found)
     total = sum(part.power for part in parts)
-    lines = [f"  {'source':<18}  {'nets':<10}  {'kind':<22}  {'dBc/Hz':>8}  {'share':>6}"]
+    lines = [f"  {'source':<18}  {'at':<10}  {'kind':<22}  {'dBc/Hz':>8}  {'share':>6}"]
     for part in parts:
         lines.append(f"  {part.name:<18}  {part.nets:<10}  {part.kind:<22}  {level(part.power, q, f_offset):8.2f}  "
                      f"{part.power / total:6.1%}")
