@@ -26,7 +26,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - A reference run plus one injected run per node, each with 40 ns of settling and 32 impulses 12 cycles apart, is about 840 simulated ns, or about 170 s at the plan's rate instead of 60 s. The 10 ns signoff short form holds only two impulses.
      - high
      - Signoff runs a short form of 16 phases 8 cycles apart that injects at outp and tail and takes outn by symmetry. The full 32-phase form stays in ``make check-isf``. The short form's Gamma_rms must be within 10% of the full form's at tt_27, and the budget is set from one timed pn run at ss_0 on the extracted netlist.
-     - Bench ``pn`` of ``signoff/vco.toml`` (the short form, which also injects at ibias for S3), with ``minutes = 1`` against 16 s for one run at ss_0 on the extracted netlist (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
+     - Bench ``pn`` of ``signoff/vco.toml`` (the short form), with ``minutes = 1`` against 24 s for one run at ss_0 on the extracted netlist with the bias network and pushing runs (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
    * - O3
      - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
      - high
@@ -76,7 +76,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - With a reference run and one per node, 32 impulses 12 cycles apart and the linearity repeats, an ISF run is 650 to 800 simulated ns. The simulations alone then take 34 to 40 minutes on 2 cores and the whole CI run 47 to 57 minutes, with no margin for a slower extracted netlist.
      - high (joins O2)
      - The short form of O2 shares one settled state (about 280 ns a run). The pn bench's ``minutes`` is set to its budget so that an overrun fails signoff before it fails CI. One whole ``signoff run`` is timed on a 2-core machine and each check's time is recorded in ``doc/``. Both NMOS faults count a rebuild of layout and extraction.
-     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 1`` set from one timed pn run at ss_0 (16.3 s on one core). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (10 min 50 s at 7f4f95a).
+     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 1`` set from one timed pn run at ss_0 (16.3 s on one core at 7f4f95a, 24.5 s with the bias network's runs at f4af0f2). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (15 min 41 s at f4af0f2).
    * - B3
      - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
      - medium
@@ -119,8 +119,8 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - The mirror diode M6 is left out of the phase-noise sum, although its noise current reaches the tail multiplied by the mirror ratio, which is the ratio squared in power (400 for a 1:20 mirror).
      - high
      - Noise is also injected at the ibias node, and M6's noise with that node's Gamma is added to the sum in both ISF forms.
-     - fixed
-     - Both ISF forms inject at ibias, and M6's noise enters the sum with Gamma(ibias). It is the largest source of the first design point (``doc/phase_noise.rst``), and the phase_noise row, which it makes miss, is listed in ``signoff/pending``.
+     - fixed, then replaced
+     - The ibias injection carried M6 until the tail-gate low-pass came (T1 below), whose time constant no impulse window can hold. M6 now enters through the bias network's own ``.noise`` bench and the measured frequency pushing, with the low-pass and its resistor (``doc/phase_noise.rst``, "The bias network"). Without the low-pass the two ways agree: at tt_27 and Vtune 0.6 V the diode's share read -109.18 dBc/Hz through Gamma(ibias) (short form, the pn code of 410bb86, 2026-12-25 near 05:50 UTC) and -109.16 dBc/Hz through the pushing (full form, ``make check-isf`` at f4af0f2 with the ``[filter]`` table taken out, 2026-12-25 near 06:45 UTC).
    * - S4
      - Eq. 7 with one density per device is right only for white noise, so flicker noise has no defined place in the 1 MHz figure. Flicker is converted through the mean of Gamma, not through Gamma_rms.
      - medium
@@ -138,7 +138,41 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - high
      - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
      - fixed
-     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). Against eq. 21 the sum of the tank's own sources is 1.62 dB low, which ``make check-isf`` reports on every CI run beside its 3 dB gate. The gap is the model's amplitude (1.75 dB), carried by ``kahtune:miss:model_amplitude``.
+     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). Against eq. 21 the sum of the tank's own sources is 1.32 dB low (CI run at f4af0f2), which ``make check-isf`` reports on every CI run beside its 3 dB gate. The gap is the model's amplitude (1.79 dB), carried by ``kahtune:miss:model_amplitude``. The transient-noise run was made on the point without the tail-gate low-pass.
+
+Tail low-pass, second turn
+--------------------------
+
+The review of the RC low-pass between the diode's gate and the tail's gate found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 7 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - T1
+     - A corner set from the diode's share alone lets RF's own thermal noise replace the diode's, so the tail noise at 1 MHz gets worse (41.4 kohm with 10 pF is 4.8 dB worse than no filter). A phase-noise sum that benches each device with drain and source held never sees RF.
+     - high
+     - The filter is sized by the total noise at the tail's gate at 1 MHz (RF, the diode and the capacitor's leakage), which must not exceed the tail device's own gate-referred noise with flicker at the corner where R C^2 is least. RF's noise enters the sum through the filter, and the bias network's low-frequency path is computed from the mean of Gamma at the tail and from the measured pushing.
+     - fixed
+     - ``python -m kahtune.bias`` (``make bias``, in ``make test``) fails when the committed filter breaks the rule at its least-R C^2 corner. At the committed 6.0 Mohm and 7.52 pF the least R C^2 is at ff_85, where the gate network reads 0.786 of the tail's own noise (``doc/bias.txt``). ``tests/test_bias.py`` holds T1's own case at tt_27 (41.4 kohm with 10 pF reads more tail noise than no filter, the sized filter less) and the rule just past and inside 1. RF's noise is in the pn bench's sum through the bias network's ``.noise`` bench (``doc/phase_noise.rst``). The two computations of the path agree within 0.21 dB at tt_27 (``make check-isf``). The resistor's own capacitance to the substrate is spread along its length. A single long instance hides that, and the chain of instances carries it. It sets how far R can usefully be raised (``doc/report.rst``).
+   * - T2
+     - The corner that meets T1 has a time constant of tens of microseconds, so the benches cannot both start from power-up and fit their windows.
+     - high
+     - The spec benches keep starting from the DC operating point, and a power-up bench of the bias network alone (vdd and ibias ramped, at every corner, at least five time constants) reports the settling time.
+     - fixed
+     - ``doc/benches.rst`` states how the benches start. ``python -m kahtune.bias`` ramps vdd and ibias over 1 us, runs 20 R C beyond the ramp and reports the time to 1% at every corner: 167 us at ff_85 to 454 us at ss_0 (``doc/bias.txt``). A current that has not settled by the end fails the command. ``tests/test_bias.py`` holds the reader against a first-order case (4.6 tau) and an unsettled run.
+   * - T3
+     - A MOS capacitor's gate leakage through a megohm RF shifts the tail current, by up to -8.2% at ff_85 for 13 pF of NMOS capacitor with 2 Mohm.
+     - medium
+     - cap_cmim, or a MOS capacitor only where RF times its leakage stays at or below 0.7 mV (1% of the tail current) at every corner.
+     - fixed
+     - The committed filter uses cap_cmim. ``python -m kahtune.bias`` reads the drop across RF at the operating point of every corner and fails past 0.7 mV: the committed filter drops 0.451 mV at ff_85, the tail's own gate leakage, and shifts the tail current by -0.64% at ff_0 at most (``doc/bias.txt``). ``tests/test_bias.py`` holds an NMOS capacitor case just past 0.7 mV at ff_85 (0.717 mV, fails) and one just inside (0.678 mV, passes). The layout draws cap_cmim only, so a MOS capacitor is not offered by the design file.
 
 Budgets that close
 ------------------

@@ -52,6 +52,11 @@ The substrate branches are the same Cox in series with Rsub that inductor2 holds
    * - Junctions
      - ``ad``, ``as``, ``pd``, ``ps`` of each device
 
+The tail-gate low-pass
+~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes the kit's ``rhigh`` or ``rppd`` resistors and ``cap_cmim`` capacitors as subcircuits with w and l. ``make pex`` orders the resistors into the chain from ibias to tail_gate, names its inner nets ``rf1``, ``rf2`` and so on as the schematic does, and writes them as ``XRF`` and ``XCF`` lines in the schematic's form. A chain that branches, ends anywhere but tail_gate or passes a named net fails the run. Magic also gives each resistor body a net that only capacitors reach. Its capacitance to the substrate is left out, because the kit's resistor model carries that capacitance to its bulk terminal, and its capacitance to other nets is split equally between the resistor's two ends. The extraction's wiring resistance is not written, as for the rest of the cell.
+
 How signoff judges the netlist
 ------------------------------
 

@@ -125,10 +125,15 @@ The script stops with a message and writes no GDS for a design that it cannot dr
 
 At w = 8 um and s = 2.1 um the least inner diameter is 123.965 um for three or more turns. The kit's GFil.i rule limits the spiral's no-fill octagon to 400 um by 400 um, which the 150,000 um2 area limit already keeps out of reach.
 
+Tail-gate low-pass
+------------------
+
+When the design file holds a ``[filter]`` table, RF and CF are drawn in a row of their own under the band, and the band, the tracks and the spiral are lifted above it. The resistors (kit ``rhigh`` or ``rppd`` PCells, straight) lie along x, one above the other at the PCell's own bend spacing of 0.18 um, inside a P+ tie ring of vss like the NMOS ring. Their heads are joined on Metal1 into a chain that runs up the rows and alternates sides. RF's first head goes to the ibias track through a Metal3 column left of the NMOS ring, and the chain's far end goes on Metal2 to a landing right of the tie ring. The ``cap_cmim`` instances sit right of the landing on one Metal5 bottom plate, which is tied to vss. Their top plates are joined by one TopMetal1 sheet, which reaches the landing, and the landing goes up on Metal5 to the tail_gate track. That track is a Metal4 track of its own in the NMOS ring, with a bare text label ``tail_gate`` so that extraction keeps the name, and it carries the gates of the tail M5. The diode M6 stays on the ibias track. The row counts in the box that ``floorplan(design)`` returns.
+
 Results
 -------
 
-The committed point (varactors 164 um with 32 fingers, spiral d = 152 um, the rest as below) draws a box of 308.90 um by 319.20 um, 98,601 um2, and passed DRC and LVS in the CI run of ``doc/timing.rst``. Two points were drawn on 2026-12-24. The design point is ``design/vco_core.toml`` as it stood at 21:15 UTC (NMOS pair 60 um / 12 fingers, PMOS pair 160 um / 32, mirror 24 um x 8, varactors 170 um / 34 at L = 0.5 um, spiral w = 8 um, s = 2.1 um, d = 129 um, nr_r = 5), built by ``python -m kahtune.layout.vco_core``. The reference is the hand-sized first point (NMOS pair 40 um / 8, PMOS pair 80 um / 16, mirror 2 um x 20, varactors 40 um / 8, spiral d = 200 um, nr_r = 3), which ``tests/test_layout.py`` keeps as ``REFERENCE``, built with ``--design`` on a file holding it. DRC was run by ``signoff run`` with ``--only drc`` on a copy of ``signoff/vco.toml`` and LVS with ``--only lvs``.
+Without the low-pass the committed point (varactors 164 um with 32 fingers, spiral d = 152 um, the rest as below) draws a box of 308.90 um by 319.20 um, 98,601 um2. With the low-pass of 26 rhigh instances of 0.5 x 71.17 um and one cap_cmim of 230 x 21.74 um it draws 308.90 um by 343.54 um, 106,120 um2, and passed DRC and LVS in the CI run of ``doc/timing.rst``. Two points were drawn on 2026-12-24. The design point is ``design/vco_core.toml`` as it stood at 21:15 UTC (NMOS pair 60 um / 12 fingers, PMOS pair 160 um / 32, mirror 24 um x 8, varactors 170 um / 34 at L = 0.5 um, spiral w = 8 um, s = 2.1 um, d = 129 um, nr_r = 5), built by ``python -m kahtune.layout.vco_core``. The reference is the hand-sized first point (NMOS pair 40 um / 8, PMOS pair 80 um / 16, mirror 2 um x 20, varactors 40 um / 8, spiral d = 200 um, nr_r = 3), which ``tests/test_layout.py`` keeps as ``REFERENCE``, built with ``--design`` on a file holding it. DRC was run by ``signoff run`` with ``--only drc`` on a copy of ``signoff/vco.toml`` and LVS with ``--only lvs``.
 
 .. list-table::
    :header-rows: 1

@@ -23,6 +23,8 @@ The phase noise is eq. 7 of the same paper, with one-sided densities::
 
     L(f_off) = 1 / (8 pi^2 f_off^2 q_max^2) * sum over sources of (S_white Gamma_rms^2 + S_flicker(f_off) Gamma_dc^2)
 
+The sources of the core itself (the pairs, the coil and its substrate) enter through the Gamma of the nets they join. The bias network (the tail device, the mirror diode and the tail-gate low-pass) enters once, through the tail, as described under "The bias network" below.
+
 A charge dq injected into a net at phase theta moves the oscillator's phase by Gamma(theta) dq / q_max. The definitions are written once in ``kahtune/isf``:
 
 ==============  ================================================================================================
@@ -43,29 +45,50 @@ A charge injected at outp alone is half differential and half common mode, so a 
 Impulses
 ~~~~~~~~
 
-One settling run of a single copy (30 ns from the DC operating point with the kick of the osc bench) gives the period, a rising crossing and the peak. One transient then carries the reference copy and one copy for each injected net, all in one netlist from the same operating point, so every copy is integrated on one time grid and is identical to the reference until its first impulse. Each copy receives triangular charge impulses of 1% of q_max, 2% of a period wide, at successive phases of the cycle, one every few cycles. The maximum time step is T/100. The crossings are read from the raw file in double precision, each from a cubic through its four nearest samples. The phase of a copy is followed crossing by crossing, and the step of an impulse is the phase change over the last rising and falling crossings before the next impulse. The phase that an impulse met is read from the copy's own crossings, because the steps build up over a run (past a radian at the ibias net at Vtune 1.2 V).
+One settling run of a single copy (30 ns from the DC operating point with the kick of the osc bench) gives the period, a rising crossing, the peak and the mean voltage of the tail over the last three cycles. One transient then carries the reference copy and one copy for each injected net, all in one netlist from the same operating point, so every copy is integrated on one time grid and is identical to the reference until its first impulse. Each copy receives triangular charge impulses of 1% of q_max, 2% of a period wide, at successive phases of the cycle, one every few cycles. The maximum time step is T/100. The crossings are read from the raw file in double precision, each from a cubic through its four nearest samples. The phase of a copy is followed crossing by crossing, and the step of an impulse is the phase change over the last rising and falling crossings before the next impulse. The phase that an impulse met is read from the copy's own crossings, because the steps build up over a run. The period is read from the crossings of the last ten cycles only, because the first nanoseconds from the operating point hold spurious crossings near zero difference.
 
 ==============  ==========================  ==============================  ====================================
 Form            Phases and spacing          Nets injected                   Used by
 ==============  ==========================  ==============================  ====================================
-short           16, 8 cycles apart          outp, tail, ibias; outn is      bench ``pn`` of signoff
-                                            outp shifted by half a cycle
-full            32, 12 cycles apart         outp, outn, tail, ibias         ``make check-isf``
+short           16, 8 cycles apart          outp, tail; outn is outp        bench ``pn`` of signoff
+                                            shifted by half a cycle
+full            32, 12 cycles apart         outp, outn, tail                ``make check-isf``
 ==============  ==========================  ==============================  ====================================
-
-The ibias net is injected so that the noise of the mirror diode, which the mirror multiplies into the tail current, enters the sum. Its response decays over about 3.5 cycles (full form on the schematic at tt_27 and Vtune 0.6 V, 2026-12-25 near 02:35 UTC), so at 8 and 12 cycles a small part of each step is still read into the next one.
 
 The full form also checks linearity: the three phases of largest ``|Gamma|`` at each net are injected again with the charge and with twice the charge, and ``|dphi(2q) - 2 dphi(q)|`` must stay within a tenth of twice the net's largest step.
 
 Noise sources
 ~~~~~~~~~~~~~
 
-Each MOS device is benched alone with its gate, source and bulk held at their operating-point voltages and its drain held through a 0 V source, whose current a unit-gain CCVS turns into the output of ``.noise``. The varactors have drain and source on one net and inject nothing. The passive part of the cell (coil, spiral substrate branches, wiring) is run alone with every outer net held, and its short-circuit noise currents and their cross-spectrum are split into a source across the tank and one from each tank net to vss. The densities are those of the DC operating point. The swing of the pairs through triode and cut-off over a cycle is not carried, nor is the induced gate noise.
+Each MOS device of the core is benched alone with its gate, source and bulk held at their operating-point voltages and its drain held through a 0 V source, whose current a unit-gain CCVS turns into the output of ``.noise``. The varactors have drain and source on one net and inject nothing. The passive part of the core (coil, spiral substrate branches, wiring) is run alone with every outer net held, and its short-circuit noise currents and their cross-spectrum are split into a source across the tank and one from each tank net to vss. The densities are those of the DC operating point. The swing of the pairs through triode and cut-off over a cycle is not carried, nor is the induced gate noise.
+
+The bias network
+~~~~~~~~~~~~~~~~
+
+The bias network is found in the netlist from the device between tail and vss: its gate net, and every element reached from there through devices and resistors without passing a rail (the mirror diode, the RF chain, CF and their wiring). A wiring capacitor from a network net to any other net is kept as a load with that net held. The network is benched alone, with ibias from an ideal 100 uA source and the tail's drain held at the mean tail voltage of the settled run, and ``.noise`` gives the tail's short-circuit current density with every element's contribution (``set sqrnoise`` and the per-device totals of ngspice). The contributions must add up to the total within 1e-6.
+
+Three kinds of term come from that bench:
+
+=======================  ==============================================================================
+Term                     Weight in eq. 7
+=======================  ==============================================================================
+tail device, own         its density at the offset times the mean of Gamma at the tail, squared
+gate network             each element's density at the offset times (2 pi q_max df/dI)^2, where df/dI
+                         is the measured pushing below
+tail at the harmonics    the tail device's density at the carrier times Gamma_rms^2 - Gamma_dc^2 at the tail
+=======================  ==============================================================================
+
+The gate network reaches the core as a slow change of the tail's gate, as the pushing runs do, so it goes through the pushing. The tail device's own noise is a current in parallel with the tail, as an impulse at the tail is, so it goes through Gamma. The rest of the tail's Gamma power (its components at the carrier's harmonics) carries the tail's white noise near those harmonics. Each element of the bias network is counted once, and no impulse is injected at ibias or at the tail's gate, whose responses outlast any bench window once the low-pass is there.
+
+The pushing comes from two settled runs (as the settling run above) at ibias 95 and 105 uA, and the short-circuit tail current of the bias network at the same two currents with the drain held as in the noise bench. df/dI is the change of frequency over the change of that current. The bench prints it against the core current too (the supply's less ibias), which is the figure of the second tail review.
+
 
 ``make check-isf``
 ~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check and the noise sources, and writes ``build/isf/check/check.txt``. Eq. 21 counts the white noise of the tank and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the tank and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+
+The pn bench writes the same breakdown into its run folder at every point (``breakdown.txt``). ``make pn-breakdown`` reads signoff's table of values after ``signoff run``, picks the point where the pn bench read the highest phase noise and prints that point's breakdown into ``build/isf/worst.txt``. ``make test`` runs it after signoff.
 
 Transient noise
 ~~~~~~~~~~~~~~~
@@ -74,4 +97,4 @@ Transient noise
 
 ngspice 45 seeds the trnoise generator from its process id and ignores the seed options, so each transient-noise run is started in a new PID namespace (``unshare --map-root-user --pid --fork``), where that id is always 1, and runs repeat exactly.
 
-The committed report ``doc/trnoise.txt`` is the run of 2026-12-25 from 03:32 to 05:04 UTC (92.1 CPU minutes), made from the working tree before the ISF code was committed in 7f4f95a, as its commit line records. It reads -106.67 dBc/Hz with an uncertainty of 0.52 dB (one sigma, from the averages), against -106.08 dBc/Hz from the full ISF form of ``make check-isf`` at the same point (CI run at 7f4f95a). The two agree within 0.59 dB, inside the 1.5 dB of the second review. Both use the same densities of the DC operating point, so the agreement holds the Gamma extraction and the sum, not the densities, which ``tests/test_isf_noise.py`` holds against hand figures. Scaled to 1 MHz, S_phi f^2 / 2 is flat at -109.0 to -109.5 dBc/Hz from 11 to 88 MHz and rises below, to -107.0 dBc/Hz at 1.4 to 2.8 MHz, so part of the 1 MHz figure is upconverted flicker noise.
+The committed report ``doc/trnoise.txt`` is the run of 2026-12-25 from 03:32 to 05:04 UTC (92.1 CPU minutes), made from the working tree before the ISF code was committed in 7f4f95a, as its commit line records, on the point without the tail-gate low-pass. It has not been repeated with the low-pass. It reads -106.67 dBc/Hz with an uncertainty of 0.52 dB (one sigma, from the averages), against -106.08 dBc/Hz from the full ISF form of ``make check-isf`` at the same point (CI run at 7f4f95a). The two agree within 0.59 dB, inside the 1.5 dB of the second review. Both use the same densities of the DC operating point, so the agreement holds the Gamma extraction and the sum, not the densities, which ``tests/test_isf_noise.py`` holds against hand figures. Scaled to 1 MHz, S_phi f^2 / 2 is flat at -109.0 to -109.5 dBc/Hz from 11 to 88 MHz and rises below, to -107.0 dBc/Hz at 1.4 to 2.8 MHz, so part of the 1 MHz figure is upconverted flicker noise.

@@ -21,7 +21,8 @@ def main():
     lines += ["", "Least margin per row:"]
     lines += [f"  {row}: {one.value:.4g} at {one.corner} {one.at}".rstrip() + ("" if one.met else "  MISSED")
               for row, one in worst(readings, rows).items()]
-    lines += ["", "Rows not evaluated here: phase_noise and startup (their benches are not built), area (layout)."]
+    lines += ["", "Rows not evaluated here: phase_noise and startup (signoff run judges them; the sizing stages that run "
+              "their benches come with the area search), area (layout)."]
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if all(one.met for one in readings) else 1

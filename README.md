@@ -11,7 +11,7 @@ On a fresh machine of the project's kind (Debian with the IHP SG13G2 kit in `$PD
 | Command | What it does |
 |---|---|
 | `make size` | the main job: builds the schematic, layout and extraction of the committed design point `design/vco_core.toml`, evaluates it against the embedded default specification at the sizing corners (tt_27, ss_0, ss_85, ff_85) and writes `build/size/report.txt`; the area optimiser that will write the design point is not built yet |
-| `make test` | sets up `.venv`, runs pytest, builds the schematic, the device fit, the layout and the extraction from source, runs `make check-isf` and `signoff run signoff/vco.toml` |
+| `make test` | sets up `.venv`, runs pytest, builds the schematic, the device fit, the layout and the extraction from source, runs `make check-isf`, `make bias`, `signoff run signoff/vco.toml` and `make pn-breakdown` |
 
 `.ci/run` installs the system packages it uses and calls `make test`, then prints `signoff/pending`.
 
@@ -19,25 +19,25 @@ On a fresh machine of the project's kind (Debian with the IHP SG13G2 kit in `$PD
 
 The project needs the `signoff` command of this machine. It judges what the project builds (DRC, LVS, extraction, the specification over corners and mismatch, the planted faults) and is the project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-## First design point
+## The committed design point
 
-The committed point meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit 7f4f95a on 2026-12-25 (`doc/timing.rst`), are:
+The committed point is the first design point with a tail-gate low-pass (6.0 Mohm of rhigh, 7.52 pF of cap_cmim) between the mirror diode and the tail. It meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit f4af0f2 on 2026-12-25 (`doc/timing.rst`), are:
 
 | Row | Limit | Worst |
 |---|---|---|
-| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.2158 GHz at ss_0, 2.7964 GHz at ff_0 |
-| core_current | at most 2.5 mA | 1.0023 mA at ff_85 |
-| amplitude | at least 0.6 V | 0.744 V at ff_85 |
-| area | at most 150,000 um2 | 98,601 um2 |
-| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.6653 to 2.6769 GHz, at least 1.0647 V |
-| startup | loop gain at least 2 | 3.174 at tt_85, Vtune 0 |
-| phase_noise | at most -110 dBc/Hz at 1 MHz | -96.54 dBc/Hz at tt_85, Vtune 1.2 V, missed at 20 of 21 points |
+| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.2159 GHz at ss_0, 2.7721 GHz at ff_0 |
+| core_current | at most 2.5 mA | 1.0054 mA at ff_85 |
+| amplitude | at least 0.6 V | 0.746 V at ff_85 |
+| area | at most 150,000 um2 | 106,120 um2 |
+| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.6438 to 2.6577 GHz, at least 1.0762 V |
+| startup | loop gain at least 2 | 3.171 at tt_85, Vtune 0 |
+| phase_noise | at most -110 dBc/Hz at 1 MHz | -99.52 dBc/Hz at ff_85, Vtune 1.2 V, missed at 19 of 21 points |
 
-The phase noise is spent on the bias: the mirror diode's noise, multiplied into the tail current, moves the tank's common mode, which the varactors turn into frequency. The tail-gate low-pass and the area search are to close it, and the row is listed in `signoff/pending` meanwhile. `doc/report.rst` gives the margins and the known limits, `doc/phase_noise.rst` the start-up and phase-noise benches, and `doc/first_design_point.rst` the sizing.
+The low-pass removed the mirror diode's share of the phase noise, which was half of the sum at mid-band, and gained 1.8 to 5.9 dB at the band ends. What is left is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency at the band ends. The area search is to close it, and the row is listed in `signoff/pending` meanwhile. `doc/report.rst` gives the margins, the breakdown of the phase noise and the known limits, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
 
 ## Phase noise checks
 
-`make check-isf` runs the full impulse-sensitivity form at tt_27 and mid-band, checks its linearity, holds the short form of the signoff bench to it and holds the sum of the tank's own sources to eq. 21 within 3 dB. It runs in CI. `make trnoise` runs one transient-noise simulation at the same point, about 1.6 CPU-hours, as the second simulation of the figure, outside CI. Its committed run (`doc/trnoise.txt`, 2026-12-25) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form of the CI run at 7f4f95a.
+`make check-isf` runs the full impulse-sensitivity form at tt_27 and mid-band, checks its linearity, holds the short form of the signoff bench to it, holds the sum of the tank's own sources to eq. 21 within 3 dB, prints the sum by device and kind, and computes the bias network's low-frequency path through the mean of Gamma at the tail and through the measured frequency pushing. It runs in CI, and so does `make pn-breakdown`, which prints the breakdown where signoff's pn bench read worst. `make bias` judges the tail-gate low-pass at every corner (its noise against the tail's own, the leakage drop across RF) and reports the bias network's power-up settling time (`doc/bias.txt`). `make trnoise` runs one transient-noise simulation at tt_27 and mid-band, about 1.6 CPU-hours, as the second simulation of the figure, outside CI. Its committed run (`doc/trnoise.txt`, 2026-12-25) was made on the point without the low-pass and read -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form of the CI run at 7f4f95a.
 
 ## Equation model
 
@@ -59,7 +59,8 @@ The Python package needs numpy, scipy, jinja2, spicelib, gdstk and klayout from 
 | `models/sg13g2_lv_fit.toml` | the fitted device constants, generated by `make fit` and rebuilt in CI |
 | `benches/model/` | the schematic loop-gain deck that the comparison runs |
 | `benches/vco/` | the ngspice testbenches that signoff runs |
-| `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`) and the transient-noise run (`make trnoise`) |
+| `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`, `make pn-breakdown`) and the transient-noise run (`make trnoise`) |
+| `kahtune/bias/` | the bias network: its noise bench and pushing runs for the phase-noise sum, and the rules and power-up bench of the tail-gate low-pass (`make bias`) |
 | `kahtune/layout/` | the layout script (`make layout`, writes `build/gds/vco_core.gds`) |
 | `kahtune/pex/` | the project's own extraction (`make pex`, writes `build/pex/vco_core.spice`) |
 | `signoff/` | the specification, the sign-off configuration and the open items |
