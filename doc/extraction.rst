@@ -65,6 +65,8 @@ With ``extracted`` set and an inductor2 in the schematic, signoff's lvs makes tw
 - The kit's KLayout LVS deck extracts the GDS itself. The deck knows inductor2 and reads w, s, d and nr_r from the drawn spiral, so the spiral never shorts outp to outn there. Netgen matches that netlist against the schematic. This comparison sees the layout directly, including a short drawn between the tank wires. The report carries the note "vco_core was extracted by the kit's KLayout deck, for its inductor2".
 - Netgen matches the project's netlist against the schematic, with parallel devices merged, capacitors ignored and the inductor's parameters compared. ``RL1a`` and ``RL1b`` do not enter this comparison either.
 
+For the tail-gate low-pass, signoff's lvs merges the series rhigh instances into one device of their summed length on both sides and compares it and the cap_cmim's w and l. A schematic edited to a first resistor of 20 um and a capacitor of 100 um width failed it against the unchanged layout (``signoff run signoff/vco.toml --only lvs`` on a clone of e96fd33, 2026-12-25 near 07:10 UTC), reading 1850.4 um against 1799.3 um of rhigh and 230 um against 100 um of cap_cmim.
+
 Signoff's pex first checks that the project's netlist is an extraction of this cell, by device counts and port connections against the schematic. It then counts the netlist's capacitance (the figure ``vco_core.wiring_fF``) and requires at least half of what Magic finds in the whole cell. The two substrate resistors are reported as wiring beside that figure. Signoff's Magic run reads the spiral as wire, so its total contains the spiral, while the outp to outn coupling falls inside one net and is lost.
 
 The deck reads d from the drawn spiral. Where the design's d is under the PCell's least inner dimension (123.97 um at w = 8 um, s = 2.1 um, nr_r = 5), the PCell draws the least value and lvs fails on d. An earlier design point with d = 90 um failed in this way (124.07 um in the layout).

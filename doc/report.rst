@@ -115,6 +115,4 @@ The start-up loop gain reads higher on the extracted netlist than on the schemat
 
 The phase noise is computed with the noise densities of the DC operating point, so the pairs' swing through triode and cut-off over a cycle is not carried. The bias network is benched with the tail at its mean voltage in the oscillating core. The transient-noise run (``doc/trnoise.txt``) was made on the point without the low-pass and has not been repeated with it.
 
-signoff's LVS compares rhigh and cap_cmim as black boxes and merges the 26 resistors into one, so the resistor's length and the capacitor's size are held against the design by the project's extraction tests only (``tests/test_pex.py``).
-
 The sizing tool, the layout rules of the project, the views and the pad front-end are not built. ``signoff/pending`` lists each of them.
