@@ -185,3 +185,18 @@ def test_missing_values_and_breakdown_fail(tmp_path, capsys):
     (folder / "breakdown.txt").write_text("  XM8  bias path  -109.16  48.8%\n  sum  -106.04  100.0%\n")
     assert worst.main(["--report", str(tmp_path / "vco"), "--out", str(tmp_path / "worst.txt")]) == 0
     assert "-106.10 dBc/Hz at tt_27" in (tmp_path / "worst.txt").read_text()
+
+
+# corners of the specification
+
+def test_corner_names_in_the_specification_order(tmp_path):
+    assert spice.corner_names(ROOT / "signoff" / "vco.limits.toml") == [
+        "tt_27", "tt_0", "tt_85", "ss_0", "ss_85", "ff_0", "ff_85"]
+    (tmp_path / "none.toml").write_text('kind = "analog"\n')
+    with pytest.raises(spice.SpiceError, match="names no corners"):
+        spice.corner_names(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("[[corner]\nname = \n")
+    with pytest.raises(spice.SpiceError, match="cannot read the specification"):
+        spice.corner_names(tmp_path / "garbled.toml")
+    with pytest.raises(spice.SpiceError, match="cannot read the specification"):
+        spice.corner_names(tmp_path / "missing.toml")

@@ -98,7 +98,7 @@ def main(argv=None):
     started = spice.cpu_seconds()
 
     try:
-        corners = rules.corner_names()
+        corners = spice.corner_names()
         core = rules.load(args.netlist)
         print(f"{args.netlist}: {describe(core)}", flush=True)
         sized, leaks, settled, failed = [], [], [], False

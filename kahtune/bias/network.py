@@ -70,22 +70,29 @@ def held_nets(network):
     return found
 
 
-def bench_body(cell, network, op, ibias, names):
-    """Element lines and sources of the bias network with the tail's drain held and its current sensed."""
+def steady(value):
+    return f"dc {value:.12g} ac 0"
+
+
+def bench_body(cell, network, op, ibias, names, wave=steady):
+    """Element lines and sources of the bias network with the tail's drain held and its current sensed.
+
+    wave gives each source's value from its operating point, a steady one by default."""
     supply, sense = names
+    if "ibias" not in network.nets:
+        raise NoiseError("the tail's gate network does not reach ibias")
+    if TAIL not in held_nets(network):
+        raise NoiseError(f"the bias network does not touch {TAIL}")
     lines = [*cell.definitions, *(element.line for element in (*network.elements, *network.tails))]
     for index, net in enumerate(held_nets(network)):
+        level = voltage(op, net, "bias network")
         if net == TAIL:
-            lines += [f"Vdrain {supply} 0 dc {voltage(op, TAIL, 'bias network'):.12g} ac 0",
+            lines += [f"Vdrain {supply} 0 {wave(level)}",
                       f"Vsense {supply} {TAIL} dc 0",
                       f"Hsense {sense} 0 Vsense 1"]
         else:
-            lines.append(f"Vhold{index} {net} 0 dc {voltage(op, net, 'bias network'):.12g} ac 0")
-    if "ibias" not in network.nets:
-        raise NoiseError("the tail's gate network does not reach ibias")
-    lines.append(f"Ibias 0 ibias dc {ibias:.12g}")
-    if TAIL not in held_nets(network):
-        raise NoiseError(f"the bias network does not touch {TAIL}")
+            lines.append(f"Vhold{index} {net} 0 {wave(level)}")
+    lines.append(f"Ibias 0 ibias {wave(ibias)}")
     return "\n".join(lines)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from kahtune.bias import network as bias
 from kahtune.bias.rules import BiasError
 from kahtune.isf import spice
-from kahtune.isf.noise import IBIAS, deck, voltage
+from kahtune.isf.noise import IBIAS, NoiseError, deck
 
 RAMP = 1e-6
 SHORTEST = 2e-6
@@ -36,20 +36,10 @@ def ramp(value):
 
 def bench(cell, network, op, header, stop):
     """Bias network alone, every source ramped from zero to its operating point over RAMP."""
-    supply, _ = bias.bench_names(cell)
-    lines = [*cell.definitions, *(element.line for element in (*network.elements, *network.tails))]
-    held = bias.held_nets(network)
-    if bias.TAIL not in held:
-        raise BiasError(f"the bias network does not touch {bias.TAIL}")
-    if "ibias" not in network.nets:
-        raise BiasError("the tail's gate network does not reach ibias")
-    for index, net in enumerate(held):
-        level = voltage(op, net, "power-up bench")
-        if net == bias.TAIL:
-            lines += [f"Vdrain {supply} 0 {ramp(level)}", f"Vsense {supply} {bias.TAIL} dc 0"]
-        else:
-            lines.append(f"Vhold{index} {net} 0 {ramp(level)}")
-    lines.append(f"Ibias 0 ibias {ramp(IBIAS)}")
+    try:
+        body = bias.bench_body(cell, network, op, IBIAS, bias.bench_names(cell), wave=ramp)
+    except NoiseError as error:
+        raise BiasError(str(error)) from None
 
     # op takes the dc values, so it gives the final current; tran starts from the sources at zero
     step = stop / STEPS
@@ -61,7 +51,7 @@ tran {step:.12g} {stop:.12g} 0 {step:.12g}
 let tail_current = i(Vsense)
 write powerup.raw tail_current
 """
-    return deck("power-up of the bias network", header, "\n".join(lines), control)
+    return deck("power-up of the bias network", header, body, control)
 
 
 def transient(folder, name, text, vector):

@@ -1,16 +1,15 @@
 import math
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from kahtune.bias import network as bias
+from kahtune.bias.network import CAPACITORS
 from kahtune.isf import spice
 from kahtune.isf.noise import GROUND, IBIAS, Element, NoiseError, deck, operating_point, read_cell, voltage
 
 VTUNE = 0.6
 F_NOISE = 1e6
 RESISTORS = ("rhigh", "rppd", "rsil", "r")
-CAPACITORS = ("cap_cmim", "cap_rfcmim", "c")
 GROUNDED = ("vss", GROUND)
 
 # drop across RF, about 1% of the tail current
@@ -20,17 +19,6 @@ RATIO_LIMIT = 1.0
 
 class BiasError(NoiseError):
     pass
-
-
-def corner_names(limits=spice.LIMITS):
-    try:
-        document = tomllib.loads(Path(limits).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise BiasError(f"cannot read the specification {limits}: {error}") from None
-    names = [table.get("name") for table in document.get("corner", [])]
-    if not names or not all(isinstance(name, str) for name in names):
-        raise BiasError(f"{limits} names no corners")
-    return names
 
 
 # the filter in the netlist

@@ -23,12 +23,24 @@ class SpiceError(RuntimeError):
     pass
 
 
-def corner(name, limits=LIMITS):
-    """The named corner of the specification, with its process, temperature, supply and parasitic corners."""
+def specification(limits=LIMITS):
     try:
-        document = tomllib.loads(Path(limits).read_text())
+        return tomllib.loads(Path(limits).read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SpiceError(f"cannot read the specification {limits}: {error}") from None
+
+
+def corner_names(limits=LIMITS):
+    """The corners of the specification, in its order."""
+    names = [table.get("name") for table in specification(limits).get("corner", [])]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise SpiceError(f"{limits} names no corners")
+    return names
+
+
+def corner(name, limits=LIMITS):
+    """The named corner of the specification, with its process, temperature, supply and parasitic corners."""
+    document = specification(limits)
     for table in document.get("corner", []):
         if table.get("name") != name:
             continue
