@@ -99,6 +99,8 @@ Loading the PCells
 
 ``kahtune/layout/kit.py`` takes the kit's klayout folder from ``KLAYOUT_PATH``, or from ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`` when that is unset. It adds ``python`` and ``python/pycell4klayout-api/source/python`` of that folder to ``sys.path`` and imports ``sg13g2_pycell_lib``, which registers SG13_dev as the kit's autorun macro does inside the KLayout application. ``Layout.create_cell(name, "SG13_dev", parameters)`` then returns a PCell variant, with lengths in metres.
 
+The kit's package writes each PCell module that has ``#ifdef`` lines, preprocessed, to a fixed name in the temporary folder (``bondpad_code_pre.py`` and others), runs it and deletes it. Two processes that load it at once can delete each other's file, and the second then stops with ``FileNotFoundError``. This was seen in CI at 425ce95, where signoff's fault copies run ``make layout`` side by side with ``TMPDIR=/tmp``, and again on this machine, where 5 of 24 loads started four at a time failed. ``kit.library()`` therefore points Python's temporary folder at a new folder of its own while it imports the package, and removes that folder afterwards. After that change the same 24 loads all passed. ``tests/test_spiral.py`` places a folder at one of the kit's fixed names in the shared temporary folder, which stops a load that uses that folder, and checks that the load passes and leaves the folder as it was.
+
 Design limits
 -------------
 

@@ -153,6 +153,19 @@ def test_broken_spiral_raises(design_gds, tmp_path):
         spiral.centre_line(path)
 
 
+@pytest.mark.slow
+def test_pcell_library_keeps_out_of_the_shared_temporary_folder(tmp_path):
+    # The kit writes its preprocessed modules under fixed names in the temporary folder; a folder already
+    # standing at one of those names there stops a load that uses the shared folder.
+    shared = tmp_path / "shared"
+    (shared / "bondpad_code_pre.py").mkdir(parents=True)
+    environment = dict(os.environ, TMPDIR=str(shared))
+    result = subprocess.run([sys.executable, "-c", "from kahtune.model import spiral; spiral.load_pcell_library()"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert sorted(path.name for path in shared.iterdir()) == ["bondpad_code_pre.py"]
+
+
 def test_missing_kit_folder_raises(tmp_path):
     environment = dict(os.environ, KLAYOUT_PATH=str(tmp_path / "nokit"), PDK_ROOT=str(tmp_path / "nokit"))
     result = subprocess.run([sys.executable, "-c", "from kahtune.model import spiral; spiral.load_pcell_library()"],

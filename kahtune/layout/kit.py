@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -58,7 +60,17 @@ def library():
     for entry in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(entry) not in sys.path:
             sys.path.append(str(entry))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's package writes each PCell module, preprocessed, to the same name in the temporary folder,
+    # runs it and deletes it, so that two processes loading it at once can delete each other's file (seen
+    # in signoff's fault copies, which run side by side with TMPDIR=/tmp). A folder of this process's own
+    # takes that file instead.
+    private = tempfile.mkdtemp(prefix="kahtune-pycell-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
