@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex check-isf bias pn-breakdown trnoise size test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex check-isf bias pn-breakdown trnoise correction size compare test pytest signoff clean
 
 all: netlists layout pex
 
@@ -58,9 +58,18 @@ trnoise: netlists layout pex
 	$(PY) -m kahtune.isf.trnoise
 	cp build/isf/trnoise.txt doc/trnoise.txt
 
+# the committed point's band ends on its schematic and extracted netlist, which seed the search's correction
+correction:
+	$(PY) -m kahtune.size.correction
+
+# the area search; SIZE_FLAGS passes options, e.g. SIZE_FLAGS="--method pymoo --seed 2"
 size: setup
-	$(MAKE) schematic layout pex
-	$(VENV)/bin/python -m kahtune.size
+	$(VENV)/bin/python -m kahtune.size $(SIZE_FLAGS)
+
+# every search method on the screen stage with five seeds; the report is committed beside doc/sizing.rst
+compare: setup
+	$(VENV)/bin/python -m kahtune.size.compare
+	cp build/compare/compare.txt doc/compare.txt
 
 pytest:
 	$(PY) -m pytest -q

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from kahtune import netlist
+from kahtune import design as design_file
 from kahtune.layout import vco_core
 from kahtune.pex import __main__ as pex
 
@@ -80,8 +80,8 @@ def measured(text):
 
 
 def hand_corner(design):
-    table = netlist.filter_table(design)
-    return 1 / (2 * math.pi * netlist.filter_resistance(table) * netlist.filter_capacitance(table))
+    spec = design_file.filter_table(design)
+    return 1 / (2 * math.pi * design_file.filter_resistance(spec) * design_file.filter_capacitance(spec))
 
 
 def agrees(corner, hand, tolerance=TOLERANCE):

@@ -6,9 +6,9 @@ import klayout.db as db
 import pytest
 
 from kahtune import netlist
+from kahtune.design import DesignError, Spiral
 from kahtune.layout import floorplan
 from kahtune.layout import vco_core
-from kahtune.layout.design import DesignError, Spiral
 from kahtune.layout.floorplan import LOCAL_TRACK, RING_GAP, TRACK_SPACE, WELL_GAP, keepout_um, plan
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -484,13 +484,14 @@ def test_filter_values_past_a_limit(values, words):
 
 
 @pytest.mark.parametrize("values, words", BAD_FILTERS)
-def test_both_loaders_refuse_a_filter_alike(values, words):
-    design = bad_filter(values)
+def test_netlist_and_layout_refuse_a_filter_alike(tmp_path, values, words):
+    path = write_design(tmp_path, bad_filter(values))
     with pytest.raises(DesignError) as layout_error:
-        plan(design)
-    with pytest.raises(netlist.DesignError) as netlist_error:
-        netlist.filter_table(design)
+        plan(path)
+    with pytest.raises(DesignError) as netlist_error:
+        netlist.render(path)
     assert str(layout_error.value) == str(netlist_error.value)
+    assert words in str(layout_error.value)
 
 
 @pytest.mark.parametrize("values", [{"r_w_um": 0.5, "r_l_um": 0.96}, {"resistor": "rppd", "r_l_um": 0.5},

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from kahtune.layout.design import load as load_design
+from kahtune.design import load as load_design
 from kahtune.model import equations, fixture, inductor, vco
 from kahtune.model.vco import ModelError
 

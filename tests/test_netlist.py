@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from kahtune.netlist import DesignError, filter_capacitance, filter_resistance, filter_table, inductor_min_d, main, render
+from kahtune.design import DesignError, Filter, filter_capacitance, filter_resistance, filter_table, inductor_min_d
+from kahtune.netlist import main, render
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design/vco_core.toml"
@@ -132,7 +134,8 @@ def test_inductor_d_just_under_minimum_fails(tmp_path, turns):
 
 @pytest.mark.parametrize("turns", [1, 2, 5])
 def test_inductor_d_at_minimum_passes(tmp_path, turns):
-    least = inductor_min_d(8, 2.1, turns)
+    # d goes on the coil's 0.01 um grid, at or above the PCell's least inner dimension
+    least = round(math.ceil(inductor_min_d(8, 2.1, turns) / 0.01 - 1e-9) * 0.01, 2)
     path = variant(tmp_path, "nr_r = 5", f"nr_r = {turns}")
     path.write_text(re.sub(r"(?m)^d_um = .*$", f"d_um = {least}", path.read_text(), count=1))
     assert f"d_um = {least}" in path.read_text()
@@ -244,8 +247,7 @@ def test_one_resistor_runs_from_ibias_to_tail_gate(tmp_path):
 
 def test_hand_values_of_the_example_chain():
     # nine rhigh of 0.5 x 300 um: 1360 ohm/sq over 0.42 um, and 160 ohm for each head
-    table = {"resistor": "rhigh", "r_w_um": 0.5, "r_l_um": 300.0, "r_count": 9,
-             "c_w_um": 50.0, "c_l_um": 40.0, "c_count": 2}
+    table = Filter("rhigh", r_w=0.5, r_l=300.0, r_count=9, c_w=50.0, c_l=40.0, c_count=2)
     assert filter_resistance(table) == pytest.approx(9 * (1360 * 300 / 0.42 + 320), rel=1e-12)
     assert filter_capacitance(table) == pytest.approx(2 * (1.5 * 2000 + 0.04 * 180) * 1e-15, rel=1e-12)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from kahtune import design as design_file
 from kahtune.isf import noise
 from kahtune.layout import vco_core
 from kahtune.model.inductor import end_capacitance, end_resistance
@@ -27,6 +28,16 @@ TOLERANCE = 0.30
 
 def design_inductor():
     return pex.read_inductor(DESIGN)
+
+
+def design_with(folder, inductor):
+    """The committed design point with another spiral, written to folder."""
+    table = design_file.read(DESIGN)
+    table["inductor"] = {"w_um": inductor["w_um"], "s_um": inductor["s_um"], "d_um": inductor["d_um"],
+                         "nr_r": int(inductor["nr_r"])}
+    path = folder / "design.toml"
+    design_file.write(path, table)
+    return path
 
 
 def si(inductor):
@@ -97,8 +108,7 @@ def test_tolerance_catches_a_factor_of_two():
 @pytest.mark.slow
 def test_netlist_ports_inductor_and_spiral_branches(tmp_path):
     inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}
-    design = tmp_path / "design.toml"
-    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    design = design_with(tmp_path, {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3})
     layout = tank_gds(tmp_path / "vco_core.gds", inductor)
     out = tmp_path / "vco_core.spice"
     assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
@@ -127,8 +137,7 @@ def test_netlist_ports_inductor_and_spiral_branches(tmp_path):
 @pytest.mark.slow
 def test_tank_short_shows_in_the_netlist(tmp_path, capsys):
     inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}
-    design = tmp_path / "design.toml"
-    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    design = design_with(tmp_path, {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3})
     layout = tank_gds(tmp_path / "vco_core.gds", inductor, short=True)
     out = tmp_path / "vco_core.spice"
     assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
@@ -330,30 +339,39 @@ def test_missing_gds_fails_with_a_message(tmp_path, capsys):
 
 
 def test_missing_design_fails(tmp_path):
-    with pytest.raises(pex.PexError, match="no design file"):
+    with pytest.raises(design_file.DesignError, match="not found"):
         pex.read_inductor(tmp_path / "none.toml")
 
 
-def test_design_without_inductor_fails(tmp_path):
+def test_design_without_an_inductor_entry_fails(tmp_path):
     design = tmp_path / "design.toml"
-    design.write_text("[inductor]\nw_um = 8.0\n")
-    with pytest.raises(pex.PexError, match="no readable"):
+    design.write_text(DESIGN.read_text().replace("s_um = 2.1\n", ""))
+    with pytest.raises(design_file.DesignError, match=re.escape("[inductor] lacks s_um")):
         pex.read_inductor(design)
+
+
+def test_off_grid_design_fails_before_any_run(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text().replace("d_um = 152.0", "d_um = 152.002"))
+    out = tmp_path / "x.spice"
+    code = pex.main(["--gds", str(tmp_path / "none.gds"), "--design", str(design), "--out", str(out),
+                     "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "pex: design file" in capsys.readouterr().err
+    assert not out.exists() and not (tmp_path / "work").exists()
 
 
 def test_geometry_that_differs_from_the_design_fails(tmp_path, capsys):
     layout = tank_gds(tmp_path / "vco_core.gds", {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0})
-    design = tmp_path / "design.toml"
-    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 90.0\nnr_r = 3\n")
+    design = design_with(tmp_path, {"w_um": 8.0, "s_um": 2.1, "d_um": 150.0, "nr_r": 3})
     assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(tmp_path / "x.spice"),
                      "--work", str(tmp_path / "work")]) == 1
-    assert "diameter = 200.0, the design d_um = 90.0" in capsys.readouterr().err
+    assert "diameter = 200.0, the design d_um = 150.0" in capsys.readouterr().err
 
 
 def test_missing_port_label_fails(tmp_path, capsys):
     layout = tank_gds(tmp_path / "vco_core.gds", {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}, skip_label="vtune")
-    design = tmp_path / "design.toml"
-    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    design = design_with(tmp_path, {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3})
     assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(tmp_path / "x.spice"),
                      "--work", str(tmp_path / "work")]) == 1
     assert "no label for port vtune" in capsys.readouterr().err
@@ -410,8 +428,7 @@ def test_kit_that_is_not_there_fails(tmp_path, monkeypatch):
 
 @pytest.mark.slow
 def test_spiral_report_prints_magic_and_the_branch(tmp_path, capsys):
-    design = tmp_path / "design.toml"
-    design.write_text("[inductor]\nw_um = 8.0\ns_um = 2.1\nd_um = 200.0\nnr_r = 3\n")
+    design = design_with(tmp_path, {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3})
     assert pex.main(["--spiral", "--design", str(design), "--work", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "Magic " in printed and "2 Cox " in printed and "ohm per end" in printed

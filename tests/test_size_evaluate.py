@@ -1,6 +1,6 @@
 import pytest
 
-from kahtune.size.evaluate import EvaluationError, Limit, Reading, covered, judge, limits, parse, worst
+from kahtune.size.evaluate import EvaluationError, Limit, Reading, covered, judge, limits, parse
 
 OSC = "osc ss_0 vtune=0.6: f_ghz=2.61, amp_diff_v=0.95, icore_ma=1.2"
 TUNE = "tune ff_85: f_low_ghz=2.3, f_high_ghz=2.9, kvco_ratio=1.7"
@@ -35,14 +35,6 @@ def test_maximum_just_past(value, met):
 def test_missing_figure_fails():
     with pytest.raises(EvaluationError):
         judge({("osc", "tt_27", "vtune=0"): {"f_ghz": (2.6, 2.6)}}, [AMPLITUDE])
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_takes_least_margin_in_either_order(order):
-    readings = [Reading("amplitude", "tt_27", "", 0.9, True), Reading("amplitude", "ss_0", "", 0.7, True)][::order]
-    assert worst(readings, [AMPLITUDE])["amplitude"].corner == "ss_0"
-    readings = [Reading("core_current", "ff_85", "", 2.4, True), Reading("core_current", "ss_0", "", 1.0, True)][::order]
-    assert worst(readings, [CURRENT])["core_current"].corner == "ff_85"
 
 
 def test_limits_of_the_locked_specification():

@@ -4,10 +4,10 @@ import sys
 from pathlib import Path
 
 from kahtune.bias import network
+from kahtune.design import DesignError, load as load_design
 from kahtune.isf import F_OFFSET, IsfError, level, phase_noise, tank_terms, terms
 from kahtune.isf import bench, noise, spice
 from kahtune.isf.__main__ import breakdown
-from kahtune.layout.design import DesignError, load as load_design
 from kahtune.model import fixture, vco
 from kahtune.model.compare import run_name
 

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kahtune.layout import design as design_file
+from kahtune import design as design_file
 from kahtune.model.inductor import minimum_inner
 
 # drawing rules, in nm

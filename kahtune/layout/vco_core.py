@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kahtune.design import DesignError
 from kahtune.layout import kit
-from kahtune.layout.design import DesignError
 from kahtune.layout.floorplan import (LANDING_PAD, MIM_BORDER, NWELL_ENCLOSURE, PSD_ENCLOSURE, RES_HEAD, RES_SIDE, RING,
                                       SLOT, nm, plan, terminal_um)
 

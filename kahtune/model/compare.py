@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from kahtune.layout.design import DesignError, load as load_design
+from kahtune.design import DesignError, load as load_design
 from kahtune.model import fixture, vco
 from kahtune.netlist import render
 from kahtune.size.evaluate import EvaluationError, parse, point, simulate

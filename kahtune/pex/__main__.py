@@ -1,9 +1,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+from kahtune import design as design_file
+from kahtune.design import DesignError
 from kahtune.model.inductor import end_capacitance, end_resistance
 from kahtune.pex import layout as gds
 from kahtune.pex.kit import KitError, inductor_gds
@@ -34,14 +35,8 @@ class PexError(RuntimeError):
 
 
 def read_inductor(design):
-    design = Path(design)
-    if not design.is_file():
-        raise PexError(f"no design file at {design}")
-    try:
-        values = tomllib.loads(design.read_text())["inductor"]
-        return {key: float(values[key]) for key in ("w_um", "s_um", "d_um", "nr_r")}
-    except (KeyError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise PexError(f"{design} has no readable [inductor] w_um, s_um, d_um, nr_r: {error}") from error
+    spiral = design_file.load(design).spiral
+    return {"w_um": spiral.w, "s_um": spiral.s, "d_um": spiral.d, "nr_r": spiral.nr_r}
 
 
 def check_geometry(drawn, inductor):
@@ -377,7 +372,7 @@ def main(argv=None):
             spiral_report(args.design, Path(args.work) / "spiral")
             return 0
         summary = extract(args.gds, args.design, args.out, args.work)
-    except (PexError, MagicError, KitError, gds.LayoutError) as error:
+    except (PexError, DesignError, MagicError, KitError, gds.LayoutError) as error:
         print(f"pex: {error}", file=sys.stderr)
         return 1
     print(

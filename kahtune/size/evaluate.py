@@ -1,12 +1,9 @@
-"""Evaluation of one design point at the sizing corners on its extracted netlist, through signoff sim."""
-
 import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-SIZING_CORNERS = ("tt_27", "ss_0", "ss_85", "ff_85")
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.+)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
@@ -86,23 +83,6 @@ def judge(results, rows):
             met = (limit.low is None or value >= limit.low) and (limit.high is None or value <= limit.high)
             readings.append(Reading(limit.row, corner, at, value, met))
     return readings
-
-
-def worst(readings, rows):
-    """{row: the reading with the least margin}, the failing one where any fails."""
-    bounds = {limit.row: limit for limit in rows}
-
-    def margin(reading):
-        limit = bounds[reading.row]
-        sides = [reading.value - limit.low] if limit.low is not None else []
-        sides += [limit.high - reading.value] if limit.high is not None else []
-        return min(sides)
-
-    picked = {}
-    for reading in readings:
-        if reading.row not in picked or margin(reading) < margin(picked[reading.row]):
-            picked[reading.row] = reading
-    return picked
 
 
 def point(text):

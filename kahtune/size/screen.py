@@ -1,0 +1,131 @@
+import hashlib
+from pathlib import Path
+
+from kahtune.design import DesignError, core
+from kahtune.model import fixture, vco
+from kahtune.size.evaluate import limits as spec_limits
+from kahtune.size.outcome import Outcome, Reading, constraints
+
+ROWS = ("tuning_low", "tuning_high", "amplitude", "core_current", "startup", "tail_drain", "phase_noise")
+CORNERS = ("tt_27", "ss_0", "ss_85", "ff_0", "ff_85")
+VTUNES = (vco.VTUNE_LOW, vco.VTUNE_MID, vco.VTUNE_HIGH)
+TAIL_DRAIN = 0.100
+TAIL_CORNER = "ss_0"
+
+# how far each limit is widened, as a fraction of it (phase noise in dB), because the screen only
+# filters and the model's error must not drop a point that the schematic would pass; each is the worst
+# error in the rejecting direction of the model agreement at 994a7ab, rounded up, with 5% as the least
+# (3% for the band ends) where the model errs only the other way
+RELAX = {
+    "tuning_low": 0.03,
+    "tuning_high": 0.03,
+    "amplitude": 0.32,
+    "core_current": 0.05,
+    "startup": 0.05,
+    "tail_drain": 0.05,
+}
+RELAX_PHASE_NOISE_DB = 1.5
+BAND_ENDS = {"tuning_low": "f_low", "tuning_high": "f_high"}
+
+
+class ScreenError(RuntimeError):
+    pass
+
+
+def no_shift(corner, end):
+    return 0.0
+
+
+def digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise ScreenError(f"cannot read {path}: {error}") from None
+
+
+def relaxed(row, low, high):
+    """The row's limits widened by the screen's margin."""
+    if row == "phase_noise":
+        return low, None if high is None else high + RELAX_PHASE_NOISE_DB
+    share = RELAX[row]
+    return (None if low is None else low * (1 - share)), (None if high is None else high * (1 + share))
+
+
+class Screen:
+    """The equation model at the schematic stage's corners, with every row relaxed."""
+
+    rows = ROWS
+
+    def __init__(self, fixture_path="models/sg13g2_lv_fit.toml", limits_path="signoff/vco.limits.toml",
+                 shift=None, corners=CORNERS):
+        self.fixture_path, self.limits_path = str(fixture_path), str(limits_path)
+        try:
+            fits = fixture.load(fixture_path)
+        except fixture.FixtureError as error:
+            raise ScreenError(str(error)) from None
+        lost = [corner for corner in corners if corner not in fits]
+        if lost:
+            raise ScreenError(f"{fixture_path} has no corner {', '.join(lost)}")
+        self.fits = [fits[corner] for corner in corners]
+        found = {limit.row: limit for limit in spec_limits(limits_path)}
+        lost = [row for row in ROWS if row not in found and row != "tail_drain"]
+        if lost:
+            raise ScreenError(f"{limits_path} has no row {', '.join(lost)}")
+        self.limits = {row: (found[row].low, found[row].high) for row in ROWS if row in found}
+        self.limits["tail_drain"] = (TAIL_DRAIN, None)
+        self.shift = shift or no_shift
+
+    def describe(self):
+        return {"stage": "screen", "fixture": digest(self.fixture_path), "limits": digest(self.limits_path),
+                "relax": dict(RELAX, phase_noise_db=RELAX_PHASE_NOISE_DB)}
+
+    def reading(self, row, corner, at, value):
+        low, high = relaxed(row, *self.limits[row])
+        return Reading(row, corner, at, float(value), low, high)
+
+    def readings(self, figures):
+        """Relaxed readings from {(corner, vtune): vco.Figures}."""
+        found = []
+        for (corner, vtune), point in sorted(figures.items()):
+            at = f"vtune={vtune:g}"
+            if vtune == vco.VTUNE_LOW:
+                found.append(self.reading("tuning_low", corner, "",
+                                          point.frequency / 1e9 * (1 + self.shift(corner, "f_low"))))
+            if vtune == vco.VTUNE_HIGH:
+                found.append(self.reading("tuning_high", corner, "",
+                                          point.frequency / 1e9 * (1 + self.shift(corner, "f_high"))))
+            found.append(self.reading("amplitude", corner, at, point.amplitude))
+            found.append(self.reading("core_current", corner, at, point.i_core * 1e3))
+            if vtune in (vco.VTUNE_LOW, vco.VTUNE_HIGH):
+                found.append(self.reading("startup", corner, at, point.loop_gain))
+            if corner == TAIL_CORNER and vtune == vco.VTUNE_LOW:
+                found.append(self.reading("tail_drain", corner, "", point.v_tail))
+            found.append(self.reading("phase_noise", corner, at, point.phase_noise))
+        return tuple(found)
+
+    def judge(self, figures):
+        found = self.readings(figures)
+        limits = constraints(found, ROWS)
+        passed = all(value <= 0 for value in limits)
+        note = "" if passed else first_failure(found)
+        return Outcome("screen", passed, limits, note=note, readings=found)
+
+    def evaluate(self, table):
+        try:
+            design = core(table)
+            figures = {(fit.name, vtune): vco.evaluate(design, fit, vtune) for fit in self.fits for vtune in VTUNES}
+        except (DesignError, vco.ModelError) as error:
+            return Outcome("screen", False, tuple(1.0 for _ in ROWS), note=f"model: {error}")
+        return self.judge(figures)
+
+
+def first_failure(readings):
+    """The reading that misses its relaxed limit by the largest share, the earlier one on a tie."""
+    worst = None
+    for reading in readings:
+        if reading.violation > 0 and (worst is None or reading.violation > worst.violation):
+            worst = reading
+    if worst is None:
+        return ""
+    where = f"{worst.corner} {worst.at}".strip()
+    return f"{worst.row} {worst.value:.4g} at {where}"
