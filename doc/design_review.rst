@@ -36,7 +36,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - The spiral's series R had no temperature coefficient, although the kit's aluminium parasitic resistor (Rparasitic) has TC1 = 3.53e-3 /K. With it the worst start-up corner moves from ss_0 to ss_85, which the sizing loop did not simulate.
      - medium
      - tc1 is placed on the series R in ``models/inductor2.lib`` and in ``kahtune/model/inductor.py``, citing the kit's model, so R is 0.905 of its 27 C value at 0 C and 1.205 at 85 C. ss_85 is added to the sizing corners.
-     - ``tests/test_inductor.py::test_series_resistance_follows_rparasitic`` and ``test_subcircuit_matches_python`` (ngspice AC of the subcircuit at 0, 27 and 85 C, within 1%). The ss_85 sizing corner is carried by ``kahtune:size:optimiser``, and signoff judges start-up at ss_85 once ``vco:spec:startup`` is closed.
+     - ``tests/test_inductor.py::test_series_resistance_follows_rparasitic`` and ``test_subcircuit_matches_python`` (ngspice AC of the subcircuit at 0, 27 and 85 C, within 1%). ss_85 is one of the five corners of the search's screen and schematic stage (``doc/sizing.rst``), and signoff judges start-up at ss_85 on every run.
    * - O5
      - Sampling the tuning curve in 0.3 V steps understated the peak Kvco. For a C-V transition over 0.2 to 0.5 V the steepest chord reads 2.17 of the swing per volt against a true peak of 3.68, so Kvco squared and the front-end's penalty were 4.6 dB low.
      - medium
@@ -160,7 +160,7 @@ The second review of the sizing plan found five faults. Z1 is built with the fol
      - high
      - The mirror unit's width and length, the finger counts of the pairs and varactors and the low-pass's R and C join the vector, the floorplan may fold the core into rows or the octagon's free corners, and a walk over spirals orders by the whole box.
      - vector built, fold not built
-     - ``kahtune/size/space.py`` holds all 16 sizes (``doc/sizing.rst``). ``tests/test_size_space.py`` holds the committed point as a vector of the space with its 106,120 um2 box, and the box of the review's small-coil vector (w 4 um, d 71.68 um, 6 um mirror unit, no low-pass) at 37,656 um2 against the built GDS within 1%. The fold is carried by ``kahtune:size:optimiser`` until the folded floorplan lands.
+     - ``kahtune/size/space.py`` holds all 16 sizes (``doc/sizing.rst``). ``tests/test_size_space.py`` holds the committed point as a vector of the space with its 106,120 um2 box, and the box of the review's small-coil vector (w 4 um, d 71.68 um, 6 um mirror unit, no low-pass) at 37,656 um2 against the built GDS within 1%. The folded floorplan is not built yet, so the search still sees the one-band box.
    * - Z2
      - The screen and the schematic stage read the band 3 to 4% low against the extracted netlist, and a screen margin that tightens every row drops the least-area point, which lies on a limit.
      - high
@@ -236,6 +236,6 @@ The first review also found four budgets that close. They need no fix, and the t
    * - The inductor2 keep-out reaches 30 um beyond the outer turn, so the spiral's box is (D_out + 60 um) squared and 150,000 um2 still holds an inductor up to about 5 nH beside the core.
      - ``tests/test_inductor.py::test_drawn_geometry_by_hand`` and ``tests/test_spiral.py::test_outer_dimension_and_box_match_gds`` for the PCell box, ``tests/test_layout.py::test_keepout_formula_against_pcell`` for the keep-out, ``test_design_point_box`` for the floorplan against the built GDS within 1%, and the area row of signoff.
    * - At a fixed tail voltage the stack current spreads 8.5 times from ss_0 (0.305 mA) to ff_85 (2.58 mA), so a weak-inversion tail must hold 100 mV at ss_0 and cap the current at ff.
-     - The core_current row at every corner. The tail-drain bound of the sizing is carried by ``kahtune:size:optimiser``.
+     - The core_current row at every corner. The search's screen and schematic stage hold the tail drain at 100 mV or more at ss_0 (row ``tail_drain``, ``doc/sizing.rst``), where the committed point reads 103.4 mV on its schematic.
    * - ss_0 was the high-frequency corner at the bottom of the band (2.50 GHz against 2.35 GHz at ff_85), so the varactor is sized at ss_0.
      - The tuning_low row at every corner, judged by the tune bench.

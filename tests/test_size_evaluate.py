@@ -23,13 +23,13 @@ def test_parse_refuses_a_garbled_figure():
 @pytest.mark.parametrize("value, met", [(0.6, True), (0.599, False)])
 def test_minimum_just_past(value, met):
     [reading] = judge({("osc", "tt_27", "vtune=0"): {"amp_diff_v": (value, value)}}, [AMPLITUDE])
-    assert reading.met is met
+    assert (reading.violation <= 0) is met
 
 
 @pytest.mark.parametrize("value, met", [(2.5, True), (2.501, False)])
 def test_maximum_just_past(value, met):
     [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": (value, value)}}, [CURRENT])
-    assert reading.met is met
+    assert (reading.violation <= 0) is met
 
 
 def test_missing_figure_fails():
@@ -59,9 +59,9 @@ def test_parse_reads_a_range_of_printed_values():
 @pytest.mark.parametrize("least, greatest, met", [(0.61, 0.9, True), (0.59, 0.9, False)])
 def test_range_is_judged_at_its_worse_end(least, greatest, met):
     [reading] = judge({("osc", "tt_27", "vtune=0"): {"amp_diff_v": (least, greatest)}}, [AMPLITUDE])
-    assert reading.met is met and reading.value == least
+    assert (reading.violation <= 0) is met and reading.value == least
     [reading] = judge({("osc", "tt_27", "vtune=0"): {"icore_ma": (1.0, 2.4 + (not met) * 0.2)}}, [CURRENT])
-    assert reading.met is met
+    assert (reading.violation <= 0) is met
 
 
 def test_every_corner_must_print():
@@ -81,3 +81,8 @@ def test_covered_needs_every_tuning_point():
     covered(results, "osc", ["tt_27"], at="vtune=0,1.2")
     with pytest.raises(EvaluationError, match="vtune=0.6"):
         covered(results, "osc", ["tt_27"], at="vtune=0,0.6,1.2")
+
+
+def test_reading_without_a_limit_fails():
+    with pytest.raises(ValueError, match="amplitude at tt_27 has no limit"):
+        Reading("amplitude", "tt_27", "", 0.9, None, None).violation

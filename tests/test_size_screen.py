@@ -72,7 +72,7 @@ def test_shift_raises_the_high_band_end():
 @pytest.mark.parametrize("order", [1, -1])
 def test_note_names_the_largest_miss_in_either_order(judge, order):
     changes = [("tt_27", 0.6, "amplitude", 0.30), ("ss_0", 0.6, "amplitude", 0.20)][::order]
-    assert judge.judge(figures(changes)).note == "amplitude 0.2 at ss_0 vtune=0.6"
+    assert judge.judge(figures(changes)).note == "amplitude 0.2 at ss_0 vtune=0.6 (at least 0.408)"
     changes = [("tt_27", 0.0, "frequency", 2.6e9), ("ss_0", 0.6, "amplitude", 0.20)][::order]
     assert judge.judge(figures(changes)).note.startswith("amplitude")
 

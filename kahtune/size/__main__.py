@@ -21,9 +21,11 @@ METHODS = ("optuna", "pymoo", "archive", "random")
 STAGES = ("schematic", "screen")
 
 # the default budget: about an hour on two cores (the README gives the timed run)
-BUDGET = 20
+BUDGET = 60
 VERIFY = 2
 BATCH = 8
+EVALUATED_SHOWN = 30
+SCREENED_SHOWN = 5
 
 
 class SizeError(RuntimeError):
@@ -135,14 +137,18 @@ def report(args, result, checked, written, correction, started, spent, run):
              f"{args.stage} evaluations, {counts['cached']} repeats told from the cache, "
              f"{len(schematic_passed)} passed the {args.stage} stage",
              ""]
-    ranked = sorted((trial for trial in result.trials if not trial.cached),
-                    key=lambda trial: (not (trial.outcome.passed and trial.outcome.counted), trial.area, trial.index))
-    lines += ["Candidates, those that passed first, then by area (ten shown)",
-              f"  {'trial':>5}  {'area um2':>9}  {'stage':<9}  verdict"]
-    for trial in ranked[:10]:
-        verdict = "passed" if trial.outcome.passed else trial.outcome.note
-        lines.append(f"  {trial.index:>5}  {trial.area:>9.0f}  {trial.outcome.stage:<9}  {verdict}")
-    lines.append("")
+    evaluated = sorted((trial for trial in result.trials if trial.counted), key=lambda trial: (trial.area, trial.index))
+    screened = sorted((trial for trial in result.trials if not trial.counted and not trial.cached),
+                      key=lambda trial: (trial.area, trial.index))
+    for title, shown in ((f"{args.stage.capitalize()} evaluations, least area first", evaluated[:EVALUATED_SHOWN]),
+                         ("Candidates stopped by the screen, least area first", screened[:SCREENED_SHOWN])):
+        if not shown:
+            continue
+        lines += [f"{title} ({len(shown)} shown)", f"  {'trial':>5}  {'area um2':>9}  verdict"]
+        for trial in shown:
+            verdict = "passed" if trial.outcome.passed else trial.outcome.note
+            lines.append(f"  {trial.index:>5}  {trial.area:>9.0f}  {verdict}")
+        lines.append("")
 
     lines.append("Extracted stage")
     if not checked:
@@ -174,7 +180,9 @@ def report(args, result, checked, written, correction, started, spent, run):
             lines += [f"The least-violating candidate is trial {trial.index}, {trial.area:.0f} um2, at the "
                       f"{outcome.stage} stage:", f"  {describe_vector(trial.vector)}"]
             rows = Extracted.rows if outcome.stage == "extracted" else ScreenThenSchematic.rows
-            lines += [line for line in margin_lines(outcome, rows) if "MISSED" in line]
+            missed = [f"{row} {value:.2%} past its limit" for row, value in zip(rows, outcome.constraints) if value > 0]
+            lines.append(f"  rows missed: {', '.join(missed)}")
+            lines += margin_lines(outcome, rows)
     return "\n".join(lines) + "\n"
 
 
@@ -197,28 +205,18 @@ def progress_line(args):
     return show
 
 
-def main(argv=None):
+def size(args, argv, space, evaluator, stage, correction):
+    """Search, take the least-area passing candidates on to the extracted stage, and write the design file
+    only for one that passes there. Returns the exit status."""
     started, spent_before = time.time(), cpu_seconds()
-    args = arguments(argv)
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-
-    saved = out / "correction.toml"
-    correction = Correction.load(saved, args.limits) if saved.is_file() else Correction.seed(args.correction, args.limits)
-    space = Space()
-    screen = Screen(args.fixture, args.limits, shift=correction.shift)
-    if args.stage == "screen":
-        evaluator = ScreenOnly(space, screen)
-    else:
-        evaluator = ScreenThenSchematic(space, screen, Schematic(correction, jobs=1, limits_path=args.limits))
     print(f"size: {args.method} seed {args.seed}, {args.budget} {args.stage} evaluations, {args.jobs} at once, "
           f"study in {args.storage or out / 'study'}", flush=True)
     result = driver.run(space, evaluator, args.method, args.seed, args.budget, args.jobs, out / "study",
                         storage=args.storage, batch=args.batch, progress=progress_line(args))
 
     checked, written = [], None
-    if args.stage == "schematic":
-        stage = Extracted(correction, jobs=args.jobs, limits_path=args.limits)
+    if stage is not None:
         passed = sorted((trial for trial in result.trials if trial.outcome.passed and trial.counted),
                         key=lambda trial: (trial.area, trial.index))
         for number, trial in enumerate(passed[:args.verify], 1):
@@ -227,7 +225,7 @@ def main(argv=None):
             outcome, observations = stage.run(space.table(trial.vector), out / "extracted" / f"{trial.index:05d}")
             for corner, end, schematic, extracted in observations:
                 correction.observe(corner, end, schematic, extracted)
-            correction.save(saved)
+            correction.save(out / "correction.toml")
             checked.append((trial, outcome))
             print(f"size: trial {trial.index} {'passed' if outcome.passed else 'failed: ' + outcome.note}, "
                   f"verified {f'{trial.area:.0f} um2' if outcome.passed else '-'}", flush=True)
@@ -235,24 +233,44 @@ def main(argv=None):
                 written = (trial, outcome)
                 break
 
-    run = run_name("python -m kahtune.size " + " ".join(argv if argv is not None else sys.argv[1:]))
+    run = run_name("python -m kahtune.size " + " ".join(argv))
     if written is not None:
         trial, _ = written
         table = space.table(trial.vector)
-        table = {"source": {"run": run, "method": args.method, "seed": args.seed,
-                            "evaluations": result.evaluations, "commit": commit()}, **table}
+        table["source"] = {"run": run, "method": args.method, "seed": args.seed,
+                           "evaluations": result.evaluations, "commit": commit()}
         design.write(args.design, table)
 
     text = report(args, result, checked, written, correction, started, cpu_seconds() - spent_before, run)
     (out / "report.txt").write_text(text)
     print(text, end="")
-    return 0 if written is not None or args.stage == "screen" and result.best is not None else 1
+    if args.stage == "screen":
+        return 0 if result.best is not None else 1
+    return 0 if written is not None else 1
 
 
-if __name__ == "__main__":
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
-        sys.exit(main())
+        args = arguments(argv)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        saved = out / "correction.toml"
+        correction = (Correction.load(saved, args.limits) if saved.is_file()
+                      else Correction.seed(args.correction, args.limits))
+        space = Space()
+        screen = Screen(args.fixture, args.limits, shift=correction.shift)
+        if args.stage == "screen":
+            evaluator, stage = ScreenOnly(space, screen), None
+        else:
+            evaluator = ScreenThenSchematic(space, screen, Schematic(correction, jobs=1, limits_path=args.limits))
+            stage = Extracted(correction, jobs=args.jobs, limits_path=args.limits)
+        return size(args, argv, space, evaluator, stage, correction)
     except (SizeError, CorrectionError, ScreenError, StageError, EvaluationError, design.DesignError,
             driver.DriverError, methods.MethodError) as error:
         print(f"make size: {error}", file=sys.stderr)
-        sys.exit(2)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from kahtune.size.outcome import Reading
+
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[-+.\w]+)*): (.+)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
@@ -20,15 +22,6 @@ class Limit:
     figure: str
     low: float | None
     high: float | None
-
-
-@dataclass(frozen=True)
-class Reading:
-    row: str
-    corner: str
-    at: str
-    value: float
-    met: bool
 
 
 def limits(path):
@@ -70,7 +63,7 @@ def parse(text):
 
 
 def judge(results, rows):
-    """One reading per row, corner and condition, with the row's verdict."""
+    """One reading per row, corner and condition, the worse end where a deck printed a range."""
     readings = []
     for limit in rows:
         for (bench, corner, at), figures in sorted(results.items()):
@@ -80,8 +73,7 @@ def judge(results, rows):
                 raise EvaluationError(f"{bench} at {corner} {at} printed no {limit.figure}")
             least, greatest = figures[limit.figure]
             value = greatest if limit.low is None or (limit.high is not None and greatest - limit.high > limit.low - least) else least
-            met = (limit.low is None or value >= limit.low) and (limit.high is None or value <= limit.high)
-            readings.append(Reading(limit.row, corner, at, value, met))
+            readings.append(Reading(limit.row, corner, at, value, limit.low, limit.high))
     return readings
 
 

@@ -18,6 +18,8 @@ class Reading:
             sides.append((self.low - self.value) / abs(self.low))
         if self.high is not None:
             sides.append((self.value - self.high) / abs(self.high))
+        if not sides:
+            raise ValueError(f"{self.row} at {self.corner} has no limit")
         return max(sides)
 
 
@@ -55,3 +57,15 @@ def constraints(readings, rows, unmeasured=None):
     elif lost:
         raise ValueError(f"no reading of {', '.join(lost)}")
     return tuple(worst[row] for row in rows)
+
+
+def first_failure(readings):
+    """The reading that misses its limit by the largest share, the earlier one on a tie, as a note."""
+    worst = None
+    for reading in readings:
+        if reading.violation > 0 and (worst is None or reading.violation > worst.violation):
+            worst = reading
+    if worst is None:
+        return ""
+    limit = f"at least {worst.low:g}" if worst.low is not None and worst.value < worst.low else f"at most {worst.high:g}"
+    return f"{worst.row} {worst.value:.5g} at {f'{worst.corner} {worst.at}'.strip()} ({limit})"

@@ -4,7 +4,7 @@ from pathlib import Path
 from kahtune.design import DesignError, core
 from kahtune.model import fixture, vco
 from kahtune.size.evaluate import limits as spec_limits
-from kahtune.size.outcome import Outcome, Reading, constraints
+from kahtune.size.outcome import Outcome, Reading, constraints, first_failure
 
 ROWS = ("tuning_low", "tuning_high", "amplitude", "core_current", "startup", "tail_drain", "phase_noise")
 CORNERS = ("tt_27", "ss_0", "ss_85", "ff_0", "ff_85")
@@ -118,14 +118,3 @@ class Screen:
             return Outcome("screen", False, tuple(1.0 for _ in ROWS), note=f"model: {error}")
         return self.judge(figures)
 
-
-def first_failure(readings):
-    """The reading that misses its relaxed limit by the largest share, the earlier one on a tie."""
-    worst = None
-    for reading in readings:
-        if reading.violation > 0 and (worst is None or reading.violation > worst.violation):
-            worst = reading
-    if worst is None:
-        return ""
-    where = f"{worst.corner} {worst.at}".strip()
-    return f"{worst.row} {worst.value:.4g} at {where}"

@@ -13,7 +13,7 @@ from kahtune import design as design_file
 from kahtune.layout.floorplan import floorplan
 from kahtune.size.correction import CorrectionError, observed, save_observations, spec_corners
 from kahtune.size.evaluate import EvaluationError, Limit, judge, limits, parse, point, simulate
-from kahtune.size.outcome import Outcome, Reading, constraints
+from kahtune.size.outcome import Outcome, Reading, constraints, first_failure
 
 CONFIG = Path("signoff/vco.toml")
 LIMITS = Path("signoff/vco.limits.toml")
@@ -194,18 +194,6 @@ def band_ends(results, rows, correction=None):
             raise EvaluationError(f"osc printed nothing at vtune={wanted[1]:g} for {limit.row}")
         found += readings(picked, [Limit(limit.row, "osc", "f_ghz", limit.low, limit.high)], correction)
     return found
-
-
-def first_failure(found):
-    """The reading that misses its limit by the largest share, the earlier one on a tie, as a note."""
-    worst = None
-    for reading in found:
-        if reading.violation > 0 and (worst is None or reading.violation > worst.violation):
-            worst = reading
-    if worst is None:
-        return ""
-    limit = f"at least {worst.low:g}" if worst.low is not None and worst.value < worst.low else f"at most {worst.high:g}"
-    return f"{worst.row} {worst.value:.5g} at {f'{worst.corner} {worst.at}'.strip()} ({limit})"
 
 
 def mismatch(config, folder, rows, samples=SAMPLES, jobs=None):

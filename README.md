@@ -10,7 +10,7 @@ On a fresh machine of the project's kind (Debian with the IHP SG13G2 kit in `$PD
 
 | Command | What it does |
 |---|---|
-| `make size` | the main job: builds the schematic, layout and extraction of the committed design point `design/vco_core.toml`, evaluates it against the embedded default specification at the sizing corners (tt_27, ss_0, ss_85, ff_85) and writes `build/size/report.txt`; the area optimiser that will write the design point is not built yet |
+| `make size` | the main job: sets up `.venv` and searches for the least-area vco_core that meets the embedded default specification (`signoff/vco.limits.toml`), screening candidates on the equation model, simulating the survivors' schematics in ngspice at five corners and taking the least-area passing ones through layout, extraction and all seven corners; it writes `design/vco_core.toml` only for a candidate that passes there, and always writes `build/size/report.txt` (`doc/sizing.rst`) |
 | `make test` | sets up `.venv`, runs pytest, builds the schematic, the device fit, the layout and the extraction from source, runs `make check-isf`, `make bias`, `signoff run signoff/vco.toml` and `make pn-breakdown` |
 
 `.ci/run` installs the system packages it uses and calls `make test`, then prints `signoff/pending`.
@@ -45,13 +45,13 @@ The sizing's first stage is the equation model of "Optimizing LC VCO Performance
 
 ## Packages
 
-The Python package needs numpy, scipy, jinja2, spicelib, gdstk and klayout from PyPI, and pytest for the tests. `make setup` installs them into `.venv`. Optuna and pymoo, which the sizing will use, are served by PyPI and are added with the optimiser.
+The Python package needs numpy, scipy, jinja2, spicelib, gdstk, klayout, optuna, pymoo and sqlalchemy (which the search's storage uses directly) from PyPI, and pytest for the tests. `make setup` installs them into `.venv`. Every package that the issue named is served by PyPI.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `design/vco_core.toml` | the design point |
+| `design/vco_core.toml` | the design point, read and written only by `kahtune/design.py` |
 | `kahtune/netlist/` | the schematic template and its generator (`make netlists`, `make schematic`) |
 | `cells/vco_core.spice` | the generated schematic, committed |
 | `models/inductor2.lib` | the project's lumped model of the kit's inductor2 spiral |
@@ -62,6 +62,7 @@ The Python package needs numpy, scipy, jinja2, spicelib, gdstk and klayout from 
 | `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`, `make pn-breakdown`) and the transient-noise run (`make trnoise`) |
 | `kahtune/bias/` | the bias network: its noise bench and pushing runs for the phase-noise sum, and the rules and power-up bench of the tail-gate low-pass (`make bias`) |
 | `kahtune/layout/` | the layout script (`make layout`, writes `build/gds/vco_core.gds`) |
+| `kahtune/size/` | the area search: the design vector, the screen, schematic and extracted stages, the correction (`make correction`, writes `models/correction.toml`), the methods and the driver (`make size`, `make compare`) |
 | `kahtune/pex/` | the project's own extraction (`make pex`, writes `build/pex/vco_core.spice`) |
 | `signoff/` | the specification, the sign-off configuration and the open items |
 | `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |
