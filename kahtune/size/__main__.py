@@ -209,6 +209,7 @@ def size(args, argv, space, evaluator, stage, correction):
     """Search, take the least-area passing candidates on to the extracted stage, and write the design file
     only for one that passes there. Returns the exit status."""
     started, spent_before = time.time(), cpu_seconds()
+    run = run_name("python -m kahtune.size " + " ".join(argv))
     out = Path(args.out)
     print(f"size: {args.method} seed {args.seed}, {args.budget} {args.stage} evaluations, {args.jobs} at once, "
           f"study in {args.storage or out / 'study'}", flush=True)
@@ -233,7 +234,6 @@ def size(args, argv, space, evaluator, stage, correction):
                 written = (trial, outcome)
                 break
 
-    run = run_name("python -m kahtune.size " + " ".join(argv))
     if written is not None:
         trial, _ = written
         table = space.table(trial.vector)
