@@ -216,7 +216,7 @@ make size
      - 1
      -
    * - ``--budget``
-     - 20
+     - 60
      - evaluations of the top stage
    * - ``--verify``
      - 2
@@ -239,7 +239,26 @@ It prints a progress line at every evaluation (evaluations of the budget, the le
 The default run
 ---------------
 
-At the committed code the default ``make size`` took the time that ``doc/size_report.txt`` gives on two cores (``taskset -c 6,7``, ``-j 2``), and no candidate passed the schematic stage, because none reached -110 dBc/Hz at the band ends. The report of that run is committed as ``doc/size_report.txt``, and the phase-noise row stays in ``signoff/pending``.
+The default ``make size`` (optuna, seed 1, 60 schematic evaluations, ``SIZE_FLAGS="-j 2"`` under ``taskset -c 6,7``) ran at commit 5c7c282 on 2026-12-25 from 10:11 to 10:48 UTC: 37 min 9 s of wall time on two cores, 3266 CPU-s in the search's own process tree. ``doc/size_report.txt`` is its ``build/size/report.txt``, copied unedited. Of 306 candidates the screen stopped 246, and none of the 60 schematic evaluations passed, so no candidate reached the extracted stage and the design file was left as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - First failing row at the schematic stage
+     - Candidates
+     - Where
+   * - tuning_high
+     - 39
+     - ff_0, 2.40 to 2.71 GHz after the correction
+   * - tail_drain
+     - 18
+     - ss_0, 11 to 99.6 mV
+   * - amplitude
+     - 3
+     - ff_85 at Vtune 0, 0.52 to 0.55 V
+
+No candidate reached the pn bench. The schematic evaluations spanned 118,673 to 170,881 um2, all larger than the committed point's 106,120 um2. The screen passes candidates whose band top misses at ff_0 because the model reads f_high 4.5 to 7.1% high (``kahtune:miss:model_f_high``), and candidates whose tail drain misses at ss_0 because it reads v_tail up to 16% high. The candidate nearest to passing (trial 281, 157,777 um2) missed tail_drain by 0.41% and was never run further. The search is therefore built and runs within an hour on two cores, but its default budget does not find a point that passes the schematic stage, let alone one smaller than the committed point, and the phase-noise row stays in ``signoff/pending``.
 
 Method comparison
 -----------------

@@ -33,7 +33,13 @@ The committed point is the first design point with a tail-gate low-pass (6.0 Moh
 | startup | loop gain at least 2 | 3.171 at tt_85, Vtune 0 |
 | phase_noise | at most -110 dBc/Hz at 1 MHz | -99.52 dBc/Hz at ff_85, Vtune 1.2 V, missed at 19 of 21 points |
 
-The low-pass removed the mirror diode's share of the phase noise, which was half of the sum at mid-band, and gained 1.8 to 5.9 dB at the band ends. What is left is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency at the band ends. The area search is to close it, and the row is listed in `signoff/pending` meanwhile. `doc/report.rst` gives the margins, the breakdown of the phase noise and the known limits, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
+The low-pass removed the mirror diode's share of the phase noise, which was half of the sum at mid-band, and gained 1.8 to 5.9 dB at the band ends. What is left is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency at the band ends. The area search has not closed it yet (below), and the row is listed in `signoff/pending`. `doc/report.rst` gives the margins, the breakdown of the phase noise and the known limits, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
+
+## The area search
+
+`make size` searches the design vector (mirror ratio and unit, both pairs' widths and fingers, the varactor, the low-pass's R and C, and the spiral's w, s, d and turns) for the least floorplan box. Each candidate is screened on the equation model, simulated on its schematic at tt_27, ss_0, ss_85, ff_0 and ff_85 if it passes, and the least-area ones that pass there go through layout, extraction and all seven corners. `SIZE_FLAGS` passes options, for example `make size SIZE_FLAGS="--method pymoo --seed 2 -j 2"`. The methods are optuna (TPE, the default), pymoo (a genetic algorithm), archive (the heuristic of "Optimizing LC VCO Performances Through a Heuristic", section 4) and random, and `make compare` runs each on the screen stage with five seeds (`doc/compare.txt`). `doc/sizing.rst` describes the stages, the schematic-to-extracted correction, the driver and the report.
+
+The default run (60 schematic evaluations, at commit 5c7c282 on 2026-12-25) took 37 min 9 s on two cores. None of its candidates passed the schematic stage (39 missed tuning_high at ff_0, 18 the tail drain at ss_0, 3 the amplitude), so it left `design/vco_core.toml` as it was and exited with status 1. Its report is `doc/size_report.txt`. The committed point remains the hand-sized one.
 
 ## Phase noise checks
 
