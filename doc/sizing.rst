@@ -136,7 +136,7 @@ The amplitude's widening is past the 20% that ``make agreement`` takes as the mo
 
 The model reads the phase noise at the band ends about 10 dB better than the pn bench, because eq. 21 does not carry the bias network's noise through the tank's common mode (``doc/phase_noise.rst``), so the screen passes many candidates that the schematic stage then drops on phase noise.
 
-One schematic evaluation of the committed point took 587 CPU-s with the tune bench and the pn bench at three Vtune points (build 0.2 s, start-up 4.7 s, osc 64.7 s, tune 202.5 s, pn 314.5 s, on two cores, 2026-12-25). The stage as built leaves the tune bench to the extracted stage and runs pn at two points, about 280 CPU-s for a candidate that reaches pn. One extracted evaluation of the committed point took 1441 CPU-s (tune with its schematic copy 627 s, mismatch 178 s, osc 118 s, pn 507 s), and its figures equal CI's (tuning_high 2.7721 GHz at ff_0, worst phase noise -99.515 dBc/Hz at ff_85 and Vtune 1.2 V).
+One schematic evaluation of the committed point took 587 CPU-s with the tune bench and the pn bench at three Vtune points (build 0.2 s, start-up 4.7 s, osc 64.7 s, tune 202.5 s, pn 314.5 s, on two cores, 2026-12-25). The stage as built leaves the tune bench to the extracted stage and runs pn at two points. On the committed point it took 325 CPU-s with one ngspice run at a time (build 0.3 s, start-up 6.3 s, osc 84.0 s, pn 234.4 s, at commit 5c7c282 on 2026-12-25 near 10:55 UTC) and stopped at phase_noise, -99.84 dBc/Hz at ff_85 and Vtune 1.2 V. One extracted evaluation of the committed point took 1441 CPU-s (tune with its schematic copy 627 s, mismatch 178 s, osc 118 s, pn 507 s), and its figures equal CI's (tuning_high 2.7721 GHz at ff_0, worst phase noise -99.515 dBc/Hz at ff_85 and Vtune 1.2 V).
 
 Correction
 ----------
@@ -263,4 +263,6 @@ No candidate reached the pn bench. The schematic evaluations spanned 118,673 to 
 Method comparison
 -----------------
 
-``make compare`` runs every method on the screen stage with seeds 1 to 5 and 400 evaluations each, and writes the evaluations that each run needed to reach the least passing area that any run found (``doc/compare.txt``, which names its run). It is a benchmark, not a test. The tests hold each method on a synthetic case with a known least area (``tests/cases/size_synthetic.toml``, 42.25 at width 6, length 6, four fingers and spacing 0.5): random and archive reach it within 310 evaluations, optuna within 60 and pymoo within 40, at the seeds the tests name.
+``make compare`` runs every method on the screen stage with seeds 1 to 5 and 400 evaluations each, and writes the evaluations that each run needed to reach the least passing area that any run found (``doc/compare.txt``, which names its run). It is a benchmark, not a test.
+
+The run at commit 6eff537 on 2026-12-25 (1642 s on four workers) gave the same table as an earlier run at 09ddddb, so the comparison repeats. Only one run reached the least screen-passing area of 75,301 um2 (optuna, seed 4, after 249 evaluations), so the count to reach it separates nothing else. The median least area of the five seeds ranks the methods: optuna 88,822 um2, pymoo 95,239, archive and random 99,356. The archive draws the same vectors as random search with the same seed and only adds its stop, which did not fire within 400 draws at a stale count of 200, so the two rows agree. None of these areas has been simulated, and the screen passes candidates that the schematic stage drops (``The default run`` above). The tests hold each method on a synthetic case with a known least area (``tests/cases/size_synthetic.toml``, 42.25 at width 6, length 6, four fingers and spacing 0.5): random and archive reach it within 310 evaluations, optuna within 60 and pymoo within 40, at the seeds the tests name.

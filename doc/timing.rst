@@ -41,7 +41,23 @@ One osc transient of the extracted netlist (50 ns at a 2.5 ps maximum step, tt_2
 
 One pn run at ss_0 and Vtune 0.6 V on the extracted netlist with the tail-gate low-pass took 24.5 s of wall time and 24.4 s of CPU on one core (``signoff sim signoff/vco.toml pn --corner ss_0 --at vtune=0.6 --samples 0 -j 1`` under ``taskset -c 6`` and ``/usr/bin/time``, 2026-12-25 near 06:35 UTC, with the code committed at f4af0f2). It holds the settling run of one copy (32 ns), one transient of three copies, two more settling runs for the pushing, the operating point, the bias network's ``.noise`` and DC runs and six device ``.noise`` runs. The bench's ``minutes = 1`` is its budget, about 2.5 times the timed run, so that a run that hangs fails signoff before it holds up CI. The bench's time grew from 16.3 s with the pushing runs, and ``minutes`` was kept.
 
+With the area search
+--------------------
+
+The search added 224 tests, most of them in pytest's fast set, and the slow tests of the stages and the design vector. One run of ``bash .ci/run`` in a fresh clone of main at commit 5c7c282, with ``CI=true``, an empty home folder and ``taskset -c 4,5``, on 2026-12-25 from 10:17 to 10:41 UTC, took 23 min 49 s and ended with ``SIGNOFF OPEN`` and exit status 0. The other six cores ran ``make size`` and ``make compare`` at the same time, so the figures are high.
+
+=====================================================  ==========
+Step                                                   Wall time
+=====================================================  ==========
+``.ci/run`` from start to end                          23 min 49 s
+pytest, 795 tests and 2 expected failures              289 s
+signoff's spec check                                   703 s
+signoff's faults check                                 263 s
+=====================================================  ==========
+
+``make size`` and ``make compare`` are not part of CI.
+
 Budget
 ------
 
-Of the 60 minutes about 16 are spent now. The area search adds the screen-stage random-sample check and one fault copy.
+Of the 60 minutes about 24 are spent now. The random-sample check on the screen stage and its fault copy come with the next issues.
