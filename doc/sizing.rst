@@ -265,4 +265,4 @@ Method comparison
 
 ``make compare`` runs every method on the screen stage with seeds 1 to 5 and 400 evaluations each, and writes the evaluations that each run needed to reach the least passing area that any run found (``doc/compare.txt``, which names its run). It is a benchmark, not a test.
 
-The run at commit 6eff537 on 2026-12-25 (1642 s on four workers) gave the same table as an earlier run at 09ddddb, so the comparison repeats. Only one run reached the least screen-passing area of 75,301 um2 (optuna, seed 4, after 249 evaluations), so the count to reach it separates nothing else. The median least area of the five seeds ranks the methods: optuna 88,822 um2, pymoo 95,239, archive and random 99,356. The archive draws the same vectors as random search with the same seed and only adds its stop, which did not fire within 400 draws at a stale count of 200, so the two rows agree. None of these areas has been simulated, and the screen passes candidates that the schematic stage drops (``The default run`` above). The tests hold each method on a synthetic case with a known least area (``tests/cases/size_synthetic.toml``, 42.25 at width 6, length 6, four fingers and spacing 0.5): random and archive reach it within 310 evaluations, optuna within 60 and pymoo within 40, at the seeds the tests name.
+The run at commit 6eff537 on 2026-12-25 (1642 s on four workers) gave the same table as an earlier run at 09ddddb, so the comparison repeats. Only one run reached the least screen-passing area of 75,301 um2 (optuna, seed 4, after 249 evaluations), so the count to reach it separates nothing else. The median least area of the five seeds ranks the methods: optuna 88,822 um2, pymoo 95,239, archive and random 99,356. The archive draws the same vectors as random search with the same seed and only adds its stop, which did not fire within 400 draws at a stale count of 200, so the two rows agree. None of these areas has been simulated, and the screen passes candidates that the schematic stage drops (see "The default run" above). The tests hold each method on a synthetic case with a known least area (``tests/cases/size_synthetic.toml``, 42.25 at width 6, length 6, four fingers and spacing 0.5): random and archive reach it within 310 evaluations, optuna within 60 and pymoo within 40, at the seeds the tests name.
