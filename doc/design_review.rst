@@ -236,6 +236,6 @@ The first review also found four budgets that close. They need no fix, and the t
    * - The inductor2 keep-out reaches 30 um beyond the outer turn, so the spiral's box is (D_out + 60 um) squared and 150,000 um2 still holds an inductor up to about 5 nH beside the core.
      - ``tests/test_inductor.py::test_drawn_geometry_by_hand`` and ``tests/test_spiral.py::test_outer_dimension_and_box_match_gds`` for the PCell box, ``tests/test_layout.py::test_keepout_formula_against_pcell`` for the keep-out, ``test_design_point_box`` for the floorplan against the built GDS within 1%, and the area row of signoff.
    * - At a fixed tail voltage the stack current spreads 8.5 times from ss_0 (0.305 mA) to ff_85 (2.58 mA), so a weak-inversion tail must hold 100 mV at ss_0 and cap the current at ff.
-     - The core_current row at every corner. The search's screen and schematic stage hold the tail drain at 100 mV or more at ss_0 (row ``tail_drain``, ``doc/sizing.rst``), where the committed point reads 103.4 mV on its schematic.
+     - The core_current row at every corner. The search's screen and schematic stage hold the tail drain at 100 mV or more at ss_0 (row ``tail_drain``, ``doc/sizing.rst``), where the committed point reads 103.4 mV on its schematic (a schematic-stage run of the committed point on 2026-12-25 near 09:20 UTC, with the code first committed at 09ddddb).
    * - ss_0 was the high-frequency corner at the bottom of the band (2.50 GHz against 2.35 GHz at ff_85), so the varactor is sized at ss_0.
      - The tuning_low row at every corner, judged by the tune bench.

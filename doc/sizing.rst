@@ -90,7 +90,7 @@ Stages
      - Runs
      - Judges
    * - screen
-     - the equation model at tt_27, ss_0, ss_85, ff_0 and ff_85 and at Vtune 0, 0.6 and 1.2 V, about 0.33 s a candidate
+     - the equation model at tt_27, ss_0, ss_85, ff_0 and ff_85 and at Vtune 0, 0.6 and 1.2 V, 0.33 s for the committed point on one core (a run at 09ddddb's code on 2026-12-25 near 09:00 UTC)
      - every row, each limit widened as below, the band ends shifted by the correction
    * - schematic
      - the start-up loop gain and the tail-drain operating point, the osc bench, and the short ISF form of the pn bench at Vtune 0 and 1.2 V, at the same five corners, through ``signoff sim --schematic`` in the candidate's own run folder, cheapest first, stopping at the first bench with a failing row
@@ -99,7 +99,7 @@ Stages
      - layout, the project's extraction, then the tune bench on the schematic and the extracted netlist at all seven corners, the start-up bench, the osc bench, 30 mismatch samples at tt_27 and mid-band, and the pn bench at the three Vtune points, through ``signoff sim`` on the extracted netlist
      - every binding row with its own limit, area included
 
-The tune bench's f_low and f_high are the osc bench's frequency at Vtune 0 and 1.2 V (1.9375 and 2.6671 GHz at ff_0 on the committed schematic, both ways), and the osc bench costs a third as much, so the schematic stage reads the band ends there. A tuning curve that turned back inside the range would be seen only at the extracted stage, which runs the tune bench.
+The tune bench's f_low and f_high are the osc bench's frequency at Vtune 0 and 1.2 V (1.9375 and 2.6671 GHz at ff_0 on the committed schematic both ways, from ``signoff sim signoff/vco.toml osc --schematic`` on 2026-12-25 near 09:45 UTC against the schematic figures of ``models/correction.toml``, and held by a slow test at ss_85), and the osc bench costs a third as much, so the schematic stage reads the band ends there. A tuning curve that turned back inside the range would be seen only at the extracted stage, which runs the tune bench.
 
 The screen only filters, so each limit is widened by the worst error of the equation model in the direction that would drop a good point, from the model agreement at commit 994a7ab (``doc/model_agreement.txt``). Where the model errs only the other way the widening is 5% (3% at the band ends). A test holds each widening to the recorded errors.
 
@@ -136,7 +136,7 @@ The amplitude's widening is past the 20% that ``make agreement`` takes as the mo
 
 The model reads the phase noise at the band ends about 10 dB better than the pn bench, because eq. 21 does not carry the bias network's noise through the tank's common mode (``doc/phase_noise.rst``), so the screen passes many candidates that the schematic stage then drops on phase noise.
 
-One schematic evaluation of the committed point took 587 CPU-s with the tune bench and the pn bench at three Vtune points (build 0.2 s, start-up 4.7 s, osc 64.7 s, tune 202.5 s, pn 314.5 s, on two cores, 2026-12-25). The stage as built leaves the tune bench to the extracted stage and runs pn at two points. On the committed point it took 325 CPU-s with one ngspice run at a time (build 0.3 s, start-up 6.3 s, osc 84.0 s, pn 234.4 s, at commit 5c7c282 on 2026-12-25 near 10:55 UTC) and stopped at phase_noise, -99.84 dBc/Hz at ff_85 and Vtune 1.2 V. One extracted evaluation of the committed point took 1441 CPU-s (tune with its schematic copy 627 s, mismatch 178 s, osc 118 s, pn 507 s), and its figures equal CI's (tuning_high 2.7721 GHz at ff_0, worst phase noise -99.515 dBc/Hz at ff_85 and Vtune 1.2 V).
+One schematic evaluation of the committed point took 587 CPU-s with the tune bench and the pn bench at three Vtune points (build 0.2 s, start-up 4.7 s, osc 64.7 s, tune 202.5 s, pn 314.5 s), in a run of the stage's first form on two cores on 2026-12-25 near 09:20 UTC, with the code that was first committed at 09ddddb. The stage as built leaves the tune bench to the extracted stage and runs pn at two points. On the committed point it took 325 CPU-s with one ngspice run at a time (build 0.3 s, start-up 6.3 s, osc 84.0 s, pn 234.4 s, at commit 5c7c282 on 2026-12-25 near 10:55 UTC) and stopped at phase_noise, -99.84 dBc/Hz at ff_85 and Vtune 1.2 V. One extracted evaluation of the committed point in the same series of runs took 1441 CPU-s (tune with its schematic copy 627 s, mismatch 178 s, osc 118 s, pn 507 s), and its figures equal CI's (tuning_high 2.7721 GHz at ff_0, worst phase noise -99.515 dBc/Hz at ff_85 and Vtune 1.2 V).
 
 Correction
 ----------

@@ -1,4 +1,5 @@
 import argparse
+import json
 import subprocess
 import sys
 import tomllib
@@ -47,27 +48,45 @@ class Pair:
         return (self.model - self.simulated) / abs(self.simulated)
 
 
-def config_copy(path, name, benches, schematic=None):
-    """A configuration with the sign-off configuration's cells and models, another name, the given
-    benches as {name: deck} and, if given, another schematic pattern."""
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise CompareError(f"cannot write {value!r} into a configuration")
+
+
+def config_copy(path, name, benches, schematic=None, layout=None, extracted=None, source=None):
+    """A configuration with the sign-off configuration's cells and models, another name, the given benches
+    ({name: deck}, or {name: the entries of its [[bench]]}) and, where given, other file patterns of the cell.
+    Faults and rebuilt files stay out, because they name the committed point's files."""
+    source = Path(source or CONFIG)
     try:
-        config = tomllib.loads(CONFIG.read_text())
+        config = tomllib.loads(source.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CompareError(f"cannot read {CONFIG}: {error}") from None
+        raise CompareError(f"cannot read {source}: {error}") from None
     library = dict(config["library"])
-    if schematic:
-        library["schematic"] = schematic
+    for key, value in (("schematic", schematic), ("layout", layout)):
+        if value:
+            library[key] = value
+    cells = [dict(cell, extracted=extracted.format(cell=cell["name"])) if extracted else cell for cell in config["cell"]]
 
-    def quoted(value):
-        return "[" + ", ".join(f'"{item}"' for item in value) + "]" if isinstance(value, list) else f'"{value}"'
-
-    lines = [f'include = "{config["include"]}"', f'name = "{name}"', "", "[library]"]
-    lines += [f"{key} = {quoted(value)}" for key, value in library.items()]
-    for cell in config["cell"]:
-        lines += ["", "[[cell]]"] + [f"{key} = {quoted(value)}" for key, value in cell.items()]
-    lines += ["", "[spice]"] + [f"{key} = {quoted(value)}" for key, value in config["spice"].items()]
-    for bench, deck in benches.items():
-        lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "{deck}"']
+    lines = [f"include = {toml_value(config['include'])}", f"name = {toml_value(name)}", "", "[library]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in library.items()]
+    for cell in cells:
+        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+    if "spice" in config:
+        lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in config["spice"].items()]
+    for bench, entries in benches.items():
+        entries = {"deck": entries} if isinstance(entries, str) else entries
+        lines += ["", "[[bench]]", f"name = {toml_value(bench)}"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in entries.items()]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -4,7 +4,6 @@ import resource
 import subprocess
 import sys
 import time
-from datetime import datetime, timezone
 from pathlib import Path
 
 from kahtune import design
@@ -17,7 +16,7 @@ from kahtune.size.screen import Screen, ScreenError
 from kahtune.size.space import Space
 from kahtune.size.stages import Extracted, Schematic, StageError
 
-METHODS = ("optuna", "pymoo", "archive", "random")
+METHODS = tuple(methods.METHODS)
 STAGES = ("schematic", "screen")
 
 # the default budget: about an hour on two cores (the README gives the timed run)

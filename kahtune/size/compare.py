@@ -13,7 +13,7 @@ from kahtune.size.evaluators import ScreenOnly
 from kahtune.size.screen import Screen, ScreenError
 from kahtune.size.space import Space
 
-METHODS = ("optuna", "pymoo", "archive", "random")
+METHODS = tuple(methods.METHODS)
 SEEDS = (1, 2, 3, 4, 5)
 BUDGET = 400
 

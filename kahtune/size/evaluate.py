@@ -24,17 +24,19 @@ class Limit:
     high: float | None
 
 
-def limits(path):
+def limits(path, samples=False, cells=()):
+    """The binding rows of a specification: those of the benches at every corner, with the mismatch rows
+    when samples is set and the rows of the named cells' own figures (the area)."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise EvaluationError(f"cannot read the specification {path}: {error}") from None
     found = []
     for spec in table.get("spec", []):
-        if spec.get("stretch") or spec.get("samples"):
-            continue
         bench, _, figure = spec["figure"].partition(".")
-        if bench in ("vco_core", "frontend"):
+        if spec.get("stretch") or (spec.get("samples") and not samples):
+            continue
+        if bench in ("vco_core", "frontend") and bench not in cells:
             continue
         found.append(Limit(spec["name"], bench, figure, spec.get("min"), spec.get("max")))
     if not found:

@@ -1,6 +1,6 @@
 import dataclasses
 
-from kahtune.size.screen import ROWS
+from kahtune.size.stages import ROWS
 
 
 class ScreenOnly:

@@ -175,10 +175,10 @@ class PymooMethod(Method):
 
 
 METHODS = {
-    "random": RandomMethod,
-    "archive": ArchiveMethod,
     "optuna": OptunaMethod,
     "pymoo": PymooMethod,
+    "archive": ArchiveMethod,
+    "random": RandomMethod,
 }
 
 

@@ -1,16 +1,11 @@
-import hashlib
-from pathlib import Path
-
 from kahtune.design import DesignError, core
 from kahtune.model import fixture, vco
 from kahtune.size.evaluate import limits as spec_limits
 from kahtune.size.outcome import Outcome, Reading, constraints, first_failure
+from kahtune.size.stages import ROWS, SCHEMATIC_CORNERS, TAIL_CORNER, TAIL_DRAIN, StageError, digest
 
-ROWS = ("tuning_low", "tuning_high", "amplitude", "core_current", "startup", "tail_drain", "phase_noise")
-CORNERS = ("tt_27", "ss_0", "ss_85", "ff_0", "ff_85")
+CORNERS = SCHEMATIC_CORNERS
 VTUNES = (vco.VTUNE_LOW, vco.VTUNE_MID, vco.VTUNE_HIGH)
-TAIL_DRAIN = 0.100
-TAIL_CORNER = "ss_0"
 
 # how far each limit is widened, as a fraction of it (phase noise in dB), because the screen only
 # filters and the model's error must not drop a point that the schematic would pass; each is the worst
@@ -25,7 +20,6 @@ RELAX = {
     "tail_drain": 0.05,
 }
 RELAX_PHASE_NOISE_DB = 1.5
-BAND_ENDS = {"tuning_low": "f_low", "tuning_high": "f_high"}
 
 
 class ScreenError(RuntimeError):
@@ -34,13 +28,6 @@ class ScreenError(RuntimeError):
 
 def no_shift(corner, end):
     return 0.0
-
-
-def digest(path):
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError as error:
-        raise ScreenError(f"cannot read {path}: {error}") from None
 
 
 def relaxed(row, low, high):
@@ -72,12 +59,15 @@ class Screen:
         if lost:
             raise ScreenError(f"{limits_path} has no row {', '.join(lost)}")
         self.limits = {row: (found[row].low, found[row].high) for row in ROWS if row in found}
-        self.limits["tail_drain"] = (TAIL_DRAIN, None)
+        self.limits["tail_drain"] = (TAIL_DRAIN.low, TAIL_DRAIN.high)
         self.shift = shift or no_shift
 
     def describe(self):
-        return {"stage": "screen", "fixture": digest(self.fixture_path), "limits": digest(self.limits_path),
-                "relax": dict(RELAX, phase_noise_db=RELAX_PHASE_NOISE_DB)}
+        try:
+            found = {"fixture": digest(self.fixture_path), "limits": digest(self.limits_path)}
+        except StageError as error:
+            raise ScreenError(str(error)) from None
+        return {"stage": "screen", **found, "relax": dict(RELAX, phase_noise_db=RELAX_PHASE_NOISE_DB)}
 
     def reading(self, row, corner, at, value):
         low, high = relaxed(row, *self.limits[row])

@@ -1,6 +1,5 @@
 import csv
 import hashlib
-import json
 import math
 import os
 import resource
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from kahtune import design as design_file
 from kahtune.layout.floorplan import floorplan
+from kahtune.model.compare import CompareError, config_copy
 from kahtune.size.correction import CorrectionError, observed, save_observations, spec_corners
 from kahtune.size.evaluate import EvaluationError, Limit, judge, limits, parse, point, simulate
 from kahtune.size.outcome import Outcome, Reading, constraints, first_failure
@@ -57,13 +57,7 @@ def digest(path):
 
 def spec_limits(path=LIMITS):
     """{row: Limit} of every binding row, the mismatch rows and the area included."""
-    found = {limit.row: limit for limit in limits(path)}
-    table = tomllib.loads(Path(path).read_text())
-    for spec in table.get("spec", []):
-        bench, _, figure = spec["figure"].partition(".")
-        if spec.get("stretch") or not (spec.get("samples") or bench == CELL):
-            continue
-        found[spec["name"]] = Limit(spec["name"], bench, figure, spec.get("min"), spec.get("max"))
+    found = {limit.row: limit for limit in limits(path, samples=True, cells=(CELL,))}
     found[TAIL_DRAIN.row] = TAIL_DRAIN
     return found
 
@@ -89,47 +83,21 @@ def tool(command, what):
         raise StageError(f"{what} exited with {done.returncode}: {text[-300:]}")
 
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise StageError(f"cannot write {value!r} into a configuration")
-
-
 def write_config(folder, path, source=CONFIG):
     """The sign-off configuration with the candidate's schematic, layout and extracted netlist, and the
-    model's loop-gain deck as bench loopgain. Faults and rebuilt files stay out, because they name the
-    committed point's files."""
+    model's loop-gain deck as bench loopgain."""
     try:
         config = tomllib.loads(Path(source).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StageError(f"cannot read {source}: {error}") from None
+        benches = {bench["name"]: {key: value for key, value in bench.items() if key != "name"}
+                   for bench in config["bench"] if bench["name"] != "loopgain"}
 
-    # signoff runs from the repository root, so the candidate's files are named by absolute paths
-    where = Path(folder).resolve()
-    library = dict(config["library"], schematic=f"{where}/cells/{{cell}}.spice", layout=f"{where}/gds/{{cell}}.gds")
-    cells = [dict(cell, extracted=f"{where}/pex/{cell['name']}.spice") for cell in config["cell"]]
-    benches = [bench for bench in config["bench"] if bench["name"] != "loopgain"]
-    benches.append({"name": "loopgain", "deck": LOOP_GAIN_DECK})
-
-    lines = [f"{key} = {toml_value(value)}" for key, value in config.items()
-             if key not in ("name", "library", "cell", "spice", "bench", "rebuilt", "fault")]
-    lines += ['name = "vco_candidate"', "", "[library]"]
-    lines += [f"{key} = {toml_value(value)}" for key, value in library.items()]
-    if "spice" in config:
-        lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in config["spice"].items()]
-    for table, entries in (("cell", cells), ("bench", benches)):
-        for entry in entries:
-            lines += ["", f"[[{table}]]"] + [f"{key} = {toml_value(value)}" for key, value in entry.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
+        # signoff runs from the repository root, so the candidate's files are named by absolute paths
+        where = Path(folder).resolve()
+        return config_copy(path, "vco_candidate", benches | {"loopgain": LOOP_GAIN_DECK},
+                           schematic=f"{where}/cells/{{cell}}.spice", layout=f"{where}/gds/{{cell}}.gds",
+                           extracted=f"{where}/pex/{{cell}}.spice", source=source)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, CompareError) as error:
+        raise StageError(f"cannot write the candidate's configuration from {source}: {error}") from None
 
 
 def build(table, folder, extracted=False, config=CONFIG):
