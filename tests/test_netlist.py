@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from kahtune.design import DesignError, Filter, filter_capacitance, filter_resistance, filter_table, inductor_min_d
-from kahtune.netlist import main, render
+from kahtune.design import DesignError, Filter, filter_capacitance, filter_resistance, filter_table, inductor_min_d, load
+from kahtune.netlist import CardError, check_cards, diffusion, main, render
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design/vco_core.toml"
@@ -73,18 +73,95 @@ def test_sizes_follow_design():
     pair_n, pair_p, mirror = design["pair_n"], design["pair_p"], design["mirror"]
     varactor, inductor = design["varactor"], design["inductor"]
     devices = instances(render(DESIGN))
-    assert devices["XM1"][5:] == [f"w={pair_n['w_um']:g}u", f"l={pair_n['l_um']:g}u", f"ng={pair_n['fingers']}"]
-    assert devices["XM3"][5:] == [f"w={pair_p['w_um']:g}u", f"l={pair_p['l_um']:g}u", f"ng={pair_p['fingers']}"]
+    for name, table in (("XM1", pair_n), ("XM3", pair_p), ("XMV1", varactor)):
+        assert devices[name][5:9] == [f"w={table['w_um'] / table['fingers']:g}u", f"l={table['l_um']:g}u", "ng=1",
+                                      f"m={table['fingers']}"]
     assert devices["XM5"][5:] == [f"w={mirror['unit_w_um'] * mirror['ratio']:g}u", f"l={mirror['unit_l_um']:g}u", f"ng={mirror['ratio']}"]
     assert devices["XM6"][5:] == [f"w={mirror['unit_w_um']:g}u", f"l={mirror['unit_l_um']:g}u", "ng=1"]
-    assert devices["XMV1"][5:] == [f"w={varactor['w_um']:g}u", f"l={varactor['l_um']:g}u", f"ng={varactor['fingers']}"]
     assert devices["XL1"][4:] == [f"w={inductor['w_um']:g}u", f"s={inductor['s_um']:g}u", f"d={inductor['d_um']:g}u", f"nr_r={inductor['nr_r']}"]
 
 
-def test_no_ideal_element_and_no_multiplier():
+def test_no_ideal_element_and_no_multiplier_on_an_own_subcircuit():
     body = cards(render(DESIGN))
     assert not [line for line in body if IDEAL.match(line)]
-    assert not [line for line in body if re.search(r"\bm\s*=", line)]
+    # the kit's MOS subcircuits hand m to the model's mult, the project's inductor2 would drop it
+    kit = [line for line in body if line.split()[5:6] in (["sg13_lv_nmos"], ["sg13_lv_pmos"])]
+    assert not [line for line in body if line not in kit and re.search(r"\bm\s*=", line)]
+
+
+# the RF card
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def area(text):
+    return float(text[:-1])
+
+
+def test_tank_devices_are_rf_fingers_and_the_mirror_is_not():
+    devices = instances(render(DESIGN))
+    for name in ("XM1", "XM2", "XM3", "XM4", "XMV1", "XMV2"):
+        found = parameters(devices[name])
+        assert found["rfmode"] == "1" and found["ng"] == "1", name
+        assert "pre_layout" not in found
+    for name in ("XM5", "XM6"):
+        assert "rfmode" not in parameters(devices[name])
+
+
+def test_finger_shares_add_up_to_the_drawn_device():
+    # the layout draws each pair device as two halves of six 5 um fingers, for which Magic reports
+    # 14.4 pF of source area on the tail and 11.4 on the drain (85.76 and 64.56 um of perimeter)
+    found = parameters(instances(render(DESIGN))["XM1"])
+    count = int(found["m"])
+    assert area(found["as"]) * count == pytest.approx(14.4, rel=1e-5)
+    assert area(found["ad"]) * count == pytest.approx(11.4, rel=1e-5)
+    assert area(found["ps"]) * count == pytest.approx(85.76, rel=1e-5)
+    assert area(found["pd"]) * count == pytest.approx(64.56, rel=1e-5)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 6])
+def test_kit_diffusion_of_one_device(fingers):
+    # strips of 0.34 um at the ends and 0.38 um between fingers, the kit model's default
+    width = 2.0
+    outer = 2 if fingers % 2 == 0 else 1
+    source_strips = fingers // 2 + 1 if fingers % 2 == 0 else (fingers + 1) // 2
+    drain_strips = fingers + 1 - source_strips
+    found = diffusion(width, fingers)
+    if fingers % 2 == 0:
+        assert found[0] == pytest.approx(width * (outer * 0.34 + (source_strips - outer) * 0.38))
+        assert found[1] == pytest.approx(width * drain_strips * 0.38)
+    else:
+        assert found[0] == found[1] == pytest.approx(width * (0.34 + (fingers - 1) / 2 * 0.38))
+
+
+def test_check_cards_takes_the_committed_schematic():
+    check_cards(render(DESIGN), load(DESIGN))
+
+
+CARD_FAULTS = [
+    ("XM5 tail tail_gate vss vss sg13_lv_nmos w=192u l=0.5u ng=8", "XM5 tail tail_gate vss vss sg13_lv_nmos w=192u l=0.5u ng=8 rfmode=1",
+     "off the tank but on the RF card"),
+    (" m=12 ", " m=11 ", "repeats its finger 11 times where the layout draws 12"),
+    ("rfmode=1", "rfmode=0", "not one finger on the RF card"),
+    (" ng=1 m=32", " ng=32 m=1", "not one finger on the RF card"),
+    ("XMV2 outn vtune outn vdd sg13_lv_pmos w=5.125u", "XMV2 outn vtune outn vdd sg13_lv_pmos w=5.13u",
+     "where the varactor has sg13_lv_pmos fingers of 5.125"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", CARD_FAULTS)
+def test_check_cards_fails_on_a_wrong_card_or_count(old, new, message):
+    text = render(DESIGN)
+    assert old in text
+    with pytest.raises(CardError, match=re.escape(message)):
+        check_cards(text.replace(old, new, 1), load(DESIGN))
+
+
+def test_check_cards_fails_on_a_missing_varactor():
+    text = "\n".join(line for line in render(DESIGN).splitlines() if not line.startswith("XMV2"))
+    with pytest.raises(CardError, match="1 devices of the varactor"):
+        check_cards(text, load(DESIGN))
 
 
 def test_varactor_gate_on_tank(tmp_path):
@@ -235,7 +312,7 @@ def test_filter_gives_the_chain_and_the_capacitors():
         "XCF2 tail_gate vss cap_cmim w=20u l=15u",
     ]
     assert "* tail-gate low-pass" in text.splitlines()
-    assert not [line for line in body if re.search(r"\bm\s*=", line)]
+    assert not [line for line in body if line.startswith(("XRF", "XCF")) and re.search(r"\bm\s*=", line)]
 
 
 def test_one_resistor_runs_from_ibias_to_tail_gate(tmp_path):

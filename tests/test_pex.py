@@ -177,8 +177,8 @@ def test_magic_device_line_keeps_its_model_and_gets_pre_layout(tmp_path):
     out = tmp_path / "netlist.spice"
     pex.write_netlist(out, magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}, (1e-14, 2e3), "test")
     lines = read_lines(out)
-    assert ["XM1", "outp", "outn", "n1", "vss", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=1", "ad=0.38p", "pd=2.38u",
-            "as=0.68p", "ps=4.68u", "pre_layout=0"] in lines
+    assert ["XM1", "outp", "outn", "n1", "vss", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=1", "m=1", "as=0.68p", "ad=0.38p",
+            "ps=4.68u", "pd=2.38u", "rfmode=1", "pre_layout=0"] in lines
     assert ["Cw0", "n1", "vss", "1.5e-15"] in lines
 
 
@@ -189,8 +189,25 @@ def test_fingers_in_either_orientation_merge():
             f"X0 {drain} outn {source} vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=5u l=0.13u\n"
             f"X1 {second.split()[0]} outn {second.split()[1]} vss sg13_lv_nmos ad=0.5p pd=2u as=0p ps=0u w=5u l=0.13u\n"
         )
-        assert devices == [[drain, "outn", source, "vss", "sg13_lv_nmos", "w=10u", "l=0.13u", "ng=2",
-                            "ad=1p", "pd=4u", "as=3.5p", "ps=10u", "pre_layout=0"]]
+        assert devices == [[drain, "outn", source, "vss", "sg13_lv_nmos", "w=5u", "l=0.13u", "ng=1", "m=2",
+                            "as=1.75p", "ad=0.5p", "ps=5u", "pd=2u", "rfmode=1", "pre_layout=0"]]
+
+
+def test_device_off_the_tank_keeps_its_fingers_on_the_default_card():
+    devices = merged("X0 tail bias vss vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=5u l=0.5u\n"
+                     "X1 vss bias tail vss sg13_lv_nmos ad=0.5p pd=2u as=0p ps=0u w=5u l=0.5u\n")
+    assert devices == [["tail", "bias", "vss", "vss", "sg13_lv_nmos", "w=10u", "l=0.5u", "ng=2",
+                        "ad=1p", "pd=4u", "as=3.5p", "ps=10u", "pre_layout=0"]]
+
+
+def test_varactor_with_its_gate_on_the_tank_is_on_the_rf_card():
+    devices = merged("X0 vtune outp vtune vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=5u l=0.3u\n")
+    assert "rfmode=1" in devices[0] and "m=1" in devices[0]
+
+
+def test_tank_device_without_a_drain_area_fails():
+    with pytest.raises(pex.PexError, match="no ad, pd"):
+        merged("X0 outp outn tail vss sg13_lv_nmos as=1p ps=4u w=5u l=0.13u\n")
 
 
 def test_fingers_of_unequal_width_or_length_stay_apart():

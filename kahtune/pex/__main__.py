@@ -6,6 +6,7 @@ from pathlib import Path
 from kahtune import design as design_file
 from kahtune.design import DesignError
 from kahtune.model.inductor import end_capacitance, end_resistance
+from kahtune.netlist import rf_fingers
 from kahtune.pex import layout as gds
 from kahtune.pex.kit import KitError, inductor_gds
 from kahtune.pex.magic import MagicError, Probe, run
@@ -19,6 +20,9 @@ SUBSTRATE = "sub"
 
 # MOS models of the kit that take pre_layout
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# a MOS device with its drain, gate or source on one of these nets is simulated on the RF card finger by finger
+TANK_NETS = {"outp", "outn"}
 
 # the low-pass: kit subcircuits that Magic writes with w and l, and the chain's ends
 RESISTORS = {"rhigh": 3, "rppd": 3}
@@ -85,7 +89,8 @@ def merge_fingers(devices, renamed):
 
     Fingers are merged when model, gate, bulk, length and finger width agree and
     drain and source are the same pair in either order. Areas and perimeters add up.
-    Devices with every terminal on one net (shorted dummies) are left out.
+    Devices with every terminal on one net (shorted dummies) are left out. A device on the
+    tank is written on the RF card finger by finger, each finger with its share of the areas.
     """
     groups = {}
     for words in devices:
@@ -108,16 +113,24 @@ def merge_fingers(devices, renamed):
                 group["sums"][target] = group["sums"].get(target, 0.0) + number(parameters[name])
 
     merged = []
-    for (model, _, _, _, length, _), group in groups.items():
+    for (model, _, _, _, length, finger), group in groups.items():
         # the kit's model recomputes all four areas when as is zero, which counts a shared
         # diffusion twice, so a source whose area Magic gave to another device gets a token area
         if group["sums"].get("as", 0.0) <= 0.0:
             group["sums"]["as"] = TOKEN_AREA
-        fields = [" ".join(group["nodes"]), model, f"w={group['w'] * 1e6:.6g}u", f"l={length}", f"ng={group['ng']}"]
-        for name in ("ad", "pd", "as", "ps"):
-            if name in group["sums"]:
-                value = group["sums"][name]
-                fields.append(f"{name}={value * 1e12:.6g}p" if name in ("ad", "as") else f"{name}={value * 1e6:.6g}u")
+        nodes = " ".join(group["nodes"])
+        if TANK_NETS & set(group["nodes"][:3]):
+            missing = [name for name in ("as", "ad", "ps", "pd") if name not in group["sums"]]
+            if missing:
+                raise PexError(f"Magic gave the tank device on {nodes} no {', '.join(missing)}")
+            areas = [group["sums"][name] * (1e12 if name in ("as", "ad") else 1e6) for name in ("as", "ad", "ps", "pd")]
+            fields = [nodes, model, rf_fingers(number(finger) * 1e6, number(length) * 1e6, group["ng"], areas)]
+        else:
+            fields = [nodes, model, f"w={group['w'] * 1e6:.6g}u", f"l={length}", f"ng={group['ng']}"]
+            for name in ("ad", "pd", "as", "ps"):
+                if name in group["sums"]:
+                    value = group["sums"][name]
+                    fields.append(f"{name}={value * 1e12:.6g}p" if name in ("ad", "as") else f"{name}={value * 1e6:.6g}u")
         if model in MOS_MODELS:
             fields.append("pre_layout=0")
         merged.append(" ".join(fields))
