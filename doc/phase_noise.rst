@@ -23,7 +23,7 @@ The phase noise is eq. 7 of the same paper, with one-sided densities::
 
     L(f_off) = 1 / (8 pi^2 f_off^2 q_max^2) * sum over sources of (S_white Gamma_rms^2 + S_flicker(f_off) Gamma_dc^2)
 
-The sources of the core itself (the pairs, the coil and its substrate) enter through the Gamma of the nets they join. The bias network (the tail device, the mirror diode and the tail-gate low-pass) enters once, through the tail, as described under "The bias network" below.
+The sources of the core itself (the pairs, the varactors, the coil and its substrate) enter through the Gamma of the nets they join. The bias network (the tail device, the mirror diode and the tail-gate low-pass) enters once, through the tail, as described under "The bias network" below.
 
 A charge dq injected into a net at phase theta moves the oscillator's phase by Gamma(theta) dq / q_max. The definitions are written once in ``kahtune/isf``:
 
@@ -35,8 +35,9 @@ q_max           the node's capacitance times its peak, C_node V_peak, single-end
                 node of the differential tank sees half the coil (L_node = L_diff/2) and half the differential peak,
                 so q_max also equals C_diff times the differential peak.
 Gamma           the phase step times q_max over the injected charge, positive for an advance
-source          a noise current from one net to another (a MOS drain to its source), whose Gamma is
-                Gamma(to) - Gamma(from). A source between outp and outn is a differential noise current.
+source          a noise current from one net to another (a MOS drain to its source, a varactor's tank net to
+                its gate), whose Gamma is Gamma(to) - Gamma(from). A source between outp and outn is a
+                differential noise current.
 white, flicker  the source's density at the carrier, and its excess over that density at the offset
 ==============  ================================================================================================
 
@@ -60,7 +61,11 @@ The full form also checks linearity: the three phases of largest ``|Gamma|`` at 
 Noise sources
 ~~~~~~~~~~~~~
 
-Each MOS device of the core is benched alone with its gate, source and bulk held at their operating-point voltages and its drain held through a 0 V source, whose current a unit-gain CCVS turns into the output of ``.noise``. The varactors have drain and source on one net and inject nothing. The passive part of the core (coil, spiral substrate branches, wiring) is run alone with every outer net held, and its short-circuit noise currents and their cross-spectrum are split into a source across the tank and one from each tank net to vss. The densities are those of the DC operating point. The swing of the pairs through triode and cut-off over a cycle is not carried, nor is the induced gate noise.
+Each MOS device of the core is benched alone with its gate, source and bulk held at their operating-point voltages and its drain held through a 0 V source, whose current a unit-gain CCVS turns into the output of ``.noise``. A varactor has its drain and source on one tank net (outp or outn). It is benched in the same way with its gate and bulk held, and the 0 V source then carries the whole noise current into that net. Its source runs from the tank net to the gate on vtune, a supply, so it is weighted with the Gamma of its own tank net, white through Gamma_rms^2 as for every other device. The varactor's noise is that of its series loss and rises as f^2, so its density at the offset lies far below the carrier's and it has no flicker part. A device with all four terminals on one net (a shorted dummy) carries no noise current and is left out. Any other device that cannot be benched stops the run.
+
+On the kit's RF card at tt_27, with its tank net at 0.6 V and its bulk at 1.2 V, the committed varactor (164 um at L = 0.5 um, 32 fingers) reads 1.24e-22 A^2/Hz at 2.6 GHz with Vtune = 0 V, where an ac run of the same line gives Re(Y) = 4.64 mS and 4kT Re(Y) = 7.69e-23 A^2/Hz. In depletion (Vtune = 1.2 V) the two agree within 0.1%. The excess in inversion is the card's induced gate noise, which its admittance does not carry. The sum takes the benched density, and the difference stays open as ``kahtune:miss:varactor_noise``. The figures were read from the run folders of a pytest run of ``tests/test_isf_noise.py`` on the working tree over commit bb5ee1a, 2026-12-25.
+
+The passive part of the core (coil, spiral substrate branches, wiring) is run alone with every outer net held, and its short-circuit noise currents and their cross-spectrum are split into a source across the tank and one from each tank net to vss. The densities are those of the DC operating point. The swing of the pairs through triode and cut-off over a cycle is not carried, nor is the pairs' induced gate noise, which flows into their held gates.
 
 The bias network
 ~~~~~~~~~~~~~~~~
@@ -86,7 +91,7 @@ The pushing comes from two settled runs (as the settling run above) at ibias 95 
 ``make check-isf``
 ~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the tank and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
 
 The pn bench writes the same breakdown into its run folder at every point (``breakdown.txt``). ``make pn-breakdown`` reads signoff's table of values after ``signoff run``, picks the point where the pn bench read the highest phase noise and prints that point's breakdown into ``build/isf/worst.txt``. ``make test`` runs it after signoff.
 
@@ -97,4 +102,4 @@ Transient noise
 
 ngspice 45 seeds the trnoise generator from its process id and ignores the seed options, so each transient-noise run is started in a new PID namespace (``unshare --map-root-user --pid --fork``), where that id is always 1, and runs repeat exactly.
 
-The committed report ``doc/trnoise.txt`` is the run of 2026-12-25 from 03:32 to 05:04 UTC (92.1 CPU minutes), made from the working tree before the ISF code was committed in 7f4f95a, as its commit line records, on the point without the tail-gate low-pass. It has not been repeated with the low-pass. It reads -106.67 dBc/Hz with an uncertainty of 0.52 dB (one sigma, from the averages), against -106.08 dBc/Hz from the full ISF form of ``make check-isf`` at the same point (CI run at 7f4f95a). The two agree within 0.59 dB, inside the 1.5 dB of the second review. Both use the same densities of the DC operating point, so the agreement holds the Gamma extraction and the sum, not the densities, which ``tests/test_isf_noise.py`` holds against hand figures. Scaled to 1 MHz, S_phi f^2 / 2 is flat at -109.0 to -109.5 dBc/Hz from 11 to 88 MHz and rises below, to -107.0 dBc/Hz at 1.4 to 2.8 MHz, so part of the 1 MHz figure is upconverted flicker noise.
+The committed report ``doc/trnoise.txt`` is the run of 2026-12-25 from 03:32 to 05:04 UTC (92.1 CPU minutes), made from the working tree before the ISF code was committed in 7f4f95a, as its commit line records, on the point without the tail-gate low-pass and before the varactors were summed. It has not been repeated with the low-pass or with the varactors' sources, which ``make trnoise`` now sizes from the same list as every other source. It reads -106.67 dBc/Hz with an uncertainty of 0.52 dB (one sigma, from the averages), against -106.08 dBc/Hz from the full ISF form of ``make check-isf`` at the same point (CI run at 7f4f95a). The two agree within 0.59 dB, inside the 1.5 dB of the second review. Both use the same densities of the DC operating point, so the agreement holds the Gamma extraction and the sum, not the densities, which ``tests/test_isf_noise.py`` holds against hand figures. Scaled to 1 MHz, S_phi f^2 / 2 is flat at -109.0 to -109.5 dBc/Hz from 11 to 88 MHz and rises below, to -107.0 dBc/Hz at 1.4 to 2.8 MHz, so part of the 1 MHz figure is upconverted flicker noise.

@@ -111,8 +111,8 @@ def test_pushing_from_its_two_runs_in_either_order():
     ahead = Pushing((95e-6, 105e-6), (2.6755e9, 2.6687e9), (0.848e-3, 0.912e-3), (0.737e-3, 0.812e-3))
     behind = Pushing((105e-6, 95e-6), (2.6687e9, 2.6755e9), (0.912e-3, 0.848e-3), (0.812e-3, 0.737e-3))
     expected = (2.6687e9 - 2.6755e9) / (0.812e-3 - 0.737e-3)
-    assert ahead.per_tail == pytest.approx(expected, rel=1e-12)
-    assert behind.per_tail == pytest.approx(expected, rel=1e-12)
+    assert ahead.per_tail == pytest.approx(expected, rel=1e-12, abs=0)
+    assert behind.per_tail == pytest.approx(expected, rel=1e-12, abs=0)
     assert ahead.per_core == pytest.approx((2.6687e9 - 2.6755e9) / ((0.912e-3 - 105e-6) - (0.848e-3 - 95e-6)))
 
 
@@ -140,7 +140,7 @@ def test_tail_density_against_four_kt_gamma_gm(tmp_path):
                                                   "op\nlet gm = @n.xm5.nsg13_lv_nmos[gm]\nprint gm\n"))
     gm = spice.printed(output, ["gm"], tmp_path / "gm.sp")["gm"]
     hand = 4 * BOLTZMANN * 300.15 * 2 / 3 * gm
-    assert parts["xm5"] == pytest.approx(hand, rel=0.25)
+    assert parts["xm5"] == pytest.approx(hand, rel=0.25, abs=0)
 
 
 # worst point of the pn bench

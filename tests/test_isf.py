@@ -25,13 +25,13 @@ def sampled(function, count=16):
 
 def test_q_max_by_hand():
     # 2 nH at 2.6 GHz resonates with 1.8734 pF, and 0.5 V on it is 0.9367 pC
-    assert q_max(2e-9, 2.6e9, 0.5) == pytest.approx(0.5 * 1.8734e-12, rel=1e-4)
+    assert q_max(2e-9, 2.6e9, 0.5) == pytest.approx(0.5 * 1.8734e-12, rel=1e-4, abs=0)
 
 
 def test_q_max_of_a_differential_tank_is_c_diff_times_the_differential_peak():
     l_diff, f0, v_diff = 7.6e-9, 2.6e9, 1.1
     c_diff = 1 / ((2 * math.pi * f0) ** 2 * l_diff)
-    assert q_max(l_diff / 2, f0, v_diff / 2) == pytest.approx(c_diff * v_diff, rel=1e-12)
+    assert q_max(l_diff / 2, f0, v_diff / 2) == pytest.approx(c_diff * v_diff, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("bad", [0.0, -1e-9, float("nan"), "2n", None])
@@ -92,7 +92,7 @@ def test_phase_noise_by_hand():
 def test_flicker_enters_through_the_mean_only():
     white = Term("m", 1e-22, 0.0, 0.5, 0.2)
     both = Term("m", 1e-22, 4e-22, 0.5, 0.2)
-    assert both.power - white.power == pytest.approx(4e-22 * 0.04)
+    assert both.power - white.power == pytest.approx(4e-22 * 0.04, rel=1e-9, abs=0)
     assert Term("m", 0.0, 4e-22, 0.5, 0.0).power == 0.0
 
 
@@ -152,7 +152,7 @@ def test_period_reads_only_the_settled_part():
     with pytest.raises(IsfError, match="left the interval"):
         bench.crossings(time, value)
     found, last = bench.period(time, value, 20 * period)
-    assert found == pytest.approx(period, rel=1e-6)
+    assert found == pytest.approx(period, rel=1e-6, abs=0)
     assert last > 38 * period
 
 
@@ -283,7 +283,7 @@ def test_raw_reader_reads_doubles(tmp_path):
     path.write_bytes(b"Flags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
                      b"Binary:\n" + table.tobytes())
     vectors = spice.read_raw(path)
-    assert vectors["v(a)"][1] - 1.0 == pytest.approx(1e-12, rel=1e-3)
+    assert vectors["v(a)"][1] - 1.0 == pytest.approx(1e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("text", ["8x8", "", "u8", "1..2"])

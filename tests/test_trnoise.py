@@ -42,10 +42,10 @@ def band_mean(samples, step, size, low, high, power=0):
 def test_white_density_is_two_na_squared_nt(tmp_path):
     step = trnoise.NOISE_STEP
     amplitude = trnoise.white_amplitude(DENSITY, step)
-    assert 2 * amplitude**2 * step == pytest.approx(DENSITY, rel=1e-12)
+    assert 2 * amplitude**2 * step == pytest.approx(DENSITY, rel=1e-12, abs=0)
     samples = noise_run(tmp_path, f"trnoise({amplitude:.6e} {step:g} 0 0)", step, 2**18 * step)
     measured = band_mean(samples, step, 2048, 0.005 / step, 0.05 / step)
-    assert measured == pytest.approx(DENSITY, rel=0.05)
+    assert measured == pytest.approx(DENSITY, rel=0.05, abs=0)
 
 
 # The 1/f part is Kasdin's filter over Gaussian samples of rms NAMP, so its one-sided density is
@@ -54,12 +54,12 @@ def test_white_density_is_two_na_squared_nt(tmp_path):
 def test_flicker_density_is_namp_squared_over_pi_f(tmp_path):
     step = trnoise.NOISE_STEP
     amplitude = trnoise.flicker_amplitude(DENSITY, trnoise.F_OFFSET)
-    assert amplitude**2 / (math.pi * trnoise.F_OFFSET) == pytest.approx(DENSITY, rel=1e-12)
+    assert amplitude**2 / (math.pi * trnoise.F_OFFSET) == pytest.approx(DENSITY, rel=1e-12, abs=0)
     samples = noise_run(tmp_path, f"trnoise(0 {step:g} 1 {amplitude:.6e})", step, 2**21 * step)
     near = band_mean(samples, step, 2**19, 0.5e6, 2e6, power=1) / trnoise.F_OFFSET
     wide = band_mean(samples, step, 2**15, 5e6, 200e6, power=1) / trnoise.F_OFFSET
-    assert near == pytest.approx(DENSITY, rel=0.2)
-    assert wide == pytest.approx(DENSITY, rel=0.05)
+    assert near == pytest.approx(DENSITY, rel=0.2, abs=0)
+    assert wide == pytest.approx(DENSITY, rel=0.05, abs=0)
 
 
 def test_noise_lines_size_both_parts():
@@ -104,7 +104,7 @@ def test_phase_noise_of_a_known_random_walk():
     count = int(60e-6 / period)
     edges = period * np.arange(count) + np.cumsum(rng.normal(0.0, jitter, count))
     phase, measured_period = trnoise.phase_deviation(edges)
-    assert measured_period == pytest.approx(period, rel=1e-6)
+    assert measured_period == pytest.approx(period, rel=1e-6, abs=0)
     frequencies, density, segments, window, hop = trnoise.welch(phase, measured_period)
     level, inside = trnoise.phase_noise(frequencies, density)
     averages = trnoise.equivalent_averages(window, hop, segments, inside)

@@ -172,7 +172,7 @@ def level(power, q, f_offset=F_OFFSET):
 
 
 def tank_terms(found, tank=("outp", "outn")):
-    """The white noise of the sources that eq. 21 counts: those on the tank nodes (the pairs, the coil and
-    its substrate), without their flicker and without the tail and the bias mirror."""
+    """The white noise of the sources that eq. 21 counts: those on the tank nodes (the pairs, the varactors, the
+    coil and its substrate), without their flicker and without the tail and the bias mirror."""
     return [Term(term.name, term.white, 0.0, term.gamma_rms, term.gamma_mean, term.plus, term.minus)
             for term in found if term.plus in tank or term.minus in tank]

@@ -151,7 +151,8 @@ def main(argv=None):
     lines += [
         f"L(1 MHz), every source, full form   {pn_full:8.2f} dBc/Hz",
         f"L(1 MHz), every source, short form  {pn_short:8.2f} dBc/Hz",
-        f"L(1 MHz), the tank's sources white  {pn_tank:8.2f} dBc/Hz (the pairs, the coil and its substrate)",
+        f"L(1 MHz), the tank's sources white  {pn_tank:8.2f} dBc/Hz (the pairs, the varactors, the coil and its "
+        "substrate)",
         f"L(1 MHz), eq. 21                    {model.phase_noise:8.2f} dBc/Hz (equation model, differential peak "
         f"{model.amplitude:.4f} V at {model.frequency * 1e-9:.4f} GHz)",
         "",

@@ -253,7 +253,9 @@ def voltage(op, net, where):
 # MOS devices
 
 def mos_bench(cell, element, op, header, f_carrier, f_offset):
-    """Deck of one device with its terminals held at the operating point and its drain current read."""
+    """Deck of one device with its terminals held at the operating point and the current into its drain read.
+
+    A varactor's drain and source share one net, so the current read is the whole noise current into that net."""
     drain, gate, source, bulk = element.nets
     taken = set(cell.nets())
     supply, sense_out = fresh("noise_supply", taken), fresh("noise_out", taken)
@@ -292,33 +294,53 @@ def check_frequencies(values, f_carrier, f_offset, where):
             raise NoiseError(f"{where}: noise point at {values[name]:.12g} Hz where {expected:.12g} Hz was asked")
 
 
+def shorted(element):
+    """A dummy with every terminal on one net, which carries no noise current anywhere."""
+    return len(set(element.nets)) == 1
+
+
+def varactor(element):
+    return element.nets[0] == element.nets[2] and not shorted(element)
+
+
 def mos_source(element, offset_density, carrier_density):
+    """The device's source from its drain to its source, or a varactor's from its shared net to its gate.
+
+    A varactor's current returns through the gate, or through the bulk when the gate is on the shared net too."""
     where = element.name
     for label, value in (("offset", offset_density), ("carrier", carrier_density)):
         if not (math.isfinite(value) and value > 0):
             raise NoiseError(f"{where}: drain noise density at the {label} is {value}")
+    drain, gate, source, bulk = element.nets
     flicker = offset_density - carrier_density
+    if varactor(element):
+        # A varactor's noise is that of its series loss, which grows as f^2, so the density at the offset lies
+        # far below the carrier's and holds no flicker.
+        return Source(element.name, drain, bulk if gate == drain else gate, carrier_density, max(flicker, 0.0))
     if flicker < 0:
         if flicker < -ROUNDING * carrier_density:
             raise NoiseError(f"{where}: drain noise at the offset ({offset_density:.6g} A^2/Hz) is below the "
                              f"one at the carrier ({carrier_density:.6g} A^2/Hz)")
         flicker = 0.0
-    drain, _, source, _ = element.nets
     return Source(element.name, drain, source, carrier_density, flicker)
 
 
-def mos_sources(cell, op, header, folder, f_carrier, f_offset, exclude=()):
-    found = []
-    for element in cell.elements:
-        if not element.mos or element.nets[0] == element.nets[2] or element.name.lower() in exclude:
-            continue
-        name = f"mos_{element.name.lower()}"
-        output = run(folder, name, mos_bench(cell, element, op, header, f_carrier, f_offset))
+def mos_noise(cell, element, op, header, folder, f_carrier, f_offset):
+    name = f"mos_{element.name.lower()}"
+    text = mos_bench(cell, element, op, header, f_carrier, f_offset)
+    try:
+        output = run(folder, name, text)
         values = printed(output, ("freq_offset", "freq_carrier", "density_offset", "density_carrier"),
                          Path(folder) / f"{name}.sp")
-        check_frequencies(values, f_carrier, f_offset, Path(folder) / f"{name}.sp")
-        found.append(mos_source(element, values["density_offset"], values["density_carrier"]))
-    return found
+    except SpiceError as error:
+        raise NoiseError(f"{element.name} cannot be benched: {error}") from None
+    check_frequencies(values, f_carrier, f_offset, Path(folder) / f"{name}.sp")
+    return mos_source(element, values["density_offset"], values["density_carrier"])
+
+
+def mos_sources(cell, op, header, folder, f_carrier, f_offset, exclude=()):
+    return [mos_noise(cell, element, op, header, folder, f_carrier, f_offset) for element in cell.elements
+            if element.mos and not shorted(element) and element.name.lower() not in exclude]
 
 
 # passive part
@@ -456,7 +478,9 @@ def passive_sources(cell, op, header, folder, f_carrier, f_offset, exclude=()):
 def sources(netlist, header, vtune, folder, f_carrier, f_offset=1e6, cell="vco_core", exclude=()):
     """Noise current sources of the cell at its operating point: white at the carrier, flicker at the offset.
 
-    Elements named in exclude (lower case) are left out; the bias network is summed on its own."""
+    Every MOS device is benched, the varactors at the net their drain and source share, and only a dummy with all
+    four terminals on one net is left out. Elements named in exclude (lower case) are left out too, because the
+    bias network is summed on its own."""
     for label, value in (("carrier", f_carrier), ("offset", f_offset)):
         if not (math.isfinite(value) and value > 0):
             raise NoiseError(f"{label} frequency {value} is not a positive number")
