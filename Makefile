@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex check-isf bias pn-breakdown trnoise correction size compare test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown trnoise correction size compare test pytest signoff clean
 
 all: netlists layout pex
 
@@ -39,6 +39,12 @@ layout:
 
 pex:
 	$(PY) -m kahtune.pex
+
+# the band of the extracted netlist in the ng form of the RF card and with pre_layout=1 beside the signed-off
+# one, at tt_27, ss_0 and ff_0; the report is committed beside doc/report.rst
+bands: netlists layout pex
+	$(PY) -m kahtune.pex.forms
+	cp build/forms/bands.txt doc/bands.txt
 
 # the full impulse-sensitivity form at tt_27 against eq. 21 and the short form of the pn bench
 check-isf: netlists layout pex
