@@ -159,7 +159,7 @@ def test_sized_filter_values(tmp_path):
     core, corner = prepared("bias_sized.spice", "tt_27", tmp_path)
     row = rules.sizing(core, corner, tmp_path)
     assert row.resistance == pytest.approx(8.0e6, rel=0.02)
-    assert row.capacitance == pytest.approx(5.0e-12, rel=0.02)
+    assert row.capacitance == pytest.approx(5.0e-12, rel=0.02, abs=0)
     assert row.tail > 0 and row.gate > 0
 
 

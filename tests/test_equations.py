@@ -19,7 +19,7 @@ def test_series_to_parallel_at_2nh():
     """
     r_parallel, c_parallel = equations.series_to_parallel(1.17e3, 155e-15, 2.6e9)
     assert r_parallel == pytest.approx(1303.3, rel=5e-3)
-    assert c_parallel == pytest.approx(15.854e-15, rel=5e-3)
+    assert c_parallel == pytest.approx(15.854e-15, rel=5e-3, abs=0)
 
 
 def test_series_to_parallel_keeps_admittance():

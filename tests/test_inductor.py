@@ -204,7 +204,7 @@ def test_closed_form_against_lestim_at_default_geometry():
 def test_end_branch_by_hand():
     # 8 tan(22.5 deg)(3 (200 + 8) + 3 * 2 * 10.11) = 2268.76 um of turns, Cox = 3.18 aF/um2 * 8 um * 2268.76 um / 2 = 28.86 fF
     # 256.44 um outer, disc radius 256.44 sqrt(2 (sqrt 2 - 1) / pi) = 131.69 um, Rsub = 2 * 0.5 ohm m / (4 * 131.69 um) = 1898.5 ohm
-    assert inductor.end_capacitance(*THREE_TURNS) == pytest.approx(28.86e-15, rel=1e-3)
+    assert inductor.end_capacitance(*THREE_TURNS) == pytest.approx(28.86e-15, rel=1e-3, abs=0)
     assert inductor.end_resistance(*THREE_TURNS) == pytest.approx(1898.5, rel=1e-3)
 
 

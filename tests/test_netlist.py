@@ -259,6 +259,7 @@ def test_cell_reads_in_ngspice_with_kit_models(tmp_path):
                 "vco_core operating point",
                 ".control",
                 f"pre_osdi {kit}/osdi/psp103.osdi",
+                f"pre_osdi {kit}/osdi/psp103_nqs.osdi",
                 f"pre_osdi {kit}/osdi/r3_cmc.osdi",
                 ".endc",
                 f".lib {kit}/models/cornerMOSlv.lib mos_tt",
@@ -326,7 +327,7 @@ def test_hand_values_of_the_example_chain():
     # nine rhigh of 0.5 x 300 um: 1360 ohm/sq over 0.42 um, and 160 ohm for each head
     table = Filter("rhigh", r_w=0.5, r_l=300.0, r_count=9, c_w=50.0, c_l=40.0, c_count=2)
     assert filter_resistance(table) == pytest.approx(9 * (1360 * 300 / 0.42 + 320), rel=1e-12)
-    assert filter_capacitance(table) == pytest.approx(2 * (1.5 * 2000 + 0.04 * 180) * 1e-15, rel=1e-12)
+    assert filter_capacitance(table) == pytest.approx(2 * (1.5 * 2000 + 0.04 * 180) * 1e-15, rel=1e-12, abs=0)
 
 
 def test_committed_filter_values():
