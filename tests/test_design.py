@@ -20,8 +20,12 @@ def committed():
     return read(DESIGN)
 
 
+def first_point():
+    return read(CASES / "design_first_point.toml")
+
+
 def variant(**tables):
-    table = copy.deepcopy(committed())
+    table = copy.deepcopy(first_point())
     for name, values in tables.items():
         table.setdefault(name, {}).update(values)
     return table

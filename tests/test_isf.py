@@ -5,11 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kahtune.design import load
 from kahtune.isf import BIAS, HARMONICS, Curve, IsfError, Term, cycle_mean, device_gamma, gamma, level, phase_noise, \
     q_max, shares, terms
 from kahtune.isf import bench, spice
 from kahtune.isf.check import EQ21_GATE_DB, SHORT_AGREEMENT, judge
 from kahtune.isf.noise import Source
+from kahtune.model.inductor import inductance
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -253,7 +255,10 @@ def test_linearity_just_past_its_tolerance_fails():
 # netlist and raw file
 
 def test_coil_of_the_design_netlist():
-    assert bench.coil(ROOT / "cells/vco_core.spice") == pytest.approx(7.613e-9, rel=1e-3)
+    spiral = load(ROOT / "design/vco_core.toml").spiral
+    expected = inductance(spiral.w * 1e-6, spiral.s * 1e-6, spiral.d * 1e-6, spiral.nr_r)
+    assert 4e-9 < expected < 10e-9
+    assert bench.coil(ROOT / "cells/vco_core.spice") == pytest.approx(float(expected), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("case", ["isf_two_coils.spice", "isf_no_coil.spice", "isf_coil_without_d.spice"])

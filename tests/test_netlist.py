@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design/vco_core.toml"
 COMMITTED = ROOT / "cells/vco_core.spice"
 CASES = ROOT / "tests" / "cases"
+FIRST_POINT = CASES / "design_first_point.toml"
 
 IDEAL = re.compile(r"^[RCLVIBEFGH]", re.IGNORECASE)
 
@@ -110,10 +111,11 @@ def test_tank_devices_are_rf_fingers_and_the_mirror_is_not():
 
 
 def test_finger_shares_add_up_to_the_drawn_device():
-    # the layout draws each pair device as two halves of six 5 um fingers, for which Magic reports
-    # 14.4 pF of source area on the tail and 11.4 on the drain (85.76 and 64.56 um of perimeter)
-    found = parameters(instances(render(DESIGN))["XM1"])
+    # the layout draws each pair device of the first point as two halves of six 5 um fingers, for which Magic
+    # reports 14.4 pF of source area on the tail and 11.4 on the drain (85.76 and 64.56 um of perimeter)
+    found = parameters(instances(render(FIRST_POINT))["XM1"])
     count = int(found["m"])
+    assert count == 12
     assert area(found["as"]) * count == pytest.approx(14.4, rel=1e-5)
     assert area(found["ad"]) * count == pytest.approx(11.4, rel=1e-5)
     assert area(found["ps"]) * count == pytest.approx(85.76, rel=1e-5)
@@ -137,6 +139,7 @@ def test_kit_diffusion_of_one_device(fingers):
 
 def test_check_cards_takes_the_committed_schematic():
     check_cards(render(DESIGN), load(DESIGN))
+    check_cards(render(FIRST_POINT), load(FIRST_POINT))
 
 
 CARD_FAULTS = [
@@ -152,16 +155,16 @@ CARD_FAULTS = [
 
 @pytest.mark.parametrize("old, new, message", CARD_FAULTS)
 def test_check_cards_fails_on_a_wrong_card_or_count(old, new, message):
-    text = render(DESIGN)
+    text = render(FIRST_POINT)
     assert old in text
     with pytest.raises(CardError, match=re.escape(message)):
-        check_cards(text.replace(old, new, 1), load(DESIGN))
+        check_cards(text.replace(old, new, 1), load(FIRST_POINT))
 
 
 def test_check_cards_fails_on_a_missing_varactor():
-    text = "\n".join(line for line in render(DESIGN).splitlines() if not line.startswith("XMV2"))
+    text = "\n".join(line for line in render(FIRST_POINT).splitlines() if not line.startswith("XMV2"))
     with pytest.raises(CardError, match="1 devices of the varactor"):
-        check_cards(text, load(DESIGN))
+        check_cards(text, load(FIRST_POINT))
 
 
 def test_varactor_gate_on_tank(tmp_path):
@@ -184,8 +187,8 @@ def test_missing_key_fails(tmp_path):
 
 
 def test_finger_under_minimum_fails(tmp_path):
-    path = variant(tmp_path, "fingers = 12", "fingers = 401")
-    with pytest.raises(DesignError):
+    path = variant(tmp_path, "fingers = 16", "fingers = 534")
+    with pytest.raises(DesignError, match="under the kit minimum"):
         render(path)
 
 

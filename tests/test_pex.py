@@ -369,7 +369,9 @@ def test_design_without_an_inductor_entry_fails(tmp_path):
 
 def test_off_grid_design_fails_before_any_run(tmp_path, capsys):
     design = tmp_path / "design.toml"
-    design.write_text(DESIGN.read_text().replace("d_um = 152.0", "d_um = 152.002"))
+    text, count = re.subn(r"(?m)^d_um = (\S+)$", lambda found: f"d_um = {float(found[1]) + 0.002}", DESIGN.read_text())
+    assert count == 1
+    design.write_text(text)
     out = tmp_path / "x.spice"
     code = pex.main(["--gds", str(tmp_path / "none.gds"), "--design", str(design), "--out", str(out),
                      "--work", str(tmp_path / "work")])

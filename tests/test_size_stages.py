@@ -296,7 +296,8 @@ def test_config_names_the_candidate_files(tmp_path):
     assert config["library"]["layout"] == f"{where}/gds/{{cell}}.gds"
     assert config["cell"][0]["extracted"] == f"{where}/pex/vco_core.spice"
     benches = {bench["name"]: bench for bench in config["bench"]}
-    assert benches["pn"]["command"].endswith("-m kahtune.isf") and benches["pn"]["minutes"] == 1
+    signed = {bench["name"]: bench for bench in tomllib.loads(Path("signoff/vco.toml").read_text())["bench"]}
+    assert benches["pn"]["command"].endswith("-m kahtune.isf") and benches["pn"]["minutes"] == signed["pn"]["minutes"]
     assert benches["loopgain"]["deck"] == stages.LOOP_GAIN_DECK
     assert "fault" not in config and "rebuilt" not in config
 
@@ -388,7 +389,8 @@ def figure_of(results, bench, name):
 
 @pytest.mark.slow
 def test_pn_bench_runs_on_the_candidates_schematic(tmp_path, committed):
-    coil = {**committed, "inductor": {**committed["inductor"], "d_um": 140.0}}
+    # one turn fewer at the same inner dimension lowers the inductance by about a quarter
+    coil = {**committed, "inductor": {**committed["inductor"], "nr_r": committed["inductor"]["nr_r"] - 1}}
     stage = Schematic()
     frequencies = {}
     for name, table in (("committed", committed), ("coil", coil)):

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from kahtune.model.compare import CompareError, config_copy
+from kahtune.model.compare import CompareError, config_copy, run_name
 from kahtune.netlist import mos_lines
 from kahtune.size.evaluate import EvaluationError, parse, simulate
 
@@ -121,7 +121,8 @@ def main(argv=None):
     except (OSError, FormError, CompareError, EvaluationError) as error:
         print(f"kahtune.pex.forms: {error}", file=sys.stderr)
         return 1
-    (out / "bands.txt").write_text(f"band of {args.netlist} over Vtune 0 to 1.2 V (tune bench)\n{report}\n")
+    (out / "bands.txt").write_text(f"band of {args.netlist} over Vtune 0 to 1.2 V (tune bench), "
+                                   f"{run_name('python -m kahtune.pex.forms')}\n\n{report}\n")
     print(report)
     return 0
 

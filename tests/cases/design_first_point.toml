@@ -1,0 +1,45 @@
+# the first design point, fixed here so that the design file's checks do not move with the committed point
+
+[source]
+run = "hand sizing"
+
+[pair_n]
+w_um = 60.0
+l_um = 0.13
+fingers = 12
+
+[pair_p]
+w_um = 160.0
+l_um = 0.13
+fingers = 32
+
+# the tail is ratio fingers of the diode unit, so it asks ratio x 100 uA
+[mirror]
+unit_w_um = 24.0
+unit_l_um = 0.5
+ratio = 8
+
+# gate_on is "vtune" (gate on vtune, source and drain on the tank) or "tank"
+[varactor]
+w_um = 164.0
+l_um = 0.5
+fingers = 32
+gate_on = "vtune"
+
+[inductor]
+w_um = 8.0
+s_um = 2.1
+d_um = 152.0
+nr_r = 5
+
+# low-pass between the diode's gate and the tail's gate: 6.0 Mohm and 7.52 pF typical; past about
+# 6 Mohm the resistor's own distributed capacitance sets its noise at 1 MHz, so the rest is bought in
+# capacitance
+[filter]
+resistor = "rhigh"
+r_w_um = 0.5
+r_l_um = 71.17
+r_count = 26
+c_w_um = 230.0
+c_l_um = 21.74
+c_count = 1
