@@ -44,17 +44,26 @@ Eq. 11 uses mu Cox at the pairs' own current density rather than one constant, b
 Device fit
 ----------
 
-``make fit`` runs ``python -m kahtune.model.fit``, which simulates single devices with the kit's models at the seven corners of ``signoff/vco.limits.toml`` and writes ``models/sg13g2_lv_fit.toml``. The devices are drawn as the core draws them, 80 um in 16 fingers of 5 um, so that the share of the diffusion at the finger ends matches the layout. The fit took 6.5 s on two cores in the CI run at commit 1dec906 (``doc/timing.rst``).
+``make fit`` runs ``python -m kahtune.model.fit``, which simulates single devices with the kit's models at the seven corners of ``signoff/vco.limits.toml`` and writes ``models/sg13g2_lv_fit.toml``. The devices are 80 um in 16 fingers of 5 um, as the core draws them. The DC, noise and C_ox runs use the default card with ng=16. The capacitance grids of the pairs and the varactor use the RF card finger by finger, as the netlists write the tank: one 5 um finger with ng=1, m=16, and each finger's share of the diffusion of two 8-finger halves (``kahtune.netlist.rf_fingers``). Each grid is taken at pre_layout=0, as the extracted netlist writes it, and at pre_layout=1, as the schematic keeps it. The mirror's grids stay on the default card, as the tail does.
 
-============  =============  =====================================================================
-Entry         Device         Fitted
-============  =============  =====================================================================
-nmos, pmos    L = 0.13 um    mu Cox and Vgs from 0.5 to 50 uA/um, lambda, E_sat from g_d0 at Vds = 0, gamma from the white drain noise at 2 GHz, the 1 MHz flicker ratio, C_ox, and the drain-side and gate-side capacitances over a Vgs by Vds grid
-nmos_mirror   L = 0.5 um     the same, for the tail and the diode
-varactor      L = 0.5 um     C-V per gate area over Vtune and the tank node, with the gate on vtune and the body on vdd, and the channel sheet of eq. 1
-============  =============  =====================================================================
+============  ================  ==================================================================
+Entry         Device            Fitted
+============  ================  ==================================================================
+nmos, pmos    L = 0.13 um       mu Cox and Vgs from 0.5 to 50 uA/um, lambda, E_sat from g_d0 at Vds = 0, gamma from the white drain noise at 2 GHz, the 1 MHz flicker ratio, C_ox, and the drain-side and gate-side capacitances over a Vgs by Vds grid (``c_drain_extracted``, ``c_gate_extracted``, ``c_drain_schematic``, ``c_gate_schematic``)
+nmos_mirror   L = 0.5 um        the same, for the tail and the diode
+varactor      L = 0.3 and 1 um  C-V over Vtune and the tank node, with the gate on vtune and the body on vdd, as a part per gate area and a part per gate width (``lengths_um``, ``c_area_extracted``, ``c_width_extracted``, ``c_area_schematic``, ``c_width_schematic``)
+varactor      L = 0.5 um        the two sheets of eq. 1 (``sheet_l_um``, ``sheet_channel``, ``sheet_poly``)
+============  ================  ==================================================================
 
-The fixture is rebuilt in every CI run into ``build/fit/`` and signoff's ``rebuilt`` check requires it to equal the committed file byte for byte. Its numbers are written to five digits for that reason. The loader in ``kahtune/model/fixture.py`` is its only reader and refuses a missing, garbled or incomplete file. The nmos C_ox at tt_27 is 2% under 3.9 eps0 / t_ox with the gate oxide thickness of the SG13G2 Process Specification (2.45 nm, layer thicknesses), which ``tests/test_fit.py`` checks within 30%. gamma has no second calculation and is only held to a plausible band.
+The model takes the extracted grids, which are the form signed off, unless its caller passes pre_layout=1 to ``vco.evaluate`` or ``vco.sweep``. On this card pre_layout=1 raises the pairs' capacitance by 37 to 57% (NMOS) and 57 to 77% (PMOS) over the grid and the corners.
+
+The varactor's C-V is taken at 0.3 and 1 um, the shortest and longest varactor of the search, with the same 5 um fingers at both lengths. At each point of the grid the two runs are solved for c_area (F/m2) and c_width (F/m), and one varactor of width W and length L holds C = W (L c_area + c_width). The width part carries the overlap and fringe capacitance and the junctions of each finger's share of the diffusion, which do not scale with L. In depletion no channel joins the node to the gate area, so the width part holds the whole capacitance (1.06 fF/um at tt_27, Vtune 1.2 V and the node at 0.65 V, extracted form, where c_area is practically zero). In strong inversion c_area reads 15.3 fF/um2. A C-V per gate area scaled from one length therefore misreads the depleted varactor at any other length. The model refuses a varactor length outside 0.3 to 1 um. Note that the width part is that of 16 fingers, whose outer diffusion strips weigh more per finger than those of a longer row.
+
+Two runs on the working tree over commit bdc872a on 2026-12-25 checked the parts. A run of the same grid at 0.5 um at every corner read within -0.7 and +2.8% of the two parts, worst at ff_0 near threshold, and the slow test in ``tests/test_fit.py`` holds tt_27 within 2%. The committed varactor (240 um in 48 fingers of 0.3 um), as the schematic writes it and alone in ngspice at tt_27 with the node at the model's common mode (0.718 V), read 998.7, 269.3 and 252.3 fF at Vtune 0, 0.6 and 1.2 V on pre_layout=0, against 1003.5, 275.0 and 257.9 fF from the model. That 0.5 to 2.2% excess is the 16-finger diffusion share, and ``tests/test_model_vco.py`` holds it between 0 and 3% on both pre_layout values.
+
+Eq. 1 is refitted to the varactor's series resistance on the RF card, Re(1/Y) at 2.6 GHz, Vtune 0 and the node at 0.7 V, in the extracted form, on a 0.5 um device of 80 um in 16 fingers. ``sheet_poly`` is the card's gate sheet rshg, 20 ohm/sq, which with the kit's two gate contacts is eq. 1's poly term. ``sheet_channel`` takes the rest, so it also holds the card's gate resistance offset rgo and the contact-to-channel term of the gate. It reads 28.7 to 42.6 kohm/sq over the corners. At the first point's varactor (164 um in 32 fingers of 0.5 um) eq. 1 gives 9.42 ohm at tt_27, against 9.47 ohm from an AC run of the one device at the same point in plain ngspice on 2026-12-25. The same device at the C-V lengths does not follow eq. 1 as closely. At tt_27 eq. 1 gives 12.66 ohm at 0.3 um against 11.16 ohm from ngspice (+13.4%), and 36.95 ohm at 1 um against 37.35 ohm (-1.1%), in runs of the fit's varactor deck at one length each on 2026-12-25. At the committed point a channel sheet taken at 0.3 um would raise the model's amplitude by about 3% at Vtune 0 and less above it, so the sheets stay at 0.5 um. The card's resistance and capacitance against hand figures are given in Varactor and pairs on the RF card.
+
+``make fit`` took 11.9 to 12.2 s of wall time with two runs at once (``-j 2``) in three runs on 2026-12-25, while the machine carried a load average of about 3.5 from other work. Interleaved with it at that load, the generator as it stood before the second length took 9.5 to 10.1 s and this one 10.9 to 12.7 s. The series resistance runs in a deck of its own, because in the grid deck its device doubled that deck's run time. The fixture is rebuilt in every CI run into ``build/fit/`` and signoff's ``rebuilt`` check requires it to equal the committed file byte for byte. Its numbers are written to five digits for that reason. The loader in ``kahtune/model/fixture.py`` is its only reader and refuses a missing, garbled or incomplete file, an axis that does not rise or holds one point, a channel sheet that is not positive and a negative poly sheet. It also refuses a varactor entry without exactly two rising, positive lengths, and a C-V whose C / W is not positive at either length, which makes it positive over the span. The nmos C_ox at tt_27 is 2% under 3.9 eps0 / t_ox with the gate oxide thickness of the SG13G2 Process Specification (2.45 nm, layer thicknesses), which ``tests/test_fit.py`` checks within 30%. gamma has no second calculation and is only held to a plausible band.
 
 Agreement with ngspice
 ----------------------
@@ -84,9 +93,9 @@ In the same run eq. 21 reads -109.15 to -113.60 dBc/Hz at the committed point, w
 The varactor's card
 -------------------
 
-The default sg13_lv_pmos (rfmode=0) is a quasi-static card with no gate or channel resistance, so the schematic and the extracted netlist see an almost lossless varactor. At the first point's varactor (164 um in 32 fingers of 0.5 um, Vtune 0, node 0.7 V, tt_27) an AC run of the one device in plain ngspice on 2026-12-25 showed 0.0075 ohm in series, while the kit's rf card (rfmode=1) showed 33 to 41 ohm from 1 to 3 GHz, with the capacitance falling from 1.08 to 0.79 pF as the channel's distributed resistance takes over. Through eq. 1 the rf card's loss is a channel sheet of 32 to 46 kohm/sq with 2 fingers of 5 um (the fixture of commit 4def7cf) and 79 to 97 kohm/sq with 16 (the committed fixture), which is the order of 1 / (mu Cox Vov) for a PMOS at 0.3 V of overdrive. The rf card's loss therefore does not scale with the finger count as eq. 1 does. The fixture records both sheets (``sheet_channel`` and ``sheet_channel_rf``), and the model uses the first, because it is held to the netlists that sign-off simulates.
+The netlists put the varactors on the kit's RF card finger by finger, and the fixture's C-V grid and channel sheet come from that form (see Device fit above and ``doc/varactor.rst``). On the default card (rfmode=0) the same varactor is quasi-static, with 0.0075 ohm in series at Vtune 0 and node 0.7 V, a Q of about 7,600 at 2.6 GHz, so the fixture's earlier sheets of about 29 ohm/sq described no channel at all and are no longer fitted.
 
-With rfmode=1 on both varactors the first point's schematic swings far less. The run was ``signoff sim build/rf/vco_rf.toml osc --schematic --samples 0 --corner tt_27,ss_85,ff_85 --at vtune=0,0.6,1.2`` at 01:35 UTC on 2026-12-25, where the configuration is a copy of ``signoff/vco.toml`` naming a copy of ``cells/vco_core.spice`` with ``rfmode=1`` on XMV1 and XMV2.
+Before the netlists carried the RF card, a copy of the first point's schematic with ``rfmode=1`` appended to its ng=32 varactors swung far less. The run was ``signoff sim build/rf/vco_rf.toml osc --schematic --samples 0 --corner tt_27,ss_85,ff_85 --at vtune=0,0.6,1.2`` at 01:35 UTC on 2026-12-25, where the configuration is a copy of ``signoff/vco.toml`` naming a copy of ``cells/vco_core.spice`` with ``rfmode=1`` on XMV1 and XMV2.
 
 ======  ==============  ================  ================
 Corner  Vtune 0         Vtune 0.6 V       Vtune 1.2 V
@@ -96,4 +105,4 @@ ss_85   0.218 V         0.732 V           0.948 V
 ff_85   0.265 V         0.537 V           0.896 V
 ======  ==============  ================  ================
 
-The amplitude row (at least 0.6 V) fails at Vtune 0 at all three corners with that card. Which card the signed-off netlists must carry is open and stands in ``signoff/pending`` as ``kahtune:miss:varactor_card``, held by an expected failure in ``tests/test_varactor_card.py``. The channel's RC product grows with the square of the varactor's length, so a shorter varactor is the sizing's answer once the card is settled.
+The amplitude row (at least 0.6 V) failed at Vtune 0 at all three corners with that form, whose series resistance carries the card's 22 ohm gate offset once for the whole device. The channel's RC product grows with the square of the varactor's length, so the point was re-centred with 0.3 um varactors once the netlists carried the finger form (``doc/report.rst``), and ``tests/test_varactor_card.py`` holds the committed schematic to the amplitude row at tt_27 and Vtune 0.

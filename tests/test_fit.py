@@ -10,11 +10,12 @@ import pytest
 
 from kahtune.model import fit, fixture
 from kahtune.model.fit import FitError
-from kahtune.model.fixture import FixtureError
+from kahtune.model.fixture import CARDS, FixtureError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "models" / "sg13g2_lv_fit.toml"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
+TT_27 = {"name": "tt_27", "process": "tt", "temp": 27.0, "vdd": 1.2}
 
 EPS0 = 8.8541878128e-12
 # TGOXNW in the layer thickness table of the SG13G2 Process Specification
@@ -152,9 +153,37 @@ def test_noise_must_have_flattened(ratio, fails):
 
 
 def test_sheet_channel_inverts_eq_1():
-    # R_sv = 1 ohm with 10 um by 0.5 um in 2 fingers of 5 um: 12 * 2 * 1 * 5 / 0.5 = 240 ohm/sq
-    omega_c = 2 * math.pi * 2.6e9 * 70e-15
-    assert fit.sheet_channel(omega_c**2, 70e-15, 2.6e9, 10.0, 0.5, 2) == pytest.approx(240.0, rel=1e-12)
+    # R_sv = 1 ohm with 10 um by 0.5 um in 2 fingers of 5 um and no poly: 12 * 2 * 1 * 5 / 0.5 = 240 ohm/sq
+    assert fit.sheet_channel(1.0, 10.0, 0.5, 2, 0.0) == pytest.approx(240.0, rel=1e-12)
+    # 20 ohm/sq of poly adds 20 * 5 / 0.5 / 24 = 8.333 ohm, so 10 ohm leaves 1.667 ohm of channel
+    assert fit.sheet_channel(10.0, 10.0, 0.5, 2, 20.0) == pytest.approx(400.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("series,fails", [(25 / 3 * 1.001, False), (25 / 3 * 0.999, True)])
+def test_series_resistance_below_the_poly_part_is_refused(series, fails):
+    sheet = fit.sheet_channel(series, 10.0, 0.5, 2, 20.0)
+    if fails:
+        with pytest.raises(FitError, match="sheet_channel = .* is not physical"):
+            fit.require_physical("tt_27 varactor", {"sheet_channel": sheet})
+    else:
+        fit.require_physical("tt_27 varactor", {"sheet_channel": sheet})
+
+
+def test_length_parts_recover_a_linear_cv():
+    # 15 fF/um2 and 1 fF/um at one point, -0.01 fF/um2 and 1.2 fF/um at the other
+    area, width = [[15e-3, -1e-5]], [[1e-9, 1.2e-9]]
+    at = [[[length * 1e-6 * a + w for a, w in zip(area[0], width[0])]] for length in (0.3, 1.0)]
+    fitted_area, fitted_width = fit.length_parts(*at, 0.3, 1.0)
+    assert fitted_area[0] == pytest.approx(area[0], rel=1e-9, abs=0)
+    assert fitted_width[0] == pytest.approx(width[0], rel=1e-9, abs=0)
+
+
+def test_length_parts_give_back_both_lengths():
+    short, long = [[4.55e-9, 0.94e-9]], [[15.3e-9, 0.937e-9]]
+    area, width = fit.length_parts(short, long, 0.3, 1.0)
+    for length, expected in ((0.3, short), (1.0, long)):
+        rebuilt = [length * 1e-6 * a + w for a, w in zip(area[0], width[0])]
+        assert rebuilt == pytest.approx(expected[0], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("name,value,fails", [
@@ -257,10 +286,12 @@ def test_numbers_are_written_in_five_digits():
 def fake_result(corner, folder):
     mos = {key: 1.0 for key in fixture.MOS_KEYS}
     mos["fingers"] = 2
-    mos.update(densities=[1.0, 2.0], kp_table=[1e-4, 2e-4], vgs_table=[0.4, 0.5], cv_vgs=[0.0, 1.2], cv_vds=[0.0],
-               c_drain=[[1e-9], [2e-9]], c_gate=[[1e-9], [2e-9]])
-    varactor = {"l_um": 0.5, "w_um": 10.0, "fingers": 2, "vtune": [0.0, 1.2], "node": [0.0],
-                "sheet_channel": 1.0, "sheet_channel_rf": 2.0, "c_area": [[1e-3], [2e-3]]}
+    mos.update(densities=[1.0, 2.0], kp_table=[1e-4, 2e-4], vgs_table=[0.4, 0.5], cv_vgs=[0.0, 1.2], cv_vds=[0.0, 1.2])
+    mos.update({name: [[1e-9, 1.5e-9], [2e-9, 2.5e-9]] for name in fixture.GRIDS})
+    varactor = {"lengths_um": [0.3, 1.0], "w_um": 10.0, "fingers": 2, "vtune": [0.0, 1.2], "node": [0.0, 1.2],
+                "sheet_l_um": 0.5, "sheet_channel": 1.0, "sheet_poly": 20.0,
+                "c_area_extracted": [[1e-3, 1.5e-3], [2e-3, 2.5e-3]], "c_width_extracted": [[1e-9, 1e-9], [1e-9, 1e-9]],
+                "c_area_schematic": [[3e-3, 3.5e-3], [4e-3, 4.5e-3]], "c_width_schematic": [[2e-9, 2e-9], [2e-9, 2e-9]]}
     return {**corner, "nmos": mos, "pmos": dict(mos), "nmos_mirror": dict(mos), "varactor": varactor}
 
 
@@ -270,7 +301,10 @@ def test_fixture_text_loads_back(tmp_path, monkeypatch):
     assert fit.main(["--limits", str(LIMITS), "--out", str(out), "--runs", str(tmp_path / "runs"), "-j", "1"]) == 0
     loaded = fixture.load(out)
     assert list(loaded) == limits_corners()
-    assert loaded["ss_0"].varactor.c_area.shape == (2, 1)
+    assert loaded["ss_0"].varactor.c_area_schematic[1, 0] == 4e-3
+    assert loaded["ss_0"].varactor.c_width_schematic[1, 0] == 2e-9
+    assert loaded["ss_0"].varactor.lengths_um == (0.3, 1.0)
+    assert loaded["ss_0"].varactor.sheet_poly == 20.0
     assert loaded["ss_0"].nmos.lambda_ == 1.0
     assert str(tmp_path) not in out.read_text()
 
@@ -291,7 +325,7 @@ def test_failed_corner_writes_nothing(tmp_path, monkeypatch, capsys):
 def test_non_finite_value_writes_nothing(tmp_path, monkeypatch):
     def infinite(corner, folder):
         result = fake_result(corner, folder)
-        result["varactor"]["c_area"][1][0] = math.inf
+        result["varactor"]["c_area_schematic"][1][0] = math.inf
         return result
 
     monkeypatch.setattr(fit, "fit_corner", infinite)
@@ -313,7 +347,8 @@ def test_committed_fixture_has_seven_corners_in_limits_order(corners):
     assert len(corners) == 7
     assert all(isinstance(corner.nmos, fixture.Mos) for corner in corners.values())
     varactor = corners["tt_27"].varactor
-    assert varactor.c_area.shape == (len(varactor.vtune), len(varactor.node)) == (13, 25)
+    for name in fixture.VARACTOR_GRIDS:
+        assert getattr(varactor, name).shape == (len(varactor.vtune), len(varactor.node)) == (13, 25)
 
 
 def test_committed_fixture_is_written_as_the_generator_writes():
@@ -323,6 +358,15 @@ def test_committed_fixture_is_written_as_the_generator_writes():
     for token in re.findall(r"(?<![\w.])-?\d[\d.]*(?:e[-+]\d+)?", text.split("[[corner]]", 1)[1]):
         if "." in token or "e" in token:
             assert fit.number(float(token)) == token
+
+
+def first_cv_point(card, area, width):
+    """The first corner's varactor with c_area and c_width of one card set at vtune 0, node 0."""
+    def edit(text):
+        for key, value in ((f"c_area_{card}", area), (f"c_width_{card}", width)):
+            text = re.sub(rf"^({key} = \[\n  \[)[^,]+,", rf"\g<1>{value!r},", text, count=1, flags=re.M)
+        return text
+    return edit
 
 
 def broken_copy(tmp_path, edit):
@@ -335,18 +379,50 @@ def drop_first(pattern):
     return lambda text: re.sub(pattern, "", text, count=1, flags=re.M)
 
 
+def replace_first(key, value):
+    return lambda text: re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
+
+
 @pytest.mark.parametrize("edit,message", [
     (drop_first(r"^kp = .*\n"), r"corner tt_27\.nmos: missing key 'kp'"),
-    (lambda text: re.sub(r"^gamma = .*$", "gamma = nan", text, count=1, flags=re.M), r"corner tt_27\.nmos\.gamma: nan is not a finite number"),
-    (lambda text: text.replace("c_area = [\n  [", "c_area = [\n  [0.0], [", 1), r"corner tt_27\.varactor\.c_area: is not a 13 x 25"),
+    (replace_first("gamma", "nan"), r"corner tt_27\.nmos\.gamma: nan is not a finite number"),
+    (lambda text: text.replace("c_area_extracted = [\n  [", "c_area_extracted = [\n  [0.0], [", 1),
+     r"corner tt_27\.varactor\.c_area_extracted: is not a 13 x 25"),
+    (drop_first(r"^c_area_schematic = \[\n(  .*\n)*\]\n"), r"corner tt_27\.varactor: missing key 'c_area_schematic'"),
+    (drop_first(r"^c_width_extracted = \[\n(  .*\n)*\]\n"), r"corner tt_27\.varactor: missing key 'c_width_extracted'"),
+    (lambda text: text.replace("c_width_schematic = [\n  [", "c_width_schematic = [\n  [0.0, ", 1),
+     r"corner tt_27\.varactor\.c_width_schematic: is not a 13 x 25"),
+    (lambda text: re.sub(r"^lengths_um = .*$", "l_um = 0.5", text, count=1, flags=re.M),
+     r"corner tt_27\.varactor: missing key 'lengths_um'"),
+    (replace_first("lengths_um", "[0.3]"), r"corner tt_27\.varactor\.lengths_um: holds fewer than two points"),
+    (replace_first("lengths_um", "[0.3, 0.5, 1.0]"), r"corner tt_27\.varactor\.lengths_um: holds 3 lengths, not 2"),
+    (replace_first("lengths_um", "[1.0, 0.3]"), r"corner tt_27\.varactor\.lengths_um: does not rise"),
+    (replace_first("lengths_um", "[0.0, 1.0]"), r"corner tt_27\.varactor\.lengths_um\[0\]: 0\.0 is not positive"),
+    (replace_first("lengths_um", '["0.3", 1.0]'), r"corner tt_27\.varactor\.lengths_um\[0\]: '0\.3' is not a finite number"),
+    (replace_first("sheet_l_um", "0.0"), r"corner tt_27\.varactor\.sheet_l_um: 0\.0 is not positive"),
     (lambda text: re.sub(r"^vth = ", "vt0 = 0.3\nvth = ", text, count=1, flags=re.M), r"corner tt_27\.nmos: unexpected key 'vt0'"),
+    (lambda text: re.sub(r"^sheet_poly = ", "sheet_channel_rf = 1.0\nsheet_poly = ", text, count=1, flags=re.M),
+     r"corner tt_27\.varactor: unexpected key 'sheet_channel_rf'"),
     (lambda text: text.replace("[corner.varactor]", "[corner.varactors]", 1), r"corner\[0\]: missing key 'varactor'"),
     (lambda text: text.split("[[corner]]")[0], r"top level: missing key 'corner'"),
     (lambda text: text.replace("[fit]", "[fit\n", 1), "not a readable TOML file"),
     (lambda text: re.sub(r"^kp_table = \[[^,]*, ", "kp_table = [", text, count=1, flags=re.M),
      r"corner tt_27\.nmos: densities, kp_table, vgs_table differ in length"),
     (lambda text: text.replace("densities = [0.5, 1.0,", "densities = [1.0, 0.5,", 1), r"corner tt_27\.nmos\.densities: does not rise"),
-    (lambda text: text.replace("cv_vds = [0.0, ", "cv_vds = [", 1), r"corner tt_27\.nmos\.c_drain: is not a 13 x 6"),
+    (lambda text: text.replace("densities = [0.5, 1.0,", "densities = [0.5, 0.5,", 1), r"corner tt_27\.nmos\.densities: does not rise"),
+    (lambda text: text.replace("cv_vds = [0.0, ", "cv_vds = [", 1), r"corner tt_27\.nmos\.c_drain_extracted: is not a 13 x 6"),
+    (replace_first("cv_vds", "[0.0]"), r"corner tt_27\.nmos\.cv_vds: holds fewer than two points"),
+    (lambda text: text.replace("vtune = [0.0, 0.1,", "vtune = [0.1, 0.1,", 1), r"corner tt_27\.varactor\.vtune: does not rise"),
+    (lambda text: text.replace("vtune = [0.0, 0.1,", "vtune = [0.1, 0.0,", 1), r"corner tt_27\.varactor\.vtune: does not rise"),
+    (replace_first("sheet_channel", "0.0"), r"corner tt_27\.varactor\.sheet_channel: 0\.0 is not positive"),
+    (replace_first("sheet_poly", "-0.001"), r"corner tt_27\.varactor\.sheet_poly: -0\.001 is negative"),
+    (replace_first("sheet_poly", '"20"'), r"corner tt_27\.varactor\.sheet_poly: '20' is not a finite number"),
+    (replace_first("fingers", "0"), r"corner tt_27\.nmos\.fingers: 0 is not a whole number from 1"),
+    # 1 fF/um2 and -0.3003 fF/um give -0.3 aF/um at 0.3 um, and -1 fF/um2 and 0.999 fF/um give -1 aF/um at 1 um
+    (first_cv_point("extracted", 1e-3, -3.003e-10),
+     r"corner tt_27\.varactor: C / W of extracted is not positive at 0\.3 um, vtune 0 V, node 0 V"),
+    (first_cv_point("schematic", -1e-3, 0.999e-9),
+     r"corner tt_27\.varactor: C / W of schematic is not positive at 1 um, vtune 0 V, node 0 V"),
 ])
 def test_broken_fixture_fails(tmp_path, edit, message):
     path = broken_copy(tmp_path, edit)
@@ -360,9 +436,35 @@ def test_missing_fixture_fails(tmp_path):
         fixture.load(tmp_path / "sg13g2_lv_fit.toml")
 
 
-def test_c_area_is_read_only(corners):
+@pytest.mark.parametrize("edit", [
+    replace_first("sheet_channel", "1e-9"),
+    replace_first("sheet_poly", "0.0"),
+    replace_first("fingers", "1"),
+    replace_first("sheet_l_um", "1e-9"),
+    first_cv_point("extracted", 1e-3, -2.997e-10),
+    first_cv_point("schematic", -1e-3, 1.001e-9),
+])
+def test_fixture_just_inside_the_limits_loads(tmp_path, edit):
+    fixture.load(broken_copy(tmp_path, edit))
+
+
+def test_two_column_grid_loads(tmp_path):
+    def two_columns(text):
+        head, rest = text.split("[corner.nmos]", 1)
+        block, tail = rest.split("[corner.pmos]", 1)
+        block = block.replace("cv_vds = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2]", "cv_vds = [0.0, 1.2]")
+        block = re.sub(r"^  \[([^,]+), [^\]]*, ([^,\]]+)\],$", r"  [\1, \2],", block, flags=re.M)
+        return head + "[corner.nmos]" + block + "[corner.pmos]" + tail
+
+    loaded = fixture.load(broken_copy(tmp_path, two_columns))["tt_27"].nmos
+    assert loaded.cv_vds == (0.0, 1.2)
+    assert loaded.c_drain_schematic.shape == (13, 2)
+
+
+@pytest.mark.parametrize("name", fixture.VARACTOR_GRIDS)
+def test_varactor_grids_are_read_only(corners, name):
     with pytest.raises(ValueError):
-        corners["tt_27"].varactor.c_area[0, 0] = 0.0
+        getattr(corners["tt_27"].varactor, name)[0, 0] = 0.0
 
 
 # hand check
@@ -387,10 +489,6 @@ BANDS = {
     "gamma": (0.5, 3.0),
     "flicker_1mhz": (1.0, 100.0),
     "c_ox": (8e-3, 18e-3),
-    "c_gg": (0.3e-9, 6e-9),
-    "c_gd": (0.1e-9, 2e-9),
-    "c_dg": (0.1e-9, 3e-9),
-    "c_dd": (0.1e-9, 2e-9),
 }
 VTH = {"nmos": (0.2, 0.6), "pmos": (0.2, 0.6), "nmos_mirror": (0.1, 0.6)}
 
@@ -408,33 +506,100 @@ def test_mos_values_in_band(corners, entry):
         assert all(BANDS["kp"][0] < value < BANDS["kp"][1] for value in mos.kp_table), corner.name
         assert all(low < high for low, high in zip(mos.vgs_table, mos.vgs_table[1:])), corner.name
         assert mos.vgs_table[3] == pytest.approx(mos.vgs, abs=2e-3)
-        assert mos.c_drain.shape == mos.c_gate.shape == (13, 7)
         top = 6e-9 * mos.l_um / 0.13
-        assert np.all((mos.c_drain > 0.3e-9) & (mos.c_drain < top)), corner.name
-        assert np.all((mos.c_gate > 0.3e-9) & (mos.c_gate < top)), corner.name
+        for name in fixture.GRIDS:
+            grid = getattr(mos, name)
+            assert grid.shape == (13, 7)
+            assert np.all((grid > 0.3e-9) & (grid < top)), f"{corner.name} {entry} {name}"
 
-        # at the reference bias the grid holds the four single capacitances it is made of
-        vgs = int(round(mos.vgs * 10))
-        assert mos.c_drain[vgs, 3] == pytest.approx(mos.c_dd + mos.c_dg, rel=0.15)
-        assert mos.c_gate[vgs, 3] == pytest.approx(mos.c_gg + mos.c_gd, rel=0.15)
+        # pre_layout=1 adds overlap capacitance, and on the RF card fringe capacitance to every finger
+        for side in ("drain", "gate"):
+            ratio = getattr(mos, f"c_{side}_schematic") / getattr(mos, f"c_{side}_extracted")
+            assert np.all((ratio > 1.0) & (ratio < 2.0)), f"{corner.name} {entry} {side}"
 
 
 def test_varactor_values_in_band(corners):
     for corner in corners.values():
         varactor = corner.varactor
+        assert varactor.lengths_um == fit.VARACTOR_LENGTHS_UM
         assert varactor.vtune == tuple(k / 10 for k in range(13))
         assert varactor.node == tuple(k / 20 for k in range(25))
-        assert np.all((varactor.c_area > 1e-3) & (varactor.c_area < 20e-3)), corner.name
-        # inversion under the gate at vtune 0, depletion at vtune 1.2, for node 0.65 V
-        assert varactor.c_area[0, 13] > 3 * varactor.c_area[-1, 13], corner.name
-        assert 1.0 < varactor.sheet_channel < 1e4, corner.name
-        # the rf card's distributed channel, about 1 / (mu Cox Vov) of an inverted PMOS
-        assert 1e4 < varactor.sheet_channel_rf < 1e5, corner.name
+        per_width = {(card, length): length * 1e-6 * getattr(varactor, f"c_area_{card}") + getattr(varactor, f"c_width_{card}")
+                     for card in CARDS for length in varactor.lengths_um}
+        for (card, length), grid in per_width.items():
+            where = f"{corner.name} {card} at {length:g} um"
+            assert np.all((grid > 0.5e-9) & (grid < 20e-9)), where
+            # inversion under the gate at vtune 0, depletion at vtune 1.2, for node 0.65 V
+            assert grid[0, 13] > 2.5 * grid[-1, 13], where
+        for length in varactor.lengths_um:
+            assert np.all(per_width["schematic", length] > per_width["extracted", length]), corner.name
+
+        # the area part in strong inversion is near the gate oxide's, and in depletion the width part holds
+        # the overlap, fringe and junction capacitance
+        for card in CARDS:
+            area, width = getattr(varactor, f"c_area_{card}"), getattr(varactor, f"c_width_{card}")
+            assert 12e-3 < area[0, -1] < 18e-3, corner.name
+            assert abs(area[-1, 0]) < 1e-3 * area[0, -1], corner.name
+            assert 0.8e-9 < width[-1, 0] < 2e-9, corner.name
+
+        # the RF card's channel and gate at node 0.7 V, about 1 / (mu Cox Vov) of a PMOS near threshold
+        assert varactor.sheet_l_um == fit.SHEET_L_UM
+        assert 1e4 < varactor.sheet_channel < 1e5, corner.name
+        assert varactor.sheet_poly == fit.SHEET_POLY
+
+
+# decks
+
+def test_finger_form_is_the_netlists_form():
+    # the varactor line of cells/vco_core.spice at 164 um in 32 fingers of 0.5 um
+    assert fit.finger_form(164.0, 0.5, 32) == (
+        "w=5.125u l=0.5u ng=1 m=32 as=1.06984p ad=0.97375p ps=6.18313u pd=5.505u rfmode=1")
+
+
+def instance_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith("XM")]
+
+
+@pytest.mark.parametrize("device", fit.DEVICES[:2], ids=lambda device: device.name)
+def test_pair_grid_runs_both_pre_layout_values_finger_by_finger(device):
+    lines = instance_lines(fit.cv_deck(device, TT_27, "kit.lib"))
+    form = fit.finger_form(fit.WIDTH_UM, device.l_um, fit.FINGERS)
+    assert lines == [f"XM0 d0 g0 0 0 {device.cell} {form} pre_layout=0", f"XM1 d1 g1 0 0 {device.cell} {form} pre_layout=1"]
+
+
+def test_varactor_runs_both_lengths_and_pre_layout_values_finger_by_finger():
+    deck = fit.varactor_deck(TT_27, "kit.lib")
+    short, long = (fit.finger_form(fit.WIDTH_UM, length, fit.FINGERS) for length in (0.3, 1.0))
+    assert fit.VARACTOR_LENGTHS_UM == (0.3, 1.0)
+    assert instance_lines(deck) == [
+        f"XM_extracted_0 node_extracted_0 vtune node_extracted_0 vdd sg13_lv_pmos {short} pre_layout=0",
+        f"XM_schematic_0 node_schematic_0 vtune node_schematic_0 vdd sg13_lv_pmos {short} pre_layout=1",
+        f"XM_extracted_1 node_extracted_1 vtune node_extracted_1 vdd sg13_lv_pmos {long} pre_layout=0",
+        f"XM_schematic_1 node_schematic_1 vtune node_schematic_1 vdd sg13_lv_pmos {long} pre_layout=1"]
+    # every finger is 5 um wide at both lengths
+    assert "w=5u" in short and "w=5u" in long and "m=16" in short and "m=16" in long
+    for name in ("varactor_grid_extracted_l0.3.txt", "varactor_grid_schematic_l1.txt"):
+        assert f"wrdata {name} " in deck
+
+
+def test_series_resistance_runs_the_extracted_form_at_the_middle_length():
+    deck = fit.loss_deck(TT_27, "kit.lib")
+    form = fit.finger_form(fit.WIDTH_UM, 0.5, fit.FINGERS)
+    assert instance_lines(deck) == [f"XM node vtune node vdd sg13_lv_pmos {form} pre_layout=0"]
+    assert "Vtune vtune 0 dc 0 ac 0" in deck and "Vnode node 0 dc 0.7 ac 1" in deck
+    assert "ac lin 1 2.6e+09 2.6e+09" in deck and "let loss_r = real(1/(-i(vnode)))" in deck
+
+
+def test_mirror_grid_and_every_dc_fit_stay_on_the_default_card():
+    lines = instance_lines(fit.cv_deck(fit.DEVICES[2], TT_27, "kit.lib"))
+    assert lines == [f"XM{value} d{value} g{value} 0 0 sg13_lv_nmos w=80u l=0.5u ng=16 pre_layout={value}"
+                     for value in (0, 1)]
+    for device in fit.DEVICES:
+        (line,) = instance_lines(fit.mos_deck(device, TT_27, "kit.lib"))
+        assert "rfmode" not in line and f"ng={fit.FINGERS}" in line
 
 
 # real ngspice runs
-
-TT_27 = {"name": "tt_27", "process": "tt", "temp": 27.0, "vdd": 1.2}
 
 
 def kit_folder(tmp_path):
@@ -457,6 +622,21 @@ def test_reference_density_out_of_reach_fails(tmp_path):
     deck = fit.mos_deck(fit.DEVICES[0], TT_27, library).replace(f"when id={fit.spice(fit.reference_current())}", "when id=0.05")
     with pytest.raises(FitError, match="meas dc vref .* failed"):
         fit.run_deck(tmp_path, "nmos", deck, environment)
+
+
+# C / W is close to linear in L: the two parts at 0.5 um, between the fitted lengths, against a run at 0.5 um
+@pytest.mark.slow
+def test_middle_length_against_the_two_parts(tmp_path, monkeypatch):
+    library, environment = kit_folder(tmp_path)
+    monkeypatch.setattr(fit, "VARACTOR_LENGTHS_UM", (0.5,))
+    fit.run_deck(tmp_path, "varactor", fit.varactor_deck(TT_27, library), environment)
+    committed = fixture.load(FIXTURE)["tt_27"].varactor
+    for card in CARDS:
+        measured = np.array(fit.grid_rows(tmp_path / fit.grid_file(card, 0.5), fit.VTUNE, fit.NODE, 1 / (fit.WIDTH_UM * 1e-6),
+                                          "tt_27 varactor", "C / W at {:g}, {:g} V"))
+        parts = 0.5e-6 * getattr(committed, f"c_area_{card}") + getattr(committed, f"c_width_{card}")
+        error = parts / measured - 1
+        assert np.all(np.abs(error) < 0.02), f"{card}: {error.min():+.4f} to {error.max():+.4f}"
 
 
 # rebuild

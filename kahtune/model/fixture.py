@@ -7,6 +7,9 @@ import numpy as np
 
 DEFAULT = "models/sg13g2_lv_fit.toml"
 
+# the tank devices' capacitance grids by netlist, with the kit's pre_layout that the netlist writes
+CARDS = {"extracted": 0, "schematic": 1}
+
 
 class FixtureError(ValueError):
     pass
@@ -30,26 +33,29 @@ class Mos:
     gamma: float
     flicker_1mhz: float
     c_ox: float
-    c_gg: float
-    c_gd: float
-    c_dg: float
-    c_dd: float
     cv_vgs: tuple
     cv_vds: tuple
-    c_drain: np.ndarray
-    c_gate: np.ndarray
+    c_drain_extracted: np.ndarray
+    c_gate_extracted: np.ndarray
+    c_drain_schematic: np.ndarray
+    c_gate_schematic: np.ndarray
 
 
+# C / W = L c_area + c_width at each (vtune, node) point, in F/m2 and F/m, solved from the two lengths
 @dataclass(frozen=True)
 class Varactor:
-    l_um: float
+    lengths_um: tuple
     w_um: float
     fingers: int
     vtune: tuple
     node: tuple
+    sheet_l_um: float
     sheet_channel: float
-    sheet_channel_rf: float
-    c_area: np.ndarray
+    sheet_poly: float
+    c_area_extracted: np.ndarray
+    c_width_extracted: np.ndarray
+    c_area_schematic: np.ndarray
+    c_width_schematic: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -75,7 +81,9 @@ CORNER_KEYS = tuple(key(field) for field in fields(Corner))
 FIT_KEYS = ("generator", "limits")
 TABLES = ("densities", "kp_table", "vgs_table")
 GRID_AXES = ("cv_vgs", "cv_vds")
-GRIDS = ("c_drain", "c_gate")
+GRIDS = tuple(f"c_{side}_{name}" for name in CARDS for side in ("drain", "gate"))
+VARACTOR_GRIDS = tuple(f"c_{part}_{name}" for name in CARDS for part in ("area", "width"))
+LENGTHS = 2
 
 
 class _Reader:
@@ -101,6 +109,16 @@ class _Reader:
             self.fail(where, f"{value!r} is not a finite number")
         return float(value)
 
+    def positive(self, value, where):
+        if self.number(value, where) <= 0:
+            self.fail(where, f"{value!r} is not positive")
+        return float(value)
+
+    def nonnegative(self, value, where):
+        if self.number(value, where) < 0:
+            self.fail(where, f"{value!r} is negative")
+        return float(value)
+
     def count(self, value, where):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             self.fail(where, f"{value!r} is not a whole number from 1")
@@ -115,6 +133,17 @@ class _Reader:
         if not isinstance(value, list) or not value:
             self.fail(where, "is not a list of numbers")
         return tuple(self.number(item, f"{where}[{index}]") for index, item in enumerate(value))
+
+    def rising(self, values, where):
+        if any(high <= low for low, high in zip(values, values[1:])):
+            self.fail(where, "does not rise")
+        return values
+
+    def axis(self, value, where):
+        values = self.numbers(value, where)
+        if len(values) < 2:
+            self.fail(where, "holds fewer than two points")
+        return self.rising(values, where)
 
     def grid(self, rows, where, first, second, axes):
         shape = (len(first), len(second))
@@ -131,7 +160,9 @@ class _Reader:
             name = key(field)
             if name == "fingers":
                 values[field.name] = self.count(entry[name], f"{where}.{name}")
-            elif name in TABLES or name in GRID_AXES:
+            elif name in GRID_AXES:
+                values[field.name] = self.axis(entry[name], f"{where}.{name}")
+            elif name in TABLES:
                 values[field.name] = self.numbers(entry[name], f"{where}.{name}")
             elif name in GRIDS:
                 continue
@@ -142,26 +173,39 @@ class _Reader:
         lengths = {len(values[name]) for name in TABLES}
         if len(lengths) != 1:
             self.fail(where, f"{', '.join(TABLES)} differ in length")
-        if any(high <= low for low, high in zip(values["densities"], values["densities"][1:])):
-            self.fail(f"{where}.densities", "does not rise")
+        self.rising(values["densities"], f"{where}.densities")
         return Mos(**values)
 
     def varactor(self, value, where):
         entry = self.table(value, where, VARACTOR_KEYS)
-        vtune = self.numbers(entry["vtune"], f"{where}.vtune")
-        node = self.numbers(entry["node"], f"{where}.node")
+        lengths = self.axis(entry["lengths_um"], f"{where}.lengths_um")
+        if len(lengths) != LENGTHS:
+            self.fail(f"{where}.lengths_um", f"holds {len(lengths)} lengths, not {LENGTHS}")
+        self.positive(lengths[0], f"{where}.lengths_um[0]")
+        vtune = self.axis(entry["vtune"], f"{where}.vtune")
+        node = self.axis(entry["node"], f"{where}.node")
+        grids = {name: self.grid(entry[name], f"{where}.{name}", vtune, node, "vtune by node")
+                 for name in VARACTOR_GRIDS}
 
-        c_area = self.grid(entry["c_area"], f"{where}.c_area", vtune, node, "vtune by node")
+        # C / W is linear in L, so it is positive over the fitted span when it is at both ends
+        for card in CARDS:
+            for length in lengths:
+                per_width = length * 1e-6 * grids[f"c_area_{card}"] + grids[f"c_width_{card}"]
+                if np.any(per_width <= 0):
+                    row, column = np.argwhere(per_width <= 0)[0]
+                    self.fail(where, f"C / W of {card} is not positive at {length:g} um, vtune {vtune[row]:g} V, "
+                                     f"node {node[column]:g} V")
 
         return Varactor(
-            l_um=self.number(entry["l_um"], f"{where}.l_um"),
+            lengths_um=lengths,
             w_um=self.number(entry["w_um"], f"{where}.w_um"),
             fingers=self.count(entry["fingers"], f"{where}.fingers"),
             vtune=vtune,
             node=node,
-            sheet_channel=self.number(entry["sheet_channel"], f"{where}.sheet_channel"),
-            sheet_channel_rf=self.number(entry["sheet_channel_rf"], f"{where}.sheet_channel_rf"),
-            c_area=c_area,
+            sheet_l_um=self.positive(entry["sheet_l_um"], f"{where}.sheet_l_um"),
+            sheet_channel=self.positive(entry["sheet_channel"], f"{where}.sheet_channel"),
+            sheet_poly=self.nonnegative(entry["sheet_poly"], f"{where}.sheet_poly"),
+            **grids,
         )
 
     def corner(self, value, index):

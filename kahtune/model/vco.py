@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from kahtune.model import equations, inductor
+from kahtune.model.fixture import CARDS
 
 I_REFERENCE = 100e-6
 F_OFFSET = 1e6
@@ -11,9 +12,8 @@ VTUNE_LOW = 0.0
 VTUNE_MID = 0.6
 VTUNE_HIGH = 1.2
 
-# salicided gate poly, SG13G2 Process Specification section 2.7 (Rsil); the kit's MOS model has no gate
-# resistance, so this part of eq. 1 is seen by the model and not by ngspice
-SHEET_POLY = 7.0
+# the signed-off netlist is the extracted one, which sets the kit's pre_layout to 0
+PRE_LAYOUT = 0
 
 PHASES = 64
 ITERATIONS = 40
@@ -100,17 +100,30 @@ def bias(core, corner):
     return Bias(i_tail, i_tail + I_REFERENCE, float(common_mode), float(v_tail), float(overdrive), float(v_limit))
 
 
-def varactor_capacitance(fit, core, vtune, common_mode, swing):
+def card(entry, name, pre_layout):
+    """An entry's grid called name, as fitted at the kit's pre_layout (0 extracted, 1 schematic)."""
+    netlists = {value: netlist for netlist, value in CARDS.items()}
+    if isinstance(pre_layout, bool) or pre_layout not in netlists:
+        raise ModelError(f"pre_layout {pre_layout!r} is none of {', '.join(map(str, netlists))}")
+    return getattr(entry, f"{name}_{netlists[pre_layout]}")
+
+
+def varactor_capacitance(fit, core, vtune, common_mode, swing, pre_layout=PRE_LAYOUT):
     """Capacitance of one varactor at the fundamental, its C-V weighted by cos^2 over one cycle of the node."""
+    length = core.varactor.l
+    shortest, longest = fit.lengths_um[0], fit.lengths_um[-1]
+    if not shortest <= length <= longest:
+        raise ModelError(f"varactor length {length} um lies outside the fitted {shortest} to {longest} um")
     if not fit.vtune[0] <= vtune <= fit.vtune[-1]:
         raise ModelError(f"vtune {vtune} V lies outside the fitted C-V grid {fit.vtune[0]} to {fit.vtune[-1]} V")
+    c_grid = length * 1e-6 * card(fit, "c_area", pre_layout) + card(fit, "c_width", pre_layout)
+
     theta = (np.arange(PHASES) + 0.5) * 2 * np.pi / PHASES
     node = np.clip(common_mode + swing * np.sin(theta), fit.node[0], fit.node[-1])
-    rows = np.array([np.interp(node, fit.node, row) for row in fit.c_area])
-    c_area = np.array([np.interp(vtune, fit.vtune, rows[:, k]) for k in range(PHASES)])
+    rows = np.array([np.interp(node, fit.node, row) for row in c_grid])
+    per_width = np.array([np.interp(vtune, fit.vtune, rows[:, k]) for k in range(PHASES)])
     weight = np.cos(theta) ** 2
-    area = core.varactor.w * core.varactor.l * 1e-12
-    return float(area * np.sum(c_area * weight) / np.sum(weight))
+    return float(core.varactor.w * 1e-6 * np.sum(per_width * weight) / np.sum(weight))
 
 
 def _bilinear(grid, rows, columns, row, column):
@@ -126,7 +139,7 @@ def _bilinear(grid, rows, columns, row, column):
             + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
 
 
-def device_capacitance(core, corner, operating, swing):
+def device_capacitance(core, corner, operating, swing, pre_layout=PRE_LAYOUT):
     """Capacitance of the two pairs at one tank node at the fundamental, over one cycle of the swing.
 
     The node holds the drain of one device and the gate of the other in each pair, and its partner node
@@ -135,11 +148,13 @@ def device_capacitance(core, corner, operating, swing):
     node = operating.common_mode + swing * np.sin(theta)
     other = operating.common_mode - swing * np.sin(theta)
     n, p = corner.nmos, corner.pmos
+    n_drain, n_gate = card(n, "c_drain", pre_layout), card(n, "c_gate", pre_layout)
+    p_drain, p_gate = card(p, "c_drain", pre_layout), card(p, "c_gate", pre_layout)
     low, high = operating.v_tail, corner.vdd
-    nmos = (_bilinear(n.c_drain, n.cv_vgs, n.cv_vds, other - low, node - low)
-            + _bilinear(n.c_gate, n.cv_vgs, n.cv_vds, node - low, other - low))
-    pmos = (_bilinear(p.c_drain, p.cv_vgs, p.cv_vds, high - other, high - node)
-            + _bilinear(p.c_gate, p.cv_vgs, p.cv_vds, high - node, high - other))
+    nmos = (_bilinear(n_drain, n.cv_vgs, n.cv_vds, other - low, node - low)
+            + _bilinear(n_gate, n.cv_vgs, n.cv_vds, node - low, other - low))
+    pmos = (_bilinear(p_drain, p.cv_vgs, p.cv_vds, high - other, high - node)
+            + _bilinear(p_gate, p.cv_vgs, p.cv_vds, high - node, high - other))
     total = core.pair_n.w * 1e-6 * nmos + core.pair_p.w * 1e-6 * pmos
     weight = np.cos(theta) ** 2
     return float(np.sum(total * weight) / np.sum(weight))
@@ -157,7 +172,7 @@ def inductor_side(core, temp, freq):
     return l_diff, float(c_parallel), float(g_inductor)
 
 
-def tank(core, corner, operating, vtune, swing=True):
+def tank(core, corner, operating, vtune, swing=True, pre_layout=PRE_LAYOUT):
     """Resonance, conductance and amplitude of the loaded tank, solved with the swing that eq. 20 gives.
 
     With swing false the varactor is taken at the operating point, as the small-signal loop gain sees it."""
@@ -166,13 +181,13 @@ def tank(core, corner, operating, vtune, swing=True):
     frequency = F_DESIGN
     for _ in range(ITERATIONS):
         node_swing = amplitude / 2 if swing else 0.0
-        c_varactor = varactor_capacitance(corner.varactor, core, vtune, operating.common_mode, node_swing)
-        c_devices = device_capacitance(core, corner, operating, node_swing)
+        c_varactor = varactor_capacitance(corner.varactor, core, vtune, operating.common_mode, node_swing, pre_layout)
+        c_devices = device_capacitance(core, corner, operating, node_swing, pre_layout)
         l_diff, c_inductor, g_inductor = inductor_side(core, corner.temp, frequency)
         c_side = c_varactor + c_devices + c_inductor
         new_frequency = 1 / (2 * np.pi * np.sqrt(l_diff * c_side / 2))
         r_series = equations.varactor_series_resistance(
-            varactor.w * 1e-6, varactor.l * 1e-6, varactor.ng, corner.varactor.sheet_channel, SHEET_POLY)
+            varactor.w * 1e-6, varactor.l * 1e-6, varactor.ng, corner.varactor.sheet_channel, corner.varactor.sheet_poly)
         g_varactor = float(equations.varactor_conductance(c_varactor, r_series, new_frequency))
         g_tank = float(equations.tank_conductance(corner.nmos.lambda_, corner.pmos.lambda_, operating.i_tail,
                                                   g_varactor, g_inductor))
@@ -184,15 +199,16 @@ def tank(core, corner, operating, vtune, swing=True):
     raise ModelError(f"the tank at {corner.name}, Vtune {vtune} V did not settle in {ITERATIONS} iterations")
 
 
-def evaluate(core, corner, vtune):
-    """The equation model's figures of one design at one corner and tuning voltage."""
+def evaluate(core, corner, vtune, pre_layout=PRE_LAYOUT):
+    """The equation model's figures of one design at one corner and tuning voltage, with the tank devices'
+    capacitance at the kit's pre_layout (0 as extracted, 1 as in the schematic)."""
     if core.gate_on != "vtune":
         raise ModelError("the C-V fit holds the varactor with its gate on vtune only")
     if core.pair_p.l != core.pair_n.l:
         raise ModelError("eq. 11 takes one channel length for both pairs")
     operating = bias(core, corner)
-    large = tank(core, corner, operating, vtune)
-    small = tank(core, corner, operating, vtune, swing=False)
+    large = tank(core, corner, operating, vtune, pre_layout=pre_layout)
+    small = tank(core, corner, operating, vtune, swing=False, pre_layout=pre_layout)
 
     n, p = corner.nmos, corner.pmos
     half = operating.i_tail / 2
@@ -223,6 +239,6 @@ def evaluate(core, corner, vtune):
     )
 
 
-def sweep(core, corners, vtunes=(VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)):
+def sweep(core, corners, vtunes=(VTUNE_LOW, VTUNE_MID, VTUNE_HIGH), pre_layout=PRE_LAYOUT):
     """{(corner, vtune): Figures} over the given fixture corners."""
-    return {(corner.name, vtune): evaluate(core, corner, vtune) for corner in corners for vtune in vtunes}
+    return {(corner.name, vtune): evaluate(core, corner, vtune, pre_layout) for corner in corners for vtune in vtunes}

@@ -24,8 +24,8 @@ class Dimension:
         return int(round(snapped)) if self.whole else round(snapped, 6)
 
 
-# the pairs keep the fitted 0.13 um; the mirror and the varactor are fitted at 0.5 um, so the screen reads
-# other lengths with the 0.5 um figures and the schematic stage decides
+# the pairs keep the fitted 0.13 um; the mirror is fitted at 0.5 um, so the screen reads other mirror lengths
+# with the 0.5 um figures and the schematic stage decides
 DIMENSIONS = (
     Dimension("mirror.ratio", 2, 12, 1, whole=True),
     Dimension("mirror.unit_w_um", MIN_FINGER_UM, 30.0, GRID),
