@@ -26,7 +26,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - A reference run plus one injected run per node, each with 40 ns of settling and 32 impulses 12 cycles apart, is about 840 simulated ns, or about 170 s at the plan's rate instead of 60 s. The 10 ns signoff short form holds only two impulses.
      - high
      - Signoff runs a short form of 16 phases 8 cycles apart that injects at outp and tail and takes outn by symmetry. The full 32-phase form stays in ``make check-isf``. The short form's Gamma_rms must be within 10% of the full form's at tt_27, and the budget is set from one timed pn run at ss_0 on the extracted netlist.
-     - Bench ``pn`` of ``signoff/vco.toml`` (the short form), with ``minutes = 1`` against 24 s for one run at ss_0 on the extracted netlist with the bias network and pushing runs (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
+     - Bench ``pn`` of ``signoff/vco.toml`` (the short form), with ``minutes = 3`` against 73.9 s for one run at ss_0 on the extracted netlist with the tank on the RF card, the bias network and pushing runs (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
    * - O3
      - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
      - high
@@ -76,7 +76,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - With a reference run and one per node, 32 impulses 12 cycles apart and the linearity repeats, an ISF run is 650 to 800 simulated ns. The simulations alone then take 34 to 40 minutes on 2 cores and the whole CI run 47 to 57 minutes, with no margin for a slower extracted netlist.
      - high (joins O2)
      - The short form of O2 shares one settled state (about 280 ns a run). The pn bench's ``minutes`` is set to its budget so that an overrun fails signoff before it fails CI. One whole ``signoff run`` is timed on a 2-core machine and each check's time is recorded in ``doc/``. Both NMOS faults count a rebuild of layout and extraction.
-     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 1`` set from one timed pn run at ss_0 (16.3 s on one core at 7f4f95a, 24.5 s with the bias network's runs at f4af0f2). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (15 min 41 s at f4af0f2).
+     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 3`` set from one timed pn run at ss_0 (16.3 s on one core at 7f4f95a, 24.5 s with the bias network's runs at f4af0f2, 73.9 s with the tank on the RF card at bdc872a). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (15 min 41 s at f4af0f2).
    * - B3
      - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
      - medium
@@ -137,8 +137,8 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - A 3 dB agreement between the ISF figure and eq. 21 lets a factor of 2 in phase noise pass unnoticed against the binding phase_noise row.
      - high
      - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
-     - fixed
-     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). Against eq. 21 the sum of the tank's own sources is 1.32 dB low (CI run at f4af0f2), which ``make check-isf`` reports on every CI run beside its 3 dB gate. The gap is the model's amplitude (1.79 dB), carried by ``kahtune:miss:model_amplitude``. The transient-noise run was made on the point without the tail-gate low-pass.
+     - open
+     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). With the tank on the RF card, the sum of the tank's own sources is 1.85 dB above eq. 21 taken at the simulated carrier and peak (``make check-isf`` on the working tree over 9fc29cd, 14:32 UTC), which ``make check-isf`` reports on every CI run beside its 3 dB gate, so the 1.5 dB agreement with eq. 21 is not met at the re-centred point, and it is listed as ``kahtune:isf:eq21_target``. The transient-noise run was made on the first point, on the default MOS card and without the tail-gate low-pass, and has not been repeated on the RF card (it takes about 1.6 CPU-hours).
 
 Sizing plan, second turn
 ------------------------
@@ -160,7 +160,7 @@ The second review of the sizing plan found five faults. Z1 is built with the fol
      - high
      - The mirror unit's width and length, the finger counts of the pairs and varactors and the low-pass's R and C join the vector, the floorplan may fold the core into rows or the octagon's free corners, and a walk over spirals orders by the whole box.
      - vector built, fold not built
-     - ``kahtune/size/space.py`` holds all 16 sizes (``doc/sizing.rst``). ``tests/test_size_space.py`` holds the committed point as a vector of the space with its 106,120 um2 box, and the box of the review's small-coil vector (w 4 um, d 71.68 um, 6 um mirror unit, no low-pass) at 37,656 um2 against the built GDS within 1%. The folded floorplan is not built yet, so the search still sees the one-band box.
+     - ``kahtune/size/space.py`` holds all 16 sizes (``doc/sizing.rst``). ``tests/test_size_space.py`` holds the committed point as a vector of the space with its 98,012 um2 box, and the box of the review's small-coil vector (w 4 um, d 71.68 um, 6 um mirror unit, no low-pass) at 37,656 um2 against the built GDS within 1%. The folded floorplan is not built yet, so the search still sees the one-band box.
    * - Z2
      - The screen and the schematic stage read the band 3 to 4% low against the extracted netlist, and a screen margin that tightens every row drops the least-area point, which lies on a limit.
      - high
@@ -219,6 +219,58 @@ The review of the RC low-pass between the diode's gate and the tail's gate found
      - cap_cmim, or a MOS capacitor only where RF times its leakage stays at or below 0.7 mV (1% of the tail current) at every corner.
      - fixed
      - The committed filter uses cap_cmim. ``python -m kahtune.bias`` reads the drop across RF at the operating point of every corner and fails past 0.7 mV: the committed filter drops 0.451 mV at ff_85, the tail's own gate leakage, and shifts the tail current by -0.64% at ff_0 at most (``doc/bias.txt``). ``tests/test_bias.py`` holds an NMOS capacitor case just past 0.7 mV at ff_85 (0.717 mV, fails) and one just inside (0.678 mV, passes). The layout draws cap_cmim only, so a MOS capacitor is not offered by the design file.
+
+Tank on the RF card, third turn
+-------------------------------
+
+The review of the tank on the kit's RF MOS card found six faults. R2 and R3 are built with the tank on the RF card. R1, R4 and R5 concern varactors coupled through capacitors to a bias net of their own, which the present tank does not have (its varactors sit on outp and outn), and R6 is the phase-noise work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 7 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - R1
+     - A varactor bias at vdd overstresses the oxide (1.74 V against the kit's 1.6 V at ss_0) and forward-biases the junction every cycle, and the gate and junction currents shift the bias net by 146 to 300 mV through 5 to 20 Mohm, which no 50 ns bench sees.
+     - high
+     - The bias keeps every lv terminal pair within 1.6 V and the junction at most 0.3 V forward at the largest-amplitude corner, the osc bench prints both, and the DC shift is held under 20 mV or applied to the benches' start.
+     - not built yet
+     - The varactors are not coupled, so no bias net exists. ``vco:spec:phase_noise`` carries the work that may add one.
+   * - R2
+     - The finger-by-finger form of the RF card adds capacitance (the varactor's Cmin 0.29 to 0.34 pF against 0.21 pF with ng=32, and the pairs 38% and 58% with pre_layout=1), and the plan blamed the band's fall on the varactor's Q.
+     - high
+     - The finger form is signed off because its series resistance agrees with a hand figure of channel and gate. Its capacitance is held against a hand calculation at one point, the device fit is made at pre_layout 0 and 1, the band of the ng form is reported beside the signed-off one, and the point and the sizing's correction are set again on the new card.
+     - fixed
+     - ``tests/test_netlist.py`` and ``tests/test_pex.py`` hold every tank device of the schematic and the extraction to one finger on the RF card with the layout's finger count. ``tests/test_varactor_card_checks.py`` holds R and C against the hand figures and the m= form against separate instances (``doc/varactor.rst``). ``make bands`` gives the ng-form and pre_layout=1 bands (``doc/bands.txt``). The re-centred point meets every row but phase noise at all seven corners on the extracted netlist (``doc/report.rst``).
+   * - R3
+     - The phase-noise sum took the varactors as noiseless, which at the first point reads the tank's noise about 2.8 dB low.
+     - high
+     - Each varactor's current noise is benched at its source and drain net, summed with that net's Gamma and named in the breakdown, and held against 4kT Re(Y) within 50% at one point.
+     - fixed
+     - ``tests/test_isf_noise.py::test_varactor_noise_against_four_kt_re_y`` and ``test_sum_without_one_varactor_is_lower``. In inversion the first point's 0.5 um varactor reads 1.61 times 4kT Re(Y), past the 50%, which is listed as ``kahtune:miss:varactor_noise``; the committed 0.3 um varactor reads 1.43 times.
+   * - R4
+     - The power-up of coupled varactors' bias nets is not benched, and settles in 0.17 to 0.68 ms, past the tail filter.
+     - medium
+     - The power-up bench carries CC, RB and the varactors and reports the longer settling time.
+     - not built yet
+     - As R1. The power-up bench of ``python -m kahtune.bias`` carries the present bias network.
+   * - R5
+     - A bias resistor sized by the lumped noise formula is too optimistic above about 3 Mohm, and its drop grows with it.
+     - medium
+     - RB's noise comes from ``.noise`` of the segmented chain, and its drop is held with R1's.
+     - not built yet
+     - As R1.
+   * - R6
+     - Coupling the varactors does not cut the common-mode path at 1 MHz, because the coupled net's corner lies near 5 kHz.
+     - high
+     - The path is cut at its sources and gain (quieter bias, lower common-mode impedance, flat C-V at the band ends, less pair flicker, larger q_max), and the coupling is kept only for what it measurably gives.
+     - not built yet
+     - ``vco:spec:phase_noise``.
 
 Budgets that close
 ------------------

@@ -3,7 +3,7 @@ First design point of vco_core
 
 The core is a complementary cross-coupled LC oscillator with an NMOS tail mirror, two inversion-mode PMOS varactors and a five-turn inductor2 spiral. The values are held in ``design/vco_core.toml``, and ``python -m kahtune.netlist`` renders them into ``cells/vco_core.spice`` through the template ``kahtune/netlist/templates/vco_core.spice.j2``.
 
-The point was first sized by hand on the schematic and then moved until it met the specification on the project's own extracted netlist (``make pex``). Every figure below is an extracted figure unless it is marked as a schematic figure. The extracted figures were taken with ``models/inductor2.lib`` as it stood at 21:50 UTC on 2026-12-24, where the spiral's substrate branches are written next to the instance by the extraction and the model with ``shunt = 0`` holds the series branch only.
+The point was first sized outside the search on the schematic and then moved until it met the specification on the project's own extracted netlist (``make pex``). Every figure below is an extracted figure unless it is marked as a schematic figure. The extracted figures were taken with ``models/inductor2.lib`` as it stood at 21:50 UTC on 2026-12-24, where the spiral's substrate branches are written next to the instance by the extraction and the model with ``shunt = 0`` holds the series branch only.
 
 Devices
 -------
@@ -50,7 +50,7 @@ The generator refuses a ``d_um`` under the least inner dimension that the induct
 Sizing
 ------
 
-The inductor sets the area and most of the tank loss. At d = 152 um the outer dimension is 248.9 um and the drawn cell measures 308.9 x 319.2 um (98,601 um2 against the 150,000 um2 limit). The lumped model in ``kahtune/model/inductor.py`` gives 7.61 nH with Q = 9.75 at 2.6 GHz and 27 C. Five turns of 8 um were kept from the hand sizing, where four turns reached too little inductance in a similar box and a 6 um track lost Q.
+The inductor sets the area and most of the tank loss. At d = 152 um the outer dimension is 248.9 um and the drawn cell measures 308.9 x 319.2 um (98,601 um2 against the 150,000 um2 limit). The lumped model in ``kahtune/model/inductor.py`` gives 7.61 nH with Q = 9.75 at 2.6 GHz and 27 C. Five turns of 8 um were kept from the first sizing on the schematic, where four turns reached too little inductance in a similar box and a 6 um track lost Q.
 
 Headroom binds at 1.2 V. The pairs are wide enough that the stack carries the mirror current at ss_0, and the mirror runs in moderate inversion (W/L = 384 for 0.8 mA) so that it holds at a low tail drain voltage. The core draws 0.80 to 1.00 mA including the 100 uA into ibias.
 

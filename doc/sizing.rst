@@ -8,7 +8,7 @@ The design file
 
 ``design/vco_core.toml`` is read and written by ``kahtune/design.py`` alone, which the netlist generator, the layout, the extraction, the model and the search import. It checks every entry before anything is built: the type of each value, its sign, the kit's 5 nm grid for every length and every finger width (w over the finger count), 10 nm for the inductor's w and d (the inductor2 PCell halves them before it puts them on the grid), the kit's least finger width, even finger counts for the devices that the layout splits in two, the inductor's least w and s and its least inner dimension, and the low-pass's resistor and capacitor rules. An unknown table or entry is refused. A missing, garbled or off-grid file stops ``make netlists``, ``make layout``, ``make pex`` and ``make size`` with a message that names the file and the entry, and nothing is written.
 
-The ``[source]`` table names the run that wrote the file (``run``, and from the search also ``method``, ``seed``, ``evaluations`` and ``commit``). The committed file was sized by hand and holds ``run = "hand sizing"``. The writer checks the table, reads its own text back and compares it, and replaces the file in one rename, so that a failed write leaves the old file as it was.
+The ``[source]`` table names the run that wrote the file (``run``, and from the search also ``method``, ``seed``, ``evaluations`` and ``commit``). The committed file was sized outside the search and holds ``run = "sized outside the search, re-centred on the RF card"``. The writer checks the table, reads its own text back and compares it, and replaces the file in one rename, so that a failed write leaves the old file as it was.
 
 Design vector
 -------------
@@ -75,7 +75,7 @@ The vector holds every size that the layout draws (``kahtune/size/space.py``). E
      - 0.01, 1
      - d at or above the PCell's least inner dimension
 
-Both pairs keep one channel length because eq. 11 takes one. The mirror and varactor cards of the device fit were fitted at 0.5 um, so the screen reads other lengths of those two with the 0.5 um figures and leaves the decision to the schematic stage. The committed point is a vector of this space, and its box is 106,120 um2.
+Both pairs keep one channel length because eq. 11 takes one. The mirror and varactor cards of the device fit were fitted at 0.5 um, so the screen reads other lengths of those two with the 0.5 um figures and leaves the decision to the schematic stage. The committed point is a vector of this space, and its box is 98,012 um2.
 
 The floorplan still places every device in one band under the spiral (``doc/layout.rst``), so at the least-area end the band sets the width. A floorplan that folds the core into rows is not built yet, so the search sees the one-band box.
 
@@ -258,7 +258,7 @@ The default ``make size`` (optuna, seed 1, 60 schematic evaluations, ``SIZE_FLAG
      - 3
      - ff_85 at Vtune 0, 0.52 to 0.55 V
 
-No candidate reached the pn bench. The schematic evaluations spanned 118,673 to 170,881 um2, all larger than the committed point's 106,120 um2. The screen passes candidates whose band top misses at ff_0 because the model reads f_high 4.5 to 7.1% high (``kahtune:miss:model_f_high``), and candidates whose tail drain misses at ss_0 because it reads v_tail up to 16% high. The candidate nearest to passing (trial 281, 157,777 um2) missed tail_drain by 0.41% and was never run further. The search is therefore built and runs within an hour on two cores, but its default budget does not find a point that passes the schematic stage, let alone one smaller than the committed point, and the phase-noise row stays in ``signoff/pending``.
+No candidate reached the pn bench. The schematic evaluations spanned 118,673 to 170,881 um2, all larger than the then committed first point's 106,120 um2. The screen passes candidates whose band top misses at ff_0 because the model reads f_high 4.5 to 7.1% high (``kahtune:miss:model_f_high``), and candidates whose tail drain misses at ss_0 because it reads v_tail up to 16% high. The candidate nearest to passing (trial 281, 157,777 um2) missed tail_drain by 0.41% and was never run further. The search is therefore built and runs within an hour on two cores, but its default budget does not find a point that passes the schematic stage, let alone one smaller than the committed point, and the phase-noise row stays in ``signoff/pending``.
 
 Method comparison
 -----------------

@@ -9,7 +9,7 @@ from kahtune.design import load
 from kahtune.isf import BIAS, HARMONICS, Curve, IsfError, Term, cycle_mean, device_gamma, gamma, level, phase_noise, \
     q_max, shares, terms
 from kahtune.isf import bench, spice
-from kahtune.isf.check import EQ21_GATE_DB, SHORT_AGREEMENT, judge
+from kahtune.isf.check import EQ21_GATE_DB, SHORT_AGREEMENT, at_oscillation, judge
 from kahtune.isf.noise import Source
 from kahtune.model.inductor import inductance
 
@@ -360,3 +360,17 @@ def test_check_without_a_netlist_fails(tmp_path, capsys):
     from kahtune.isf.check import main
     assert main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "check")]) == 2
     assert "no netlist" in capsys.readouterr().err
+
+
+def test_eq21_at_the_oscillators_own_carrier_and_peak():
+    # twice the carrier at one inductance is a quarter of the capacitance, +12.04 dB; twice the peak -6.02 dB
+    assert at_oscillation(-110.0, 2e9, 1.0, 4e9, 1.0) == pytest.approx(-110.0 + 40 * math.log10(2), abs=1e-12)
+    assert at_oscillation(-110.0, 2e9, 1.0, 2e9, 2.0) == pytest.approx(-110.0 - 20 * math.log10(2), abs=1e-12)
+    assert at_oscillation(-110.0, 3.1135e9, 0.8151, 2.7116e9, 0.9209) == pytest.approx(-113.46, abs=0.01)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1.0, 2e9, 1.0), (2e9, -1.0, 2e9, 1.0), (2e9, 1.0, float("nan"), 1.0),
+                                    (2e9, 1.0, 2e9, "0.9")])
+def test_eq21_at_a_carrier_refuses_a_value_that_is_not_positive(values):
+    with pytest.raises(IsfError):
+        at_oscillation(-110.0, *values)

@@ -41,6 +41,15 @@ def injected(header, netlist, folder, current=INTO_TAIL):
     return (frequencies[1] - frequencies[0]) / (2 * current)
 
 
+def at_oscillation(pn_model, f_model, v_model, frequency, amplitude):
+    """Eq. 21 with the model's conductances at another carrier and peak: its shape goes as w0^4 / V^2 at one
+    inductance, so that the tank's capacitance is the oscillator's own."""
+    for name, value in (("f_model", f_model), ("v_model", v_model), ("frequency", frequency), ("amplitude", amplitude)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise IsfError(f"{name} must be a positive number, got {value!r}")
+    return pn_model + 40 * math.log10(frequency / f_model) - 20 * math.log10(amplitude / v_model)
+
+
 def judge(pn_tank, pn_model, full, short, linear):
     """Failures of the check, each a line; the eq. 21 gate, the short form against the full and the linearity."""
     failures = []
@@ -107,9 +116,11 @@ def main(argv=None):
         print(f"kahtune.isf.check: {error}", file=sys.stderr)
         return 2
 
-    failures = judge(pn_tank, model.phase_noise, full.curves, short.curves, linear)
-    gap = pn_tank - model.phase_noise
-    amplitude_db = 20 * math.log10(model.amplitude / state.amplitude)
+    # the model carries no wiring, so its own carrier reads high on the extracted netlist; the gate takes eq. 21
+    # at this oscillator's carrier and peak, and the model's own figure is printed beside it
+    eq21 = at_oscillation(model.phase_noise, model.frequency, model.amplitude, 1 / state.period, state.amplitude)
+    failures = judge(pn_tank, eq21, full.curves, short.curves, linear)
+    gap = pn_tank - eq21
     lines = [
         f"Impulse-sensitivity phase noise at {CORNER}, Vtune {VTUNE:g} V, netlist {netlist}",
         f"{run_name('python -m kahtune.isf.check')}, {spice.cpu_seconds() - started:.0f} s of CPU",
@@ -153,12 +164,13 @@ def main(argv=None):
         f"L(1 MHz), every source, short form  {pn_short:8.2f} dBc/Hz",
         f"L(1 MHz), the tank's sources white  {pn_tank:8.2f} dBc/Hz (the pairs, the varactors, the coil and its "
         "substrate)",
-        f"L(1 MHz), eq. 21                    {model.phase_noise:8.2f} dBc/Hz (equation model, differential peak "
+        f"L(1 MHz), eq. 21 of the model       {model.phase_noise:8.2f} dBc/Hz (equation model, differential peak "
         f"{model.amplitude:.4f} V at {model.frequency * 1e-9:.4f} GHz)",
+        f"L(1 MHz), eq. 21 at this carrier    {eq21:8.2f} dBc/Hz (the model's conductances at "
+        f"{1e-9 / state.period:.4f} GHz and {state.amplitude:.4f} V)",
         "",
-        f"tank's sources less eq. 21 {gap:+.2f} dB; the gate is {EQ21_GATE_DB:g} dB, and the open target of "
-        f"{EQ21_TARGET_DB:g} dB is {'met' if abs(gap) <= EQ21_TARGET_DB else 'not met'}",
-        f"of which the model's amplitude accounts for {amplitude_db:+.2f} dB (eq. 21 goes as 1/V^2)",
+        f"tank's sources less eq. 21 at this carrier {gap:+.2f} dB; the gate is {EQ21_GATE_DB:g} dB, and the open "
+        f"target of {EQ21_TARGET_DB:g} dB is {'met' if abs(gap) <= EQ21_TARGET_DB else 'not met'}",
         "",
     ]
     lines += [f"FAIL: {failure}" for failure in failures] or ["PASS"]

@@ -1,7 +1,7 @@
 # the design point with its nmos pair finger count written as a boolean
 
 [source]
-run = "hand sizing"
+run = "sized outside the search"
 
 [pair_n]
 w_um = 60.0

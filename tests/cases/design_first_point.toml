@@ -1,7 +1,7 @@
 # the first design point, fixed here so that the design file's checks do not move with the committed point
 
 [source]
-run = "hand sizing"
+run = "sized outside the search"
 
 [pair_n]
 w_um = 60.0

@@ -1,7 +1,7 @@
 # a design file whose [pair_n] header is not closed
 
 [source]
-run = "hand sizing"
+run = "sized outside the search"
 
 [pair_n
 w_um = 60.0

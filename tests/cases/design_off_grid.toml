@@ -1,7 +1,7 @@
 # the design point with its nmos pair width half a grid step off the 0.005 um grid
 
 [source]
-run = "hand sizing"
+run = "sized outside the search"
 
 [pair_n]
 w_um = 60.0025

@@ -1,7 +1,7 @@
 # the same point with a short low-pass: three rhigh in series and two cap_cmim in parallel
 
 [source]
-run = "hand sizing"
+run = "sized outside the search"
 
 [pair_n]
 w_um = 60.0

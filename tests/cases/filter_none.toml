@@ -2,7 +2,7 @@
 # is tests/cases/filter_none.spice and its box 308.90 x 319.20 um
 
 [source]
-run = "hand sizing"
+run = "sized outside the search"
 
 [pair_n]
 w_um = 60.0
