@@ -50,7 +50,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
    * - L2
      - The kit models dantenna and dpantenna in reverse bias only, so with the pad at 2.2 V the clamped node follows to 2.199 V and diode_density never binds. With lf selected, 0.55 to 0.76 mA then flows into lf through the off gate.
      - high
-     - The clamp is built from devices whose model holds in forward bias (the kit's ESD diodes with the project's own extraction, or MOS junctions), checked by hand at one point in the datasheet. The clamp bench prints the current into lf with the pad 1.0 V beyond either rail in both selections, and the datasheet reports it.
+     - The clamp is built from devices whose model holds in forward bias (the kit's ESD diodes with the project's own extraction, or MOS junctions), checked against a hand calculation at one point in the datasheet. The clamp bench prints the current into lf with the pad 1.0 V beyond either rail in both selections, and the datasheet reports it.
      - Pad front-end, carried by ``kahtune:cell:vtune_frontend`` and ``frontend:spec:diode_density``.
    * - L3
      - At a supply-limited design point the NMOS pair cut from 40 to 10 um still oscillates at 1.08 to 1.12 V against the 0.6 V limit at every corner, so the amplitude fault may not fail its row. Loop gain falls to 1.60 at ss_0 and 1.89 at ss_85, so only the start-up row catches the cut.

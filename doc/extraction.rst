@@ -119,7 +119,7 @@ The osc bench was run at tt_27 with Vtune = 0.6 V by ``signoff sim build/shunt/v
 
 The extracted netlist oscillates 103 MHz (3.6 %) higher than the schematic and draws 0.011 mA less core current. An extraction of the same layout with the earlier parallel form of the substrate loss (a resistor from each end to vss, run at 21:28 to 21:33 UTC) drew 1.236 mA at 2.897 GHz, because those resistors passed DC from the tank to vss.
 
-At the committed point (varactors 164 um, d = 152 um) the same comparison read 2.5786 GHz on the schematic and 2.6725 GHz on the extracted netlist, again 3.6 % higher, with 0.889 and 0.876 mA. Both runs were made on 2026-12-24 at about 22:58 UTC in the clone of ``doc/timing.rst``, by ``signoff sim signoff/vco.toml osc --corner tt_27 --at vtune=0.6 --samples 0`` with and without ``--schematic``.
+At the first point (varactors 164 um, d = 152 um) on the default card the same comparison read 2.5786 GHz on the schematic and 2.6725 GHz on the extracted netlist, again 3.6 % higher, with 0.889 and 0.876 mA. Both runs were made on 2026-12-24 at about 22:58 UTC in the clone of ``doc/timing.rst``, by ``signoff sim signoff/vco.toml osc --corner tt_27 --at vtune=0.6 --samples 0`` with and without ``--schematic``.
 
 The frequency shift is the sum of two larger effects of opposite sign. They were separated by running signoff's osc deck with edited copies of the extracted cell:
 

@@ -134,12 +134,12 @@ At this point the layout passes DRC (12 s), LVS (7 s) and the pex check (1 s), a
 Design history
 --------------
 
-The hand-sized point (varactors 170 um with 34 fingers, d = 129 um) met every row on the schematic with the band placed low for the extraction (2.811 GHz at Vtune = 0.6 V and tt_27). On the extracted netlist it read 2.897 GHz there, because the extracted devices carry ``pre_layout=0`` and the kit model then drops its overlap allowance, which outweighs the wiring and spiral capacitance. That extraction still carried the old inductor model, whose ``shunt = 0`` form leaked about 0.34 mA from the tank to vss. With the leak removed the same point read 2.914 GHz, a wider band and a higher peak Kvco.
+The schematic-sized point (varactors 170 um with 34 fingers, d = 129 um) met every row on the schematic with the band placed low for the extraction (2.811 GHz at Vtune = 0.6 V and tt_27). On the extracted netlist it read 2.897 GHz there, because the extracted devices carry ``pre_layout=0`` and the kit model then drops its overlap allowance, which outweighs the wiring and spiral capacitance. That extraction still carried the old inductor model, whose ``shunt = 0`` form leaked about 0.34 mA from the tank to vss. With the leak removed the same point read 2.914 GHz, a wider band and a higher peak Kvco.
 
 The attempts below were judged at tt_27, ss_0, ff_0 and ff_85. Rows marked *scaled* were simulated on a copy of the extracted netlist whose device sizes, diffusion areas and perimeters and spiral d were scaled by a script in the run folder (``build/centre/variant.py``), with a schematic changed the same way. The others come from ``make schematic layout pex``. Note that a scaled copy at d = 150 um reproduced the full rebuild a1 to four digits.
 
 ========  ==============================================  =======  ===========  ============  =========  ========
-Attempt   Change from the hand-sized point                f 0.6    f_low ss_0   f_high ff_0   Kvco max   amp min
+Attempt   Change from the schematic-sized point           f 0.6    f_low ss_0   f_high ff_0   Kvco max   amp min
 ========  ==============================================  =======  ===========  ============  =========  ========
 a0        none, old inductor model with the DC leak       2.8968   2.4380       3.0031        1065       0.840
 a0f       none, leak removed in private copies            2.9135   2.3892       3.0684        1273       0.719
@@ -164,7 +164,7 @@ The operating points were read by ngspice ``.op`` runs of copies of the tune dec
 Varactor orientation
 --------------------
 
-Both legal connections of the inversion-mode varactor were simulated on the schematic of the hand-sized point with the tune bench. With the gate on vtune the C-V transition falls at 0.1 to 0.8 V and the frequency rises with Vtune. With the gate on the tank and source and drain on vtune it falls at 0.8 V and above, the curve is still steepening at 1.2 V and the range is much narrower.
+Both legal connections of the inversion-mode varactor were simulated on the schematic of the schematic-sized point with the tune bench. With the gate on vtune the C-V transition falls at 0.1 to 0.8 V and the frequency rises with Vtune. With the gate on the tank and source and drain on vtune it falls at 0.8 V and above, the curve is still steepening at 1.2 V and the range is much narrower.
 
 ============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Vtune (V)     0.0         0.2         0.4         0.6         0.8         1.0         1.2

@@ -141,7 +141,7 @@ under the spiral, so the substrate there is the bulk wafer of RSBLK.
 Results at 2.6 GHz
 ------------------
 
-At the committed geometry (w = 8 um, s = 2.1 um, d = 152 um, nr_r = 5; outer dimension 248.88 um, box 308.90 um by 309.90 um with the keep-out) ``python -m kahtune.model.inductor --table design/vco_core.toml`` printed, on 2026-12-24 at 23:02 UTC, a series L of 7.613 nH, Cox of 42.24 fF and Rsub of 1956.1 ohm per end, and at 2.6 GHz with shunt = 1:
+At the first point's geometry (w = 8 um, s = 2.1 um, d = 152 um, nr_r = 5; outer dimension 248.88 um, box 308.90 um by 309.90 um with the keep-out) ``python -m kahtune.model.inductor --table design/vco_core.toml`` printed, on 2026-12-24 at 23:02 UTC, a series L of 7.613 nH, Cox of 42.24 fF and Rsub of 1956.1 ohm per end, and at 2.6 GHz with shunt = 1:
 
 =============  ======  ===========  ======
 Temperature    L (nH)  Re(Z) (ohm)  Q

@@ -135,7 +135,7 @@ When the design file holds a ``[filter]`` table, RF and CF are drawn in a row of
 Results
 -------
 
-Without the low-pass the committed point (varactors 164 um with 32 fingers, spiral d = 152 um, the rest as below) draws a box of 308.90 um by 319.20 um, 98,601 um2. With the low-pass of 26 rhigh instances of 0.5 x 71.17 um and one cap_cmim of 230 x 21.74 um it draws 308.90 um by 343.54 um, 106,120 um2, and passed DRC and LVS in the CI run of ``doc/timing.rst``. Two points were drawn on 2026-12-24. The design point is ``design/vco_core.toml`` as it stood at 21:15 UTC (NMOS pair 60 um / 12 fingers, PMOS pair 160 um / 32, mirror 24 um x 8, varactors 170 um / 34 at L = 0.5 um, spiral w = 8 um, s = 2.1 um, d = 129 um, nr_r = 5), built by ``python -m kahtune.layout.vco_core``. The reference is the hand-sized first point (NMOS pair 40 um / 8, PMOS pair 80 um / 16, mirror 2 um x 20, varactors 40 um / 8, spiral d = 200 um, nr_r = 3), which ``tests/test_layout.py`` keeps as ``REFERENCE``, built with ``--design`` on a file holding it. DRC was run by ``signoff run`` with ``--only drc`` on a copy of ``signoff/vco.toml`` and LVS with ``--only lvs``.
+The committed point (pairs 80 um in 16 fingers and 120 um in 24, varactors 240 um in 48 fingers of 0.3 um, spiral d = 127 um), with the low-pass of 26 rhigh instances of 0.5 x 71.17 um and one cap_cmim of 230 x 21.74 um, draws 307.69 um by 318.54 um, 98,012 um2, and passed DRC and LVS in the CI run of ``doc/timing.rst``. Without the low-pass its floorplan box is 83,523 um2. The first point (varactors 164 um with 32 fingers of 0.5 um, spiral d = 152 um) drew 308.90 um by 343.54 um, 106,120 um2, with the low-pass and 98,601 um2 without. Two points were drawn on 2026-12-24. The design point is ``design/vco_core.toml`` as it stood at 21:15 UTC (NMOS pair 60 um / 12 fingers, PMOS pair 160 um / 32, mirror 24 um x 8, varactors 170 um / 34 at L = 0.5 um, spiral w = 8 um, s = 2.1 um, d = 129 um, nr_r = 5), built by ``python -m kahtune.layout.vco_core``. The reference is the earliest point, sized outside the search (NMOS pair 40 um / 8, PMOS pair 80 um / 16, mirror 2 um x 20, varactors 40 um / 8, spiral d = 200 um, nr_r = 3), which ``tests/test_layout.py`` keeps as ``REFERENCE``, built with ``--design`` on a file holding it. DRC was run by ``signoff run`` with ``--only drc`` on a copy of ``signoff/vco.toml`` and LVS with ``--only lvs``.
 
 .. list-table::
    :header-rows: 1

@@ -68,27 +68,27 @@ Eq. 1 is refitted to the varactor's series resistance on the RF card, Re(1/Y) at
 Agreement with ngspice
 ----------------------
 
-``make agreement`` evaluates the committed design point with the model and runs the schematic at tt_27, ss_0, ss_85 and ff_85 through ``signoff sim --schematic``: the tune bench for the band ends, the osc bench at Vtune 0, 0.6 and 1.2 V, and ``benches/model/loop_gain.sp`` at Vtune 0 and 1.2 V. The loop-gain deck reads g_active from the pairs' gm at the operating point (it names the devices, so it runs on the schematic only) and g_tank as the net differential conductance at the bias-on resonance plus g_active. The figures below come from the run at commit 994a7ab on 2026-12-25 at 01:37 UTC, whose whole report is ``doc/model_agreement.txt``. The error is (model - ngspice) / ngspice.
+``make agreement`` evaluates the committed design point with the model and runs the schematic at tt_27, ss_0, ss_85 and ff_85 through ``signoff sim --schematic``: the tune bench for the band ends, the osc bench at Vtune 0, 0.6 and 1.2 V, and ``benches/model/loop_gain.sp`` at Vtune 0 and 1.2 V. The loop-gain deck reads g_active from the pairs' gm at the operating point (it names the devices, so it runs on the schematic only) and g_tank as the net differential conductance at the bias-on resonance plus g_active. The schematic carries the kit's pre_layout=1, so the model takes the grids fitted there. The figures below come from the run at commit 94a1c9d on 2026-12-25 at 14:37 UTC, on the re-centred point with the tank on the RF card, whose whole report is ``doc/model_agreement.txt``. The error is (model - ngspice) / ngspice.
 
 ==============  ===========  =================  ========  =======
 Figure          Worst error  Where              Bound     Verdict
 ==============  ===========  =================  ========  =======
-f_low           +2.2%        ss_0               3%        within
-f_high          +7.1%        ff_85              3%        beyond
-amplitude       -30.1%       ss_85, Vtune 0     20%       beyond
-core current    -6.9%        ss_85, Vtune 0     20%       within
-loop gain       +14.4%       ss_0, Vtune 0      30%       within
+f_low           +1.4%        ss_0               3%        within
+f_high          +2.5%        ff_85              3%        within
+amplitude       -39.1%       ss_0, Vtune 0      20%       beyond
+core current    -12.5%       ss_0, Vtune 0      20%       within
+loop gain       +18.5%       ss_0, Vtune 0      30%       within
 ==============  ===========  =================  ========  =======
 
-The bound is the error that the sizing's screen can take up by relaxing its rows. It was set before the model was run and is not moved. Its parts agree more closely: the small-signal resonance within 0.8%, g_active within 9.7%, g_tank within 9.4% and the tank's common mode within 1.4% at every corner. The tail's voltage at the operating point reads 11 to 16% high except at ss_0.
+The bound is the error that the sizing's screen can take up by relaxing its rows. It was set before the model was run and is not moved. Its parts agree more closely: the small-signal resonance within 0.8%, g_active within 9.3%, g_tank within 7.8% and the tank's common mode within 1.2% at every corner. The tail's voltage at the operating point reads 11 to 16.5% high except at ss_0, where it reads 1.1% low.
 
-The top of the band is read 4.5 to 7.1% high at every corner. At Vtune 1.2 V the varactor is depleted and the pairs hold three quarters of the tank's capacitance. In the oscillating schematic the tank behaves as if that capacitance grew by about 22% from the operating point to full swing, while the model's average of the small-signal grid over the swing grows by about 5%. Three runs, all plain ngspice at tt_27 on copies of the schematic on 2026-12-25, narrowed it down. With the varactors taken out the core oscillated at 3.085 GHz against a small-signal resonance of 3.406 GHz. With 100 pF from the tail to ground the frequency at Vtune 1.2 V moved from 2.775 to 2.752 GHz only, so the tail's motion at twice the frequency is not the cause. With the spiral and the varactors taken out and outp and outn driven by sinusoids of 0.55 V about 0.75 V at 2.8 GHz, the pairs drew 595 fF per side at the fundamental, against 586 fF from the model's average at the same swing and bias. The average therefore holds for a sinusoidal drive, and the difference lies in the oscillator's own waveform and the phase of the pairs' current, which eq. 4 does not carry. Until it is modelled, the screen must relax tuning_high by the error of each corner, and the model reads the band's top optimistically.
+On the first point, with the tank on the default card (run at commit 994a7ab on 2026-12-25 at 01:37 UTC), the top of the band read 4.5 to 7.1% high at every corner, past the 3%. At Vtune 1.2 V the varactor is depleted and the pairs hold three quarters of the tank's capacitance. In the oscillating schematic the tank behaves as if that capacitance grew by about 22% from the operating point to full swing, while the model's average of the small-signal grid over the swing grows by about 5%. Three runs, all plain ngspice at tt_27 on copies of the schematic on 2026-12-25, narrowed it down. With the varactors taken out the core oscillated at 3.085 GHz against a small-signal resonance of 3.406 GHz. With 100 pF from the tail to ground the frequency at Vtune 1.2 V moved from 2.775 to 2.752 GHz only, so the tail's motion at twice the frequency is not the cause. With the spiral and the varactors taken out and outp and outn driven by sinusoids of 0.55 V about 0.75 V at 2.8 GHz, the pairs drew 595 fF per side at the fundamental, against 586 fF from the model's average at the same swing and bias. The average therefore holds for a sinusoidal drive, and the difference lies in the oscillator's own waveform and the phase of the pairs' current, which eq. 4 does not carry. On the re-centred point on the RF card the top reads 0.7 to 2.5% high, within the 3%, and ``kahtune:miss:model_f_high`` has left ``signoff/pending``. The waveform effect was not modelled and its share at the new point was not isolated, so a point whose pairs hold more of the tank may again read high.
 
-The amplitude is read low at every point, by 3 to 30%, most at Vtune 0 where the tank is current-limited. Eq. 20 takes the tail current as a square wave in the tank, whose fundamental is 4/pi of it. The schematic reaches more than that at the same current, and the cause was not isolated here. The model is pessimistic, so the screen rejects points that meet the row unless it relaxes the row by the error of each corner.
+The amplitude is read low at every point, by 13.9 to 39.1% on the re-centred point (3 to 30.1% on the first point), most at Vtune 0 where the tank is current-limited and the varactors are inverted. Eq. 20 takes the tail current as a square wave in the tank, whose fundamental is 4/pi of it. The schematic reaches more than that at the same current, and the cause was not isolated here. The model is pessimistic, so the screen rejects points that meet the row unless it relaxes the row by the error of each corner.
 
-The two misses stay in ``signoff/pending`` as ``kahtune:miss:model_f_high`` and ``kahtune:miss:model_amplitude``, and ``tests/test_model_compare.py`` holds the committed report to them as expected failures.
+The miss stays in ``signoff/pending`` as ``kahtune:miss:model_amplitude``, and ``tests/test_model_compare.py`` holds the committed report to it as an expected failure. The screen widens the amplitude row by 40% for it (``doc/sizing.rst``).
 
-In the same run eq. 21 reads -109.15 to -113.60 dBc/Hz at the committed point, worst at ss_85 and Vtune 1.2 V, which lies above the -110 dBc/Hz row. It uses the model's amplitude, which is 15% low there, and it has no ngspice counterpart until the impulse-sensitivity bench exists.
+In the same run eq. 21 reads -109.17 to -111.33 dBc/Hz at the committed point, worst at ss_85 and Vtune 0, with the model's amplitude, which is 36.1% low there. ``make check-isf`` holds eq. 21 against the impulse-sensitivity sum of the tank's own sources at tt_27 (``doc/phase_noise.rst``).
 
 The varactor's card
 -------------------

@@ -1,7 +1,7 @@
 Report of vco_core
 ==================
 
-The committed point (``design/vco_core.toml``: NMOS pair 60/0.13 um, PMOS pair 160/0.13 um, tail mirror 1:8 from 100 uA, varactors 164/0.5 um with the gate on vtune, a five-turn inductor2 of w 8 um, s 2.1 um, d 152 um, and a tail-gate low-pass of 6.0 Mohm and 7.52 pF) is drawn, extracted by the project and judged by ``signoff run signoff/vco.toml`` on every landing. Every figure below is from the extracted netlist, made by the timed CI run of ``doc/timing.rst`` (``bash .ci/run`` on a fresh clone at commit f4af0f2, 2026-12-25 from 06:44 to 07:00 UTC), and is the worst over the seven corners of the specification, unless a section names another run.
+The committed point (``design/vco_core.toml``: NMOS pair 80/0.13 um in 16 fingers, PMOS pair 120/0.13 um in 24 fingers, tail mirror 1:8 from 100 uA, varactors 240/0.3 um in 48 fingers with the gate on vtune, a five-turn inductor2 of w 8 um, s 2.1 um, d 127 um, and a tail-gate low-pass of 6.0 Mohm and 7.52 pF) is drawn, extracted by the project and judged by ``signoff run signoff/vco.toml`` on every landing. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (``doc/varactor.rst``). Every figure below is from the extracted netlist, made by the timed CI run of ``doc/timing.rst`` (``bash .ci/run`` on a fresh clone at commit CIRUN), and is the worst over the seven corners of the specification, unless a section names another run.
 
 Specification
 -------------
@@ -9,80 +9,116 @@ Specification
 ==============  ====================  ===============================  ==============  =======
 Row             Limit                 Worst                            Where           Margin
 ==============  ====================  ===============================  ==============  =======
-tuning_low      at most 2.45 GHz      2.2159 GHz                       ss_0            9.6%
-tuning_high     at least 2.75 GHz     2.7721 GHz                       ff_0            0.8%
-core_current    at most 2.5 mA        1.0054 mA                        ff_85, 0 V      60%
-amplitude       at least 0.6 V        0.746 V                          ff_85, 0 V      24%
-area            at most 150,000 um2   106,120 um2 (308.9 x 343.5 um)   layout          29%
-mc_frequency    2.45 to 2.75 GHz      2.6438 to 2.6577 GHz, 30 of 30   tt_27, 0.6 V    3.4%
-mc_amplitude    at least 0.6 V        1.0762 V, 30 of 30               tt_27, 0.6 V    79%
-startup         at least 2            3.171                            tt_85, 0 V      59%
-phase_noise     at most -110 dBc/Hz   -99.52 dBc/Hz, 19 of 21 missed   ff_85, 1.2 V    missed
-fom             at least 178          167.89 dBc/Hz (stretch)          ff_85, 1.2 V    missed
-kvco_spread     at most 2 (stretch)   4.939                            ff_0            missed
+tuning_low      at most 2.45 GHz      2.3313 GHz                       ss_0            4.8%
+tuning_high     at least 2.75 GHz     2.7843 GHz                       ff_0            1.2%
+core_current    at most 2.5 mA        1.0224 mA                        ff_85, 0 V      59%
+amplitude       at least 0.6 V        0.660 V                          ff_85, 0 V      10%
+area            at most 150,000 um2   98,012 um2 (307.7 x 318.5 um)    layout          35%
+mc_frequency    2.45 to 2.75 GHz      2.7058 to 2.7203 GHz, 30 of 30   tt_27, 0.6 V    1.1%
+mc_amplitude    at least 0.6 V        0.904 V, 30 of 30                tt_27, 0.6 V    51%
+startup         at least 2            2.384                            ss_85, 0 V      19%
+phase_noise     at most -110 dBc/Hz   -100.31 dBc/Hz, 18 of 21 missed  ff_0, 1.2 V     missed
+fom             at least 178          168.74 dBc/Hz (stretch)          ff_85, 1.2 V    missed
+kvco_spread     at most 2 (stretch)   4.968                            ff_0            missed
 ==============  ====================  ===============================  ==============  =======
 
-The margin of mc_frequency is the distance of the nearest sample to the upper limit. DRC, LVS and the project's extraction pass, and so do the faults tank_short (caught by lvs) and inductor_spacing (caught by drc). The fault isf_gamma_dropped is caught by ``make check-isf``, whose patched copy reads the tank's sources 4.09 dB above eq. 21. The faults nmos_quarter_amplitude and nmos_quarter_startup are not caught: with the NMOS pair at a quarter of its width the core still reaches 0.743 V at ff_85, Vtune 0, against 0.746 V for the design, because the amplitude is set by the supply and not by the pair, and its loop gain is still 2.52 or more at every corner (least at ss_85, Vtune 0), because the PMOS pair carries most of g_active. The design was not moved to catch them, and both faults stay in ``signoff/pending``.
+The margin of mc_frequency is the distance of the nearest sample to the upper limit. DRC, LVS and the project's extraction pass, and so do the faults tank_short (caught by lvs), inductor_spacing (caught by drc) and nmos_quarter_startup, whose quarter-width NMOS pair (80 to 20 um) reads a loop gain of 1.843 at ss_85 and Vtune 0. The fault isf_gamma_dropped is caught by ``make check-isf`` (``doc/phase_noise.rst``). The fault nmos_quarter_amplitude is not caught: with the quarter-width pair the core still swings 0.656 V at ff_85 and Vtune 0, against 0.660 V for the design, because the tail current and the tank's loss set the amplitude and the pair's conductance only has to exceed the loss. The design was not moved to catch it, and the fault stays in ``signoff/pending``.
 
-The low-pass lowered the whole band by about 0.7%, because the tail's gate no longer follows the tank's ripple through the gate-drain capacitance of the tail (the schematic's osc run at tt_27 and Vtune 0.6 V read 2.5786 GHz without the low-pass and 2.5611 GHz with it, ``signoff sim ... osc --schematic`` on 2026-12-25 near 06:35 UTC). The margin of tuning_high fell from 1.7% to 0.8% at ff_0, and kvco_spread at ff_0 rose from under 2 to 4.94, because the band's top now sits on the flat top of the tuning curve there.
+The tank on the RF card
+-----------------------
+
+The first point was signed off with every MOS device on the kit's default card, on which the varactor has no channel resistance. On the RF card written finger by finger its extracted netlist read 1.9145 to 2.5835 GHz at tt_27 and swung 0.545 V at ss_85 and Vtune 0 (``signoff sim`` of the osc bench at commit bb5ee1a, 2026-12-25 near 13:15 UTC), so it missed tuning_low, tuning_high and the amplitude row. The finger form carries more capacitance than the default card, and the 0.5 um varactor in moderate inversion at Vtune 0 has a Q of about 4 (kahtune architecture, section VCO core). The point was re-centred outside the search on the extracted netlist, with the osc bench at Vtune 0 and 1.2 V at all seven corners, one candidate at a time, in the order below. Those runs were made in scratch folders with the search's own build step (``kahtune.size.stages.build``) on 2026-12-25 between 13:20 and 13:45 UTC and are not kept.
+
+======  ========  ==========  ===================  =========  ============  =============  =========  ===============
+Pairs   Varactor  Mirror      Coil                 f_low      f_high        Amplitude      Tail       f at tt_27,
+(um)    (um)                  (w, d, nr_r)         (ss_0)     (ff_0)                       drain      0.6 V
+======  ========  ==========  ===================  =========  ============  =============  =========  ===============
+40/100  160/0.3   1:12        10, 160, 4           3.127      3.503         0.969
+40/100  200/0.3   1:10        8, 152, 5            2.4134     2.7901        0.866          59 mV
+60/200  240/0.3   1:8         8, 124, 5            2.2165     2.5922        0.615          111 mV
+60/200  300/0.2   1:8         8, 124, 5            2.3169     2.5314        0.672          111 mV
+80/120  220/0.3   1:8         8, 126, 5            2.4039     2.8271        0.676          104 mV     2.7651
+80/120  240/0.3   1:8         8, 124, 5            2.3605     2.8233        0.656          104 mV     2.7488
+80/120  220/0.3   1:8         8, 130, 5            2.3647     2.7759        0.681          104 mV     2.7164
+80/120  240/0.3   1:8         8, 127, 5            2.3313     2.7843        0.660          104 mV     2.7119
+======  ========  ==========  ===================  =========  ============  =============  =========  ===============
+
+Frequencies are in GHz and the amplitude is the least over the 21 points, in V. The tail drain is read at ss_0 on the schematic's loop-gain deck (``benches/model/loop_gain.sp``), where the search's schematic stage holds it at 100 mV or more. Three constraints set the point.
+
+* The tail drain must sit at 100 mV or more at ss_0 for the mirror to set the current. At a 1:8 mirror that takes about 200 um of pair width: 40/100 um read 72 mV, 60/160 um 103 mV and 80/120 um 104 mV. The NMOS width buys more headroom per micron than the PMOS width, so the pairs were taken at 80 and 120 um.
+* The varactor length trades Q against capacitance ratio. At 0.2 um the amplitude rose but f_high at ff_0 over f_low at ss_0 fell to 1.09, under the 1.12 that the band needs, so 0.3 um was kept.
+* With the varactors on the tank, the C-V step is steepest between Vtune 0.2 and 0.6 V, so the mid-band frequency at tt_27, where mc_frequency is judged, sits about 5% below the top of the band. The top at ff_0 is 2.4% below the top at tt_27. The window for the mid-band frequency at tt_27 is therefore about 2.68 to 2.74 GHz, and the coil's d of 127 um puts the point in its middle, with 1.2% of margin on tuning_high and 1.1% on mc_frequency.
+
+The same extracted netlist in the ng form of the RF card (the whole width written once with ng fingers) and with ``pre_layout=1`` reads (``make bands``, ``doc/bands.txt``):
+
+======  ==========================  ==========================  ==========================
+Corner  Signed off (finger form)    ng form                     ``pre_layout=1``
+======  ==========================  ==========================  ==========================
+tt_27   2.2387 to 2.8515 GHz        2.5460 to 3.2785 GHz        1.9417 to 2.4220 GHz
+ss_0    2.3313 to 2.8894 GHz        2.6324 to 3.3381 GHz        2.0133 to 2.4524 GHz
+ff_0    2.1781 to 2.7843 GHz        2.5064 to 3.1977 GHz        1.8977 to 2.3694 GHz
+======  ==========================  ==========================  ==========================
+
+The ng form carries the fringe capacitance once for the whole device and lacks the short-device length offset of the charge model, so it holds less capacitance and reads 13 to 15% higher. ``pre_layout=1`` adds the kit's allowance for the capacitance at the gate edges and reads 13 to 15% lower. Neither covers 2.45 to 2.75 GHz at every corner. The finger form is the one signed off because its series resistance agrees with a hand figure of channel and gate (``doc/varactor.rst``).
 
 Phase noise and start-up
 ------------------------
 
-The phase noise at 1 MHz (bench ``pn``, the short impulse-sensitivity form of ``doc/phase_noise.rst``) without and with the low-pass, in dBc/Hz at Vtune 0, 0.6 and 1.2 V. "Without" is ``signoff sim signoff/vco.toml pn --samples 0`` on the extracted netlist of a clone of f4af0f2 with the ``[filter]`` table taken out of the design file (2026-12-25 near 06:46 UTC), and "with" is the CI run.
+The phase noise at 1 MHz (bench ``pn``, the short impulse-sensitivity form of ``doc/phase_noise.rst``), the figure of merit and the loop gain, at Vtune 0, 0.6 and 1.2 V:
 
-======  =========================  =========================  ===================  ==================
-Corner  L without, 0 / 0.6 / 1.2   L with, 0 / 0.6 / 1.2      FOM with             Loop gain at 0/1.2
-======  =========================  =========================  ===================  ==================
-tt_27   -100.32 -106.11 -96.82     -104.91 -108.10 -100.25    170.9 176.4 169.2    3.84 6.27
-tt_0    -100.60 -105.62 -97.25     -105.70 -108.07 -100.83    171.9 176.5 169.8    4.21 6.81
-tt_85   -106.36 -109.55 -96.48     -109.73 -109.86 -99.74     175.3 177.8 168.5    3.17 5.29
-ss_0    -100.75 -104.42 -97.80     -106.62 -107.60 -101.69    173.4 176.6 171.1    4.25 6.86
-ss_85   -99.36 -106.11 -96.75      -103.94 -107.91 -100.18    170.2 176.4 169.3    3.21 5.34
-ff_0    -101.98 -108.08 -97.21     -106.35 -109.33 -100.47    171.9 177.2 169.1    4.25 6.82
-ff_85   -109.62 -111.71 -96.45     -111.45 -111.54 -99.52     176.6 178.9 167.9    3.19 5.30
-======  =========================  =========================  ===================  ==================
+======  =========================  ===================  ==================
+Corner  L (dBc/Hz), 0 / 0.6 / 1.2  FOM, 0 / 0.6 / 1.2   Loop gain at 0/1.2
+======  =========================  ===================  ==================
+tt_27   -108.60 -105.44 -101.05    175.0 173.6 169.8    2.90 5.04
+tt_0    -107.59 -104.94 -101.01    174.1 173.2 169.8    3.12 5.48
+tt_85   -113.44 -106.99 -101.34    179.6 174.9 170.0    2.48 4.25
+ss_0    -107.41 -103.99 -101.86    174.4 172.8 171.0    2.85 5.46
+ss_85   -107.93 -104.93 -102.14    174.6 173.4 171.1    2.38 4.25
+ff_0    -113.46 -106.41 -100.31    179.5 174.2 168.8    3.31 5.53
+ff_85   -111.93 -109.56 -100.47    177.7 177.0 168.7    2.57 4.29
+======  =========================  ===================  ==================
 
-The low-pass gains 1.8 to 5.9 dB at the band ends and up to 3.2 dB at mid-band (at ff_85 mid-band it reads 0.17 dB worse), so the worst point moves from -96.45 to -99.52 dBc/Hz. The row still misses at 19 of 21 points and stays in ``signoff/pending``. The area search of the next issues must buy the rest with the tank.
+The row is met at three points, all at Vtune 0, and missed at 18. It stays in ``signoff/pending``. Against the first point on the default card (CI run at f4af0f2, worst -99.52 dBc/Hz at ff_85 and Vtune 1.2 V) the worst point has moved by 0.8 dB, because the common-mode path, not the tank's loss, sets it.
 
 Breakdown
 ~~~~~~~~~
 
-The sum by device and kind at tt_27 and Vtune 0.6 V (``make check-isf``, full form) and at the worst point of the pn bench, ff_85 and Vtune 1.2 V (``make pn-breakdown``, short form), both from the CI run. The device names are those of the extracted netlist: XM7 is the tail, XM8 the mirror diode, XM2 and XM3 the PMOS pair, XM1 and XM5 the NMOS pair. Each pair device's row is one device, so a pair contributes twice its row. The series resistance of cap_cmim (-152.16 and -143.14 dBc/Hz) and the coil's substrate branches are left out of the table.
+The sum by device and kind at tt_27 and Vtune 0.6 V (``make check-isf``, full form) and at the worst point of the pn bench, ff_0 and Vtune 1.2 V (``make pn-breakdown``, short form), both from the CI run. The device names are those of the extracted netlist: XM1 is the tail, XM8 the mirror diode, XM5 and XM7 the PMOS pair, XM4 and XM6 the NMOS pair, XM2 and XM3 the varactors. Each pair device's row is one device, so a pair contributes twice its row.
 
 =======================  ========================  ==================  ==================
-Source                   Kind                      tt_27, 0.6 V        ff_85, 1.2 V
+Source                   Kind                      tt_27, 0.6 V        ff_0, 1.2 V
 =======================  ========================  ==================  ==================
-tail XM7                 bias path (own)           -115.60 (18.0%)     -106.54 (19.8%)
-26 rhigh of RF           bias path                 -118.47 (9.3%)      -107.68 (15.3%)
-PMOS pair, each          flicker                   -119.69, -120.14    -107.64 (15.4%)
-PMOS pair, each          white                     -118.03, -118.12    -111.73 (6.0%)
-NMOS pair, each          flicker                   -119.59, -119.85    -111.99, -112.03
-NMOS pair, each          white                     -119.46, -119.48    -114.03, -114.13
-tail XM7                 white at the harmonics    -119.96 (6.6%)      -116.31 (2.1%)
-coil and substrate       white                     -124.07 (2.6%)      -118.71 (1.2%)
-mirror diode XM8         bias path                 -164.18             -146.13
-sum                                                -108.16             -99.51
+tail XM1                 bias path (own)           -112.29 (21.2%)     -106.74 (22.8%)
+PMOS pair, each          flicker                   -114.45, -114.80    -107.98 (17.1%)
+26 rhigh of RF           bias path                 -114.50 (12.7%)     -108.20 (16.2%)
+PMOS pair, each          white                     -117.01, -117.16    -113.65 (4.6%)
+NMOS pair, each          white                     -117.94, -117.99    -115.12, -115.56
+NMOS pair, each          flicker                   -118.51, -118.75    -113.92, -113.98
+tail XM1                 white at the harmonics    -120.59 (3.1%)      -118.92 (1.4%)
+coil and substrate       white                     -122.04 (2.2%)      -120.94 (0.9%)
+varactors, each          white                     -139.84, -139.99    -137.36
+mirror diode XM8         bias path                 -160.30             -150.01
+sum                                                -105.55             -100.31
 =======================  ========================  ==================  ==================
 
-The low-pass has removed the diode's share, which was 48.8% of the sum at tt_27 without it (-109.16 dBc/Hz, ``make check-isf`` in the same clone without the ``[filter]`` table). What is left is spread. At mid-band the tail's own noise, the pairs' white noise and RF lead with shares of 7 to 18% each. At the band ends the common-mode path (the tail, RF and the pairs' flicker noise, all through the mean of Gamma) takes about three quarters of the sum, because the varactors, whose source and drain sit on the tank, turn the tank's common mode into frequency where their C-V curve is steep.
+At both points the common-mode path leads: the tail, RF and the PMOS pair's flicker reach the frequency through the mean of Gamma at the tail and at the tank nodes, because the varactors turn the tank's common mode into frequency. The varactors' own noise (``doc/phase_noise.rst``) is small at these two points, where they sit in depletion. At Vtune 0, where they are inverted, each reads -129.37 dBc/Hz, 0.8% of the sum at tt_27 (the pn bench's breakdown of the same run).
+
+In the same run ``make check-isf`` read the white noise of the tank's own sources (the pairs, the varactors, the coil and its substrate) at -111.02 dBc/Hz, against -112.87 dBc/Hz from eq. 21 with the model's conductances at the simulated carrier (2.7116 GHz) and differential peak (0.9209 V): +1.85 dB, inside the check's gate of 3 dB and past the 1.5 dB target of the design review, which stays open as ``kahtune:isf:eq21_target``. The model's own eq. 21 reads -109.41 dBc/Hz at its own carrier of 3.1135 GHz, which is high because the model carries no wiring.
 
 The bias network's low-frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` computes the bias network's whole density at 1 MHz (6.08e-22 A^2/Hz, tail held at its mean of 0.282 V) twice at tt_27 and Vtune 0.6 V. Through the mean of Gamma at the tail (0.3832) it reads -113.72 dBc/Hz, and through the measured pushing (-115.44 MHz/mA of tail current, from runs at ibias 95 and 105 uA) -113.92 dBc/Hz, so the two agree within 0.21 dB against the target of 1.5 dB. A dc current of 20 uA into and out of the tail gives 123.1 MHz/mA, the same path without impulses, which puts Gamma's mean from the impulses 4% low. Against the core current the pushing is -169.5 MHz/mA.
-
-Without the low-pass the two computations differ by 1.77 dB (-106.82 against -108.59 dBc/Hz, the same clone without the ``[filter]`` table). The pushing then reads -91.8 MHz/mA of tail current and -128.4 MHz/mA of core current, which is the figure of the second tail review (127 MHz/mA). A dc current into the tail still reads 105.4 MHz/mA, so the gap lies in the mirror: with the tail's gate on the ibias net the gate follows the tank's ripple through the tail's gate-drain capacitance and the wiring, and the oscillating tail then has a smaller dc gain from ibias than the bench with its gate at rest. With the low-pass the gate is at rest in both. The sum takes the gate network through the pushing, which carries this effect, so the figures without the low-pass are not pessimistic by the gap.
+``make check-isf`` computes the bias network's whole density at 1 MHz (6.47e-22 A^2/Hz, tail held at its mean of 0.360 V) twice at tt_27 and Vtune 0.6 V. Through the mean of Gamma at the tail (-0.534) it reads -110.38 dBc/Hz, and through the measured pushing (-175.7 MHz/mA of tail current, from runs at ibias 95 and 105 uA) -110.01 dBc/Hz, so the two agree within 0.37 dB against the target of 1.5 dB. A dc current of 20 uA into and out of the tail gives 176.4 MHz/mA, the same path without impulses.
 
 Start-up
 ~~~~~~~~
 
-The least loop gain is 3.171 at tt_85 and Vtune 0, against 3.174 without the low-pass. The start-up bench and the NMOS quarter-width fault are not changed by the low-pass, which carries no DC.
+The least loop gain is 2.384 at ss_85 and Vtune 0. The schematic's loop-gain deck reads the tail drain at 104 mV at ss_0 and Vtune 0.
 
 Tail-gate low-pass
 ------------------
 
-RF is a chain of 26 kit ``rhigh`` instances of 0.5 x 71.17 um from ibias to tail_gate, 6.0 Mohm typical, and CF one ``cap_cmim`` of 230 x 21.74 um, 7.52 pF typical, from tail_gate to vss. They sit in a row of their own under the device band, inside a vss tie ring, and add 24.3 um of height and 7,519 um2 to the box (98,601 um2 without them). The rules of ``python -m kahtune.bias`` at every corner, from the CI run (``doc/bias.txt``):
+RF is a chain of 26 kit ``rhigh`` instances of 0.5 x 71.17 um from ibias to tail_gate, 6.0 Mohm typical, and CF one ``cap_cmim`` of 230 x 21.74 um, 7.52 pF typical, from tail_gate to vss. They sit in a row of their own under the device band, inside a vss tie ring, and add 14,489 um2 to the box (83,523 um2 without them, from the floorplan). The rules of ``python -m kahtune.bias`` at every corner, from the CI run (``doc/bias.txt``):
 
 ======  ========  ========  ===============  ===========  ==========  ===========  ==========
 Corner  R (Mohm)  C (pF)    R C^2 (ohm F^2)  Noise ratio  Drop (mV)   Tail shift   Settling
@@ -105,14 +141,14 @@ The resistor's own capacitance sets how far R can usefully be raised. rhigh carr
 Known limits
 ------------
 
-The extracted devices carry ``pre_layout=0``, the form that signoff writes for its own Magic netlists, and the kit model then leaves out its allowance for the capacitance at the gate edges. Magic's extraction does not add that capacitance back. A run of the same extracted netlist with ``pre_layout=1`` read 2.586 GHz at tt_27 and Vtune 0.6 V against 2.914 GHz with ``pre_layout=0``, at an earlier point with d = 129 um (``doc/extraction.rst``). The true frequency is expected to lie between the two, so the top of the band, with 0.8% of margin at ff_0, is the figure to watch on silicon.
+The extracted devices carry ``pre_layout=0``, the form that signoff writes for its own Magic netlists, and the kit model then leaves out its allowance for the capacitance at the gate edges. Magic's extraction does not add that capacitance back. On the RF card the allowance moves the band by 13 to 15% (above), far more than the 1.2% margin of tuning_high. The true frequency is expected to lie between the two, so the band is the figure to watch on silicon, and the next release's band bank must cover 2.45 to 2.75 GHz under both.
 
-The point was centred on the extracted netlist, which oscillates 3.6% higher than the schematic at tt_27 (``doc/extraction.rst``), so a schematic-only evaluation of this point must not be read as a miss of the signed-off cell.
+The schematic carries ``pre_layout=1`` and oscillates that much lower than the extracted netlist, so a schematic-only evaluation of this point must not be read as a miss of the signed-off cell. ``models/correction.toml`` holds the shift at every corner and band end for the search.
+
+Magic reports more diffusion for a varactor, whose source and drain share a net, than the drawn strips hold (117.1 um2 and 1049 um of perimeter for 48 fingers of 5 um, against 94.2 um2 and 538 um by the kit's strip lengths). The extraction takes Magic's figures, which adds junction capacitance to the tank and lowers the signed-off band slightly. The cause was not isolated.
 
 The peak local Kvco is about 1 GHz/V over the corners. The Vtune pad front-end adds phase noise in proportion to Kvco squared, so this core will need the front-end's low-pass or a narrower tuning curve when that cell is designed.
 
-The start-up loop gain reads higher on the extracted netlist than on the schematic (3.84 against 3.63 at tt_27, Vtune 0), because the extracted tank's conductance is lower and its resonance higher. The cause was not isolated.
+The phase noise is computed with the noise densities of the DC operating point, so the pairs' swing through triode and cut-off over a cycle is not carried. The bias network is benched with the tail at its mean voltage in the oscillating core. The transient-noise run (``doc/trnoise.txt``) was made on the first point on the default card, without the low-pass, and has not been repeated.
 
-The phase noise is computed with the noise densities of the DC operating point, so the pairs' swing through triode and cut-off over a cycle is not carried. The bias network is benched with the tail at its mean voltage in the oscillating core. The transient-noise run (``doc/trnoise.txt``) was made on the point without the low-pass and has not been repeated with it.
-
-The sizing tool, the layout rules of the project, the views and the pad front-end are not built. ``signoff/pending`` lists each of them.
+The layout rules of the project, the views, the pad front-end and the random-sample check of the search are not built. ``signoff/pending`` lists each of them.

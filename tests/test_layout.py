@@ -16,7 +16,7 @@ DESIGN_POINT = ROOT / "design" / "vco_core.toml"
 NO_FILTER = ROOT / "tests" / "cases" / "filter_none.toml"
 POLYRES = (128, 0)
 
-# the hand-sized first point, kept here so these cases do not move with the sizing
+# the earliest point, sized outside the search, kept here so these cases do not move with the sizing
 REFERENCE = {
     "pair_n": {"w_um": 40.0, "l_um": 0.13, "fingers": 8},
     "pair_p": {"w_um": 80.0, "l_um": 0.13, "fingers": 16},

@@ -112,8 +112,8 @@ def test_committed_report_is_complete():
     assert set(compare.verdicts(text)) >= set(ABSORBED)
 
 
-@pytest.mark.xfail(strict=True, reason="kahtune:miss:model_f_high and kahtune:miss:model_amplitude: the model "
-                   "reads f_high up to 7.1% high and the amplitude up to 30.1% low against the schematic")
+@pytest.mark.xfail(strict=True, reason="kahtune:miss:model_amplitude: the model reads the amplitude up to 39.1% "
+                   "low against the schematic")
 def test_committed_report_within_what_the_sizing_absorbs():
     assert all(verdict == "within" for verdict in compare.verdicts(REPORT.read_text()).values())
 

@@ -12,15 +12,15 @@ from kahtune.size.screen import RELAX, ROWS, Screen, ScreenError
 ROOT = Path(__file__).resolve().parents[1]
 AGREEMENT = ROOT / "doc" / "model_agreement.txt"
 
-# relaxed limits: 2.45 x 1.03, 2.75 x 0.97, 0.6 x 0.68, 2.5 x 1.05, 2 x 0.95, 0.1 x 0.95, -110 + 1.5
+# relaxed limits: 2.45 x 1.03, 2.75 x 0.97, 0.6 x 0.60, 2.5 x 1.05, 2 x 0.95, 0.1 x 0.95, -110 + 1.7
 PAST = [
     ("tuning_low", "ff_85", 0.0, "frequency", 2.5234e9, 2.5236e9),
     ("tuning_high", "ff_0", 1.2, "frequency", 2.6676e9, 2.6674e9),
-    ("amplitude", "ss_85", 0.6, "amplitude", 0.4081, 0.4079),
+    ("amplitude", "ss_85", 0.6, "amplitude", 0.3601, 0.3599),
     ("core_current", "ff_85", 1.2, "i_core", 2.6249e-3, 2.6251e-3),
     ("startup", "ss_85", 0.0, "loop_gain", 1.9001, 1.8999),
     ("tail_drain", "ss_0", 0.0, "v_tail", 0.09501, 0.09499),
-    ("phase_noise", "tt_27", 0.6, "phase_noise", -108.501, -108.499),
+    ("phase_noise", "tt_27", 0.6, "phase_noise", -108.301, -108.299),
 ]
 
 
@@ -72,7 +72,7 @@ def test_shift_raises_the_high_band_end():
 @pytest.mark.parametrize("order", [1, -1])
 def test_note_names_the_largest_miss_in_either_order(judge, order):
     changes = [("tt_27", 0.6, "amplitude", 0.30), ("ss_0", 0.6, "amplitude", 0.20)][::order]
-    assert judge.judge(figures(changes)).note == "amplitude 0.2 at ss_0 vtune=0.6 (at least 0.408)"
+    assert judge.judge(figures(changes)).note == "amplitude 0.2 at ss_0 vtune=0.6 (at least 0.36)"
     changes = [("tt_27", 0.0, "frequency", 2.6e9), ("ss_0", 0.6, "amplitude", 0.20)][::order]
     assert judge.judge(figures(changes)).note.startswith("amplitude")
 

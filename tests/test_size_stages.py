@@ -96,7 +96,9 @@ def test_seed_shift_is_extracted_over_schematic():
 def test_committed_seed_holds_every_corner():
     seed = Correction.seed("models/correction.toml")
     assert {corner for corner, _ in seed.pairs} == {"tt_27", "tt_0", "tt_85", "ss_0", "ss_85", "ff_0", "ff_85"}
-    assert all(0 < seed.shift(*key) < 0.06 for key in seed.pairs)
+    # the schematic's pre_layout=1 reads the RF-card band 13 to 15% below pre_layout=0 (doc/bands.txt), and
+    # the extracted wiring takes part of it back, so the seed lies between
+    assert all(0.05 < seed.shift(*key) < 0.15 for key in seed.pairs)
 
 
 @pytest.mark.parametrize("seeded, passed", [(True, True), (False, False)])

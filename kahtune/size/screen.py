@@ -9,17 +9,18 @@ VTUNES = (vco.VTUNE_LOW, vco.VTUNE_MID, vco.VTUNE_HIGH)
 
 # how far each limit is widened, as a fraction of it (phase noise in dB), because the screen only
 # filters and the model's error must not drop a point that the schematic would pass; each is the worst
-# error in the rejecting direction of the model agreement at 994a7ab, rounded up, with 5% as the least
-# (3% for the band ends) where the model errs only the other way
+# error in the rejecting direction of the model agreement at 94a1c9d, rounded up, with 5% as the least
+# (3% for the band ends) where the model errs only the other way; phase noise is widened by the model's
+# own eq. 21 less the ISF sum of the tank's sources in make check-isf over 9fc29cd (+1.61 dB), rounded up
 RELAX = {
     "tuning_low": 0.03,
     "tuning_high": 0.03,
-    "amplitude": 0.32,
+    "amplitude": 0.40,
     "core_current": 0.05,
     "startup": 0.05,
     "tail_drain": 0.05,
 }
-RELAX_PHASE_NOISE_DB = 1.5
+RELAX_PHASE_NOISE_DB = 1.7
 
 
 class ScreenError(RuntimeError):

@@ -21,25 +21,25 @@ The project needs the `signoff` command of this machine. It judges what the proj
 
 ## The committed design point
 
-The committed point is the first design point with a tail-gate low-pass (6.0 Mohm of rhigh, 7.52 pF of cap_cmim) between the mirror diode and the tail. It meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit f4af0f2 on 2026-12-25 (`doc/timing.rst`), are:
+The committed point has an NMOS pair of 80 um, a PMOS pair of 120 um, a 1:8 mirror, varactors of 240/0.3 um on the tank nodes, a five-turn inductor2 (w 8 um, d 127 um) and a tail-gate low-pass (6.0 Mohm of rhigh, 7.52 pF of cap_cmim) between the mirror diode and the tail. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (`doc/varactor.rst`). It meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit CIRUN (`doc/timing.rst`), are:
 
 | Row | Limit | Worst |
 |---|---|---|
-| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.2159 GHz at ss_0, 2.7721 GHz at ff_0 |
-| core_current | at most 2.5 mA | 1.0054 mA at ff_85 |
-| amplitude | at least 0.6 V | 0.746 V at ff_85 |
-| area | at most 150,000 um2 | 106,120 um2 |
-| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.6438 to 2.6577 GHz, at least 1.0762 V |
-| startup | loop gain at least 2 | 3.171 at tt_85, Vtune 0 |
-| phase_noise | at most -110 dBc/Hz at 1 MHz | -99.52 dBc/Hz at ff_85, Vtune 1.2 V, missed at 19 of 21 points |
+| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.3313 GHz at ss_0, 2.7843 GHz at ff_0 |
+| core_current | at most 2.5 mA | 1.0224 mA at ff_85 |
+| amplitude | at least 0.6 V | 0.660 V at ff_85, Vtune 0 |
+| area | at most 150,000 um2 | 98,012 um2 |
+| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.7058 to 2.7203 GHz, at least 0.904 V |
+| startup | loop gain at least 2 | 2.384 at ss_85, Vtune 0 |
+| phase_noise | at most -110 dBc/Hz at 1 MHz | -100.31 dBc/Hz at ff_0, Vtune 1.2 V, missed at 18 of 21 points |
 
-The low-pass removed the mirror diode's share of the phase noise, which was half of the sum at mid-band, and gained 1.8 to 5.9 dB at the band ends. What is left is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency at the band ends. The area search has not closed it yet (below), and the row is listed in `signoff/pending`. `doc/report.rst` gives the margins, the breakdown of the phase noise and the known limits, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
+The first point was signed off on the kit's default MOS card, on which the varactor has no channel resistance. On the RF card it oscillated far below the band and swung under 0.6 V at Vtune 0, so the point was re-centred outside the search with shorter varactors and a smaller coil, and with pairs wide enough to keep the tail drain at 100 mV at ss_0. What is left of the phase noise is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency, and the row is listed in `signoff/pending`. `doc/report.rst` gives the margins, the re-centring, the breakdown of the phase noise and the known limits, `doc/varactor.rst` the hand checks of the RF card, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
 
 ## The area search
 
 `make size` searches the design vector (mirror ratio and unit, both pairs' widths and fingers, the varactor, the low-pass's R and C, and the spiral's w, s, d and turns) for the least floorplan box. Each candidate is screened on the equation model, simulated on its schematic at tt_27, ss_0, ss_85, ff_0 and ff_85 if it passes, and the least-area ones that pass there go through layout, extraction and all seven corners. `SIZE_FLAGS` passes options, for example `make size SIZE_FLAGS="--method pymoo --seed 2 -j 2"`. The methods are optuna (TPE, the default), pymoo (a genetic algorithm), archive (the heuristic of "Optimizing LC VCO Performances Through a Heuristic", section 4) and random, and `make compare` runs each on the screen stage with five seeds (`doc/compare.txt`). `doc/sizing.rst` describes the stages, the schematic-to-extracted correction, the driver and the report.
 
-The default run (60 schematic evaluations, at commit 5c7c282 on 2026-12-25) took 37 min 9 s on two cores. None of its candidates passed the schematic stage (39 missed tuning_high at ff_0, 18 the tail drain at ss_0, 3 the amplitude), so it left `design/vco_core.toml` as it was and exited with status 1. Its report is `doc/size_report.txt`. The committed point remains the hand-sized one.
+The default run (60 schematic evaluations, at commit 5c7c282 on 2026-12-25) took 37 min 9 s on two cores. None of its candidates passed the schematic stage (39 missed tuning_high at ff_0, 18 the tail drain at ss_0, 3 the amplitude), so it left `design/vco_core.toml` as it was and exited with status 1. Its report is `doc/size_report.txt`. That run was made with the tank on the kit's default MOS card, and the committed point is still one sized outside the search.
 
 ## Phase noise checks
 
@@ -47,7 +47,7 @@ The default run (60 schematic evaluations, at commit 5c7c282 on 2026-12-25) took
 
 ## Equation model
 
-The sizing's first stage is the equation model of "Optimizing LC VCO Performances Through a Heuristic", section 4.2, with device constants fitted to the kit at the seven corners by `make fit`. `make agreement` holds it against the schematic in ngspice at tt_27, ss_0, ss_85 and ff_85. At the committed point (run at commit 994a7ab, `doc/model_agreement.txt`) the band's bottom agrees within 2.2%, the core current within 6.9% and the loop gain within 14.4%, while the band's top reads up to 7.1% high and the amplitude up to 30.1% low. `doc/model.rst` describes both misses. It also records that the kit's rf card for the varactors, which the netlists do not use, leaves the first point at 0.22 to 0.27 V of amplitude at Vtune 0 (schematic run of 2026-12-25 at 01:35 UTC given there).
+The sizing's first stage is the equation model of "Optimizing LC VCO Performances Through a Heuristic", section 4.2, with device constants fitted to the kit at the seven corners by `make fit`. `make agreement` holds it against the schematic in ngspice at tt_27, ss_0, ss_85 and ff_85. At the committed point (run at commit 94a1c9d, `doc/model_agreement.txt`) the band's bottom agrees within 1.4%, the band's top within 2.5%, the core current within 12.5% and the loop gain within 18.5%, while the amplitude reads up to 39.1% low. `doc/model.rst` describes the miss, and the device fit on the kit's RF card that the model takes.
 
 ## Packages
 
@@ -69,7 +69,7 @@ The Python package needs numpy, scipy, jinja2, spicelib, gdstk, klayout, optuna,
 | `kahtune/bias/` | the bias network: its noise bench and pushing runs for the phase-noise sum, and the rules and power-up bench of the tail-gate low-pass (`make bias`) |
 | `kahtune/layout/` | the layout script (`make layout`, writes `build/gds/vco_core.gds`) |
 | `kahtune/size/` | the area search: the design vector, the screen, schematic and extracted stages, the correction (`make correction`, writes `models/correction.toml`), the methods and the driver (`make size`, `make compare`) |
-| `kahtune/pex/` | the project's own extraction (`make pex`, writes `build/pex/vco_core.spice`) |
+| `kahtune/pex/` | the project's own extraction (`make pex`, writes `build/pex/vco_core.spice`), and the band of the extracted netlist in the ng form of the RF card and with pre_layout=1 (`make bands`, `doc/bands.txt`) |
 | `signoff/` | the specification, the sign-off configuration and the open items |
 | `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review table and the reports |
