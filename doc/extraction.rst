@@ -29,7 +29,7 @@ The netlist has the schematic's ports (``outp outn vtune ibias vdd vss``) and th
    * - ``CL1b``, ``RL1b``
      - The same for the outn end, through ``nl1b``.
    * - ``Cw``
-     - Magic's wiring capacitance. Magic's substrate node (``sub``) is written as vss, because the guard rings tie the substrate to vss.
+     - Magic's wiring capacitance. Magic's substrate node (``sub``) is written as vss, because the guard rings tie the substrate to vss. The lines are sorted by their two nets. Magic writes the same capacitors in another order on every run, and the order of a netlist's elements moves ngspice's transient in its last digits: two runs of ``make check-isf`` on the same layout before the sort (on the working tree over 9fc29cd at 14:32 UTC and in the CI run at c9f793f at 15:14 UTC, 2026-12-25) read a supply current of 0.9269 and 0.9308 mA and a gap to eq. 21 of +1.85 and +1.86 dB.
 
 Magic gives a shared diffusion's area to one finger and writes ``as=0`` on the others. The kit's model recomputes all four areas of an instance whose ``as`` is zero, so fingers left as Magic writes them count the shared diffusion twice. A merged instance whose source area went to another device gets a token area of 1e-24 m2 for the same reason. Merging also keeps the device count near the schematic's. An earlier layout of this cell, extracted with its 173 single-finger instances as Magic writes them, took 75 s in the osc run below, against 5.6 s merged.
 

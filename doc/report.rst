@@ -49,7 +49,7 @@ Frequencies are in GHz and the amplitude is the least over the 21 points, in V. 
 * The varactor length trades Q against capacitance ratio. At 0.2 um the amplitude rose but f_high at ff_0 over f_low at ss_0 fell to 1.09, under the 1.12 that the band needs, so 0.3 um was kept.
 * With the varactors on the tank, the C-V step is steepest between Vtune 0.2 and 0.6 V, so the mid-band frequency at tt_27, where mc_frequency is judged, sits about 5% below the top of the band. The top at ff_0 is 2.4% below the top at tt_27. The window for the mid-band frequency at tt_27 is therefore about 2.68 to 2.74 GHz, and the coil's d of 127 um puts the point in its middle, with 1.2% of margin on tuning_high and 1.1% on mc_frequency.
 
-The same extracted netlist in the ng form of the RF card (the whole width written once with ng fingers) and with ``pre_layout=1`` reads (``make bands``, ``doc/bands.txt``):
+The same extracted netlist in the ng form of the RF card (the whole width written once with ng fingers) and with ``pre_layout=1`` reads (``make bands`` at commit c9f793f on 2026-12-25 at 15:12 UTC, ``doc/bands.txt``):
 
 ======  ==========================  ==========================  ==========================
 Corner  Signed off (finger form)    ng form                     ``pre_layout=1``

@@ -273,6 +273,16 @@ def test_resistor_bodies_move_to_their_ends(tmp_path):
                              ("outp", "rf1", 1.0), ("outp", "tail_gate", 1.0), ("outp", "tail", 1.0)])
 
 
+def test_wiring_does_not_follow_magics_order(tmp_path):
+    # Magic's capacitor lines come in another order on every run; the netlist must not
+    head, capacitors = LOW_PASS.split("C0 ")
+    lines = ("C0 " + capacitors).splitlines()
+    first = low_pass_netlist(tmp_path)
+    second = low_pass_netlist(tmp_path, head + "\n".join(reversed(lines)) + "\n")
+    assert first == second
+    assert [line[0] for line in first if line[0].startswith("Cw")] == [f"Cw{index}" for index in range(6)]
+
+
 def test_chain_in_either_orientation_runs_from_ibias():
     for first in (["ibias", "a_1#"], ["a_1#", "ibias"]):
         resistors = [{"nodes": [*first, "sub"], "model": "rhigh"}, {"nodes": ["tail_gate", "a_1#", "sub"], "model": "rhigh"}]

@@ -281,13 +281,15 @@ def write_netlist(path, magic, ends, inductor, branch, source, bodies=None):
         lines.append(f"CL1{end} {node} {inner_node(end)} {capacitance:.6g}")
         lines.append(f"RL1{end} {inner_node(end)} {GROUND} {resistance:.6g}")
 
+    # Magic writes its capacitors in an order that changes from run to run, and ngspice's transient follows
+    # the element order in its last digits, so the wiring is written sorted by its two nets
     lines += ["", "* wiring"]
     written = 0.0
-    for index, (first, second, value) in enumerate(wiring):
-        first, second = node_name(first, renamed), node_name(second, renamed)
-        if first != second:
-            lines.append(f"Cw{index} {first} {second} {value:.6g}")
-            written += value
+    named = sorted((*sorted((node_name(first, renamed), node_name(second, renamed))), value)
+                   for first, second, value in wiring)
+    for index, (first, second, value) in enumerate(one for one in named if one[0] != one[1]):
+        lines.append(f"Cw{index} {first} {second} {value:.6g}")
+        written += value
 
     lines += [f".ends {CELL}", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
