@@ -26,7 +26,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - A reference run plus one injected run per node, each with 40 ns of settling and 32 impulses 12 cycles apart, is about 840 simulated ns, or about 170 s at the plan's rate instead of 60 s. The 10 ns signoff short form holds only two impulses.
      - high
      - Signoff runs a short form of 16 phases 8 cycles apart that injects at outp and tail and takes outn by symmetry. The full 32-phase form stays in ``make check-isf``. The short form's Gamma_rms must be within 10% of the full form's at tt_27, and the budget is set from one timed pn run at ss_0 on the extracted netlist.
-     - Bench ``pn`` of ``signoff/vco.toml`` (the short form), with ``minutes = 3`` against 73.9 s for one run at ss_0 on the extracted netlist with the tank on the RF card, the bias network and pushing runs (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
+     - Bench ``pn`` of ``signoff/vco.toml`` (the short form), with ``minutes = 3`` against 72.5 s for one run at ss_0 (at 304c252) on the extracted netlist with the tank on the RF card, the bias network and pushing runs (``doc/timing.rst``). ``make check-isf`` fails when the short form's Gamma_rms at any net is more than 10% from the full form's at tt_27, and ``tests/test_isf.py::test_short_form_past_its_agreement_fails_either_way`` holds that gate.
    * - O3
      - Both NMOS quarter-width faults patched ``design/vco_core.toml``, but the rows are judged on the extracted netlist built from the GDS. The fault copy therefore simulated the unpatched circuit.
      - high
@@ -76,7 +76,7 @@ The ids are those of the review. O marks ordinary operation, L limits and mode c
      - With a reference run and one per node, 32 impulses 12 cycles apart and the linearity repeats, an ISF run is 650 to 800 simulated ns. The simulations alone then take 34 to 40 minutes on 2 cores and the whole CI run 47 to 57 minutes, with no margin for a slower extracted netlist.
      - high (joins O2)
      - The short form of O2 shares one settled state (about 280 ns a run). The pn bench's ``minutes`` is set to its budget so that an overrun fails signoff before it fails CI. One whole ``signoff run`` is timed on a 2-core machine and each check's time is recorded in ``doc/``. Both NMOS faults count a rebuild of layout and extraction.
-     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 3`` set from one timed pn run at ss_0 (16.3 s on one core at 7f4f95a, 24.5 s with the bias network's runs at f4af0f2, 73.9 s with the tank on the RF card at bdc872a). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (15 min 41 s at f4af0f2).
+     - Bench ``pn`` runs the short form from one settled state, with ``minutes = 3`` set from one timed pn run at ss_0 (16.3 s on one core at 7f4f95a, 24.5 s with the bias network's runs at f4af0f2, 73.9 s with the tank on the RF card at bdc872a and 72.5 s at 304c252). The whole run on two cores, with every check's time, is in ``doc/timing.rst`` (43 min 2 s at 304c252, with the tank on the RF card).
    * - B3
      - On an ideal LC oscillator at 2.6 GHz with a 1% charge the largest phase step is 0.01 rad (0.61 ps). A 10 ps time step misreads it by up to 16%, batch ``.meas`` output cannot resolve it past 100 ns, and near a zero of Gamma the linearity ratio of a correct oscillator was 0.75.
      - medium

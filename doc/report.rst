@@ -1,7 +1,7 @@
 Report of vco_core
 ==================
 
-The committed point (``design/vco_core.toml``: NMOS pair 80/0.13 um in 16 fingers, PMOS pair 120/0.13 um in 24 fingers, tail mirror 1:8 from 100 uA, varactors 240/0.3 um in 48 fingers with the gate on vtune, a five-turn inductor2 of w 8 um, s 2.1 um, d 127 um, and a tail-gate low-pass of 6.0 Mohm and 7.52 pF) is drawn, extracted by the project and judged by ``signoff run signoff/vco.toml`` on every landing. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (``doc/varactor.rst``). Every figure below is from the extracted netlist, made by the timed CI run of ``doc/timing.rst`` (``bash .ci/run`` on a fresh clone at commit CIRUN), and is the worst over the seven corners of the specification, unless a section names another run.
+The committed point (``design/vco_core.toml``: NMOS pair 80/0.13 um in 16 fingers, PMOS pair 120/0.13 um in 24 fingers, tail mirror 1:8 from 100 uA, varactors 240/0.3 um in 48 fingers with the gate on vtune, a five-turn inductor2 of w 8 um, s 2.1 um, d 127 um, and a tail-gate low-pass of 6.0 Mohm and 7.52 pF) is drawn, extracted by the project and judged by ``signoff run signoff/vco.toml`` on every landing. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (``doc/varactor.rst``). Every figure below is from the extracted netlist, made by the timed CI run of ``doc/timing.rst`` (``bash .ci/run`` on a fresh clone at commit 304c252 on 2026-12-25 from 15:52 to 16:35 UTC), and is the worst over the seven corners of the specification, unless a section names another run. That run took 43 min 2 s on two cores, 31 min 10 s of it in ``signoff run``.
 
 Specification
 -------------
@@ -17,9 +17,9 @@ area            at most 150,000 um2   98,012 um2 (307.7 x 318.5 um)    layout   
 mc_frequency    2.45 to 2.75 GHz      2.7058 to 2.7203 GHz, 30 of 30   tt_27, 0.6 V    1.1%
 mc_amplitude    at least 0.6 V        0.904 V, 30 of 30                tt_27, 0.6 V    51%
 startup         at least 2            2.384                            ss_85, 0 V      19%
-phase_noise     at most -110 dBc/Hz   -100.31 dBc/Hz, 18 of 21 missed  ff_0, 1.2 V     missed
+phase_noise     at most -110 dBc/Hz   -100.33 dBc/Hz, 18 of 21 missed  ff_0, 1.2 V     missed
 fom             at least 178          168.74 dBc/Hz (stretch)          ff_85, 1.2 V    missed
-kvco_spread     at most 2 (stretch)   4.968                            ff_0            missed
+kvco_spread     at most 2 (stretch)   4.967                            ff_0            missed
 ==============  ====================  ===============================  ==============  =======
 
 The margin of mc_frequency is the distance of the nearest sample to the upper limit. DRC, LVS and the project's extraction pass, and so do the faults tank_short (caught by lvs), inductor_spacing (caught by drc) and nmos_quarter_startup, whose quarter-width NMOS pair (80 to 20 um) reads a loop gain of 1.843 at ss_85 and Vtune 0. The fault isf_gamma_dropped is caught by ``make check-isf`` (``doc/phase_noise.rst``). The fault nmos_quarter_amplitude is not caught: with the quarter-width pair the core still swings 0.656 V at ff_85 and Vtune 0, against 0.660 V for the design, because the tail current and the tank's loss set the amplitude and the pair's conductance only has to exceed the loss. The design was not moved to catch it, and the fault stays in ``signoff/pending``.
@@ -69,13 +69,13 @@ The phase noise at 1 MHz (bench ``pn``, the short impulse-sensitivity form of ``
 ======  =========================  ===================  ==================
 Corner  L (dBc/Hz), 0 / 0.6 / 1.2  FOM, 0 / 0.6 / 1.2   Loop gain at 0/1.2
 ======  =========================  ===================  ==================
-tt_27   -108.60 -105.44 -101.05    175.0 173.6 169.8    2.90 5.04
-tt_0    -107.59 -104.94 -101.01    174.1 173.2 169.8    3.12 5.48
-tt_85   -113.44 -106.99 -101.34    179.6 174.9 170.0    2.48 4.25
-ss_0    -107.41 -103.99 -101.86    174.4 172.8 171.0    2.85 5.46
-ss_85   -107.93 -104.93 -102.14    174.6 173.4 171.1    2.38 4.25
-ff_0    -113.46 -106.41 -100.31    179.5 174.2 168.8    3.31 5.53
-ff_85   -111.93 -109.56 -100.47    177.7 177.0 168.7    2.57 4.29
+tt_27   -108.60 -105.45 -101.06    175.0 173.6 169.8    2.90 5.04
+tt_0    -107.58 -104.94 -101.00    174.1 173.2 169.8    3.12 5.48
+tt_85   -113.44 -107.00 -101.33    179.6 175.0 170.0    2.48 4.25
+ss_0    -107.41 -104.01 -101.87    174.4 172.8 171.0    2.85 5.46
+ss_85   -107.93 -104.92 -102.12    174.6 173.4 171.1    2.38 4.25
+ff_0    -113.46 -106.42 -100.33    179.5 174.2 168.8    3.31 5.53
+ff_85   -111.93 -109.56 -100.46    177.7 177.0 168.7    2.57 4.29
 ======  =========================  ===================  ==================
 
 The row is met at three points, all at Vtune 0, and missed at 18. It stays in ``signoff/pending``. Against the first point on the default card (CI run at f4af0f2, worst -99.52 dBc/Hz at ff_85 and Vtune 1.2 V) the worst point has moved by 0.8 dB, because the common-mode path, not the tank's loss, sets it.
@@ -88,27 +88,27 @@ The sum by device and kind at tt_27 and Vtune 0.6 V (``make check-isf``, full fo
 =======================  ========================  ==================  ==================
 Source                   Kind                      tt_27, 0.6 V        ff_0, 1.2 V
 =======================  ========================  ==================  ==================
-tail XM1                 bias path (own)           -112.29 (21.2%)     -106.74 (22.8%)
-PMOS pair, each          flicker                   -114.45, -114.80    -107.98 (17.1%)
-26 rhigh of RF           bias path                 -114.50 (12.7%)     -108.20 (16.2%)
-PMOS pair, each          white                     -117.01, -117.16    -113.65 (4.6%)
-NMOS pair, each          white                     -117.94, -117.99    -115.12, -115.56
-NMOS pair, each          flicker                   -118.51, -118.75    -113.92, -113.98
-tail XM1                 white at the harmonics    -120.59 (3.1%)      -118.92 (1.4%)
-coil and substrate       white                     -122.04 (2.2%)      -120.94 (0.9%)
-varactors, each          white                     -139.84, -139.99    -137.36
-mirror diode XM8         bias path                 -160.30             -150.01
-sum                                                -105.55             -100.31
+tail XM1                 bias path (own)           -112.28 (21.2%)     -106.76 (22.7%)
+PMOS pair, each          flicker                   -114.45, -114.78    -108.00 (17.1%)
+26 rhigh of RF           bias path                 -114.50 (12.7%)     -108.19 (16.3%)
+PMOS pair, each          white                     -117.01, -117.16    -113.67 (4.6%)
+NMOS pair, each          white                     -117.95, -117.99    -115.16, -115.57
+NMOS pair, each          flicker                   -118.51, -118.74    -113.94, -114.00
+tail XM1                 white at the harmonics    -120.59 (3.1%)      -118.98 (1.4%)
+coil and substrate       white                     -122.05 (2.2%)      -120.96 (0.9%)
+varactors, each          white                     -139.84, -140.00    -137.38
+mirror diode XM8         bias path                 -160.30             -150.00
+sum                                                -105.54             -100.33
 =======================  ========================  ==================  ==================
 
 At both points the common-mode path leads: the tail, RF and the PMOS pair's flicker reach the frequency through the mean of Gamma at the tail and at the tank nodes, because the varactors turn the tank's common mode into frequency. The varactors' own noise (``doc/phase_noise.rst``) is small at these two points, where they sit in depletion. At Vtune 0, where they are inverted, each reads -129.37 dBc/Hz, 0.8% of the sum at tt_27 (the pn bench's breakdown of the same run).
 
-In the same run ``make check-isf`` read the white noise of the tank's own sources (the pairs, the varactors, the coil and its substrate) at -111.02 dBc/Hz, against -112.87 dBc/Hz from eq. 21 with the model's conductances at the simulated carrier (2.7116 GHz) and differential peak (0.9209 V): +1.85 dB, inside the check's gate of 3 dB and past the 1.5 dB target of the design review, which stays open as ``kahtune:isf:eq21_target``. The model's own eq. 21 reads -109.41 dBc/Hz at its own carrier of 3.1135 GHz, which is high because the model carries no wiring.
+In the same run ``make check-isf`` read the white noise of the tank's own sources (the pairs, the varactors, the coil and its substrate) at -111.02 dBc/Hz, against -112.87 dBc/Hz from eq. 21 with the model's conductances at the simulated carrier (2.7116 GHz) and differential peak (0.9209 V): +1.86 dB, inside the check's gate of 3 dB and past the 1.5 dB target of the design review, which stays open as ``kahtune:isf:eq21_target``. The model's own eq. 21 reads -109.41 dBc/Hz at its own carrier of 3.1135 GHz, which is high because the model carries no wiring.
 
 The bias network's low-frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` computes the bias network's whole density at 1 MHz (6.47e-22 A^2/Hz, tail held at its mean of 0.360 V) twice at tt_27 and Vtune 0.6 V. Through the mean of Gamma at the tail (-0.534) it reads -110.38 dBc/Hz, and through the measured pushing (-175.7 MHz/mA of tail current, from runs at ibias 95 and 105 uA) -110.01 dBc/Hz, so the two agree within 0.37 dB against the target of 1.5 dB. A dc current of 20 uA into and out of the tail gives 176.4 MHz/mA, the same path without impulses.
+``make check-isf`` computes the bias network's whole density at 1 MHz (6.47e-22 A^2/Hz, tail held at its mean of 0.360 V) twice at tt_27 and Vtune 0.6 V. Through the mean of Gamma at the tail (-0.534) it reads -110.37 dBc/Hz, and through the measured pushing (-175.7 MHz/mA of tail current, from runs at ibias 95 and 105 uA) -110.00 dBc/Hz, so the two agree within 0.37 dB against the target of 1.5 dB. A dc current of 20 uA into and out of the tail gives 176.1 MHz/mA, the same path without impulses.
 
 Start-up
 ~~~~~~~~
@@ -126,7 +126,7 @@ Corner  R (Mohm)  C (pF)    R C^2 (ohm F^2)  Noise ratio  Drop (mV)   Tail shift
 tt_27   6.000     7.567     3.44e-16         0.533        0.227       -0.33%       301 us
 tt_0    6.382     7.567     3.65e-16         0.536        0.229       -0.36%       326 us
 tt_85   5.242     7.569     3.00e-16         0.525        0.223       -0.27%       252 us
-ss_0    7.975     8.317     5.52e-16         0.352        0.129       -0.20%       454 us
+ss_0    7.975     8.317     5.52e-16         0.353        0.129       -0.20%       454 us
 ss_85   6.551     8.319     4.53e-16         0.366        0.107       -0.13%       353 us
 ff_0    4.789     6.817     2.23e-16         0.799        0.417       -0.64%       217 us
 ff_85   3.933     6.819     1.83e-16         0.786        0.451       -0.53%       167 us

@@ -21,7 +21,7 @@ The project needs the `signoff` command of this machine. It judges what the proj
 
 ## The committed design point
 
-The committed point has an NMOS pair of 80 um, a PMOS pair of 120 um, a 1:8 mirror, varactors of 240/0.3 um on the tank nodes, a five-turn inductor2 (w 8 um, d 127 um) and a tail-gate low-pass (6.0 Mohm of rhigh, 7.52 pF of cap_cmim) between the mirror diode and the tail. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (`doc/varactor.rst`). It meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit CIRUN (`doc/timing.rst`), are:
+The committed point has an NMOS pair of 80 um, a PMOS pair of 120 um, a 1:8 mirror, varactors of 240/0.3 um on the tank nodes, a five-turn inductor2 (w 8 um, d 127 um) and a tail-gate low-pass (6.0 Mohm of rhigh, 7.52 pF of cap_cmim) between the mirror diode and the tail. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (`doc/varactor.rst`). It meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit 304c252 on 2026-12-25 (`doc/timing.rst`), are:
 
 | Row | Limit | Worst |
 |---|---|---|
@@ -31,7 +31,7 @@ The committed point has an NMOS pair of 80 um, a PMOS pair of 120 um, a 1:8 mirr
 | area | at most 150,000 um2 | 98,012 um2 |
 | mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.7058 to 2.7203 GHz, at least 0.904 V |
 | startup | loop gain at least 2 | 2.384 at ss_85, Vtune 0 |
-| phase_noise | at most -110 dBc/Hz at 1 MHz | -100.31 dBc/Hz at ff_0, Vtune 1.2 V, missed at 18 of 21 points |
+| phase_noise | at most -110 dBc/Hz at 1 MHz | -100.33 dBc/Hz at ff_0, Vtune 1.2 V, missed at 18 of 21 points |
 
 The first point was signed off on the kit's default MOS card, on which the varactor has no channel resistance. On the RF card it oscillated far below the band and swung under 0.6 V at Vtune 0, so the point was re-centred outside the search with shorter varactors and a smaller coil, and with pairs wide enough to keep the tail drain at 100 mV at ss_0. What is left of the phase noise is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency, and the row is listed in `signoff/pending`. `doc/report.rst` gives the margins, the re-centring, the breakdown of the phase noise and the known limits, `doc/varactor.rst` the hand checks of the RF card, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
 
