@@ -75,7 +75,7 @@ The vector holds every size that the layout draws (``kahtune/size/space.py``). E
      - 0.01, 1
      - d at or above the PCell's least inner dimension
 
-Both pairs keep one channel length because eq. 11 takes one. The mirror and varactor cards of the device fit were fitted at 0.5 um, so the screen reads other lengths of those two with the 0.5 um figures and leaves the decision to the schematic stage. The committed point is a vector of this space, and its box is 98,012 um2.
+Both pairs keep one channel length because eq. 11 takes one. The mirror card of the device fit was fitted at 0.5 um, so the screen reads other mirror lengths with the 0.5 um figures and leaves the decision to the schematic stage. The varactor's C-V is fitted at 0.3 and 1 um and the model refuses a varactor length outside them (``doc/model.rst``). The committed point is a vector of this space, and its box is 98,012 um2.
 
 The floorplan still places every device in one band under the spiral (``doc/layout.rst``), so at the least-area end the band sets the width. A floorplan that folds the core into rows is not built yet, so the search sees the one-band box.
 
@@ -101,7 +101,7 @@ Stages
 
 The tune bench's f_low and f_high are the osc bench's frequency at Vtune 0 and 1.2 V (1.9375 and 2.6671 GHz at ff_0 on the first point's schematic both ways, from ``signoff sim signoff/vco.toml osc --schematic`` on 2026-12-25 near 09:45 UTC against the schematic figures of ``models/correction.toml``, and held by a slow test at ss_85), and the osc bench costs a third as much, so the schematic stage reads the band ends there. A tuning curve that turned back inside the range would be seen only at the extracted stage, which runs the tune bench.
 
-The screen only filters, so each limit is widened by the worst error of the equation model in the direction that would drop a good point, from the model agreement at commit 94a1c9d on the re-centred point (``doc/model_agreement.txt``). Where the model errs only the other way the widening is 5% (3% at the band ends). A test holds each widening to the recorded errors.
+The screen only filters, so each limit is widened by the worst error of the equation model in the direction that would drop a good point, from the model agreement at commit 94a1c9d on the re-centred point (``doc/model_agreement.txt``). Where the model errs only the other way the widening is 5% (3% at the band ends). A test holds each widening to the recorded errors. The screen reads the model with the tank devices' capacitance at the schematic's pre_layout=1, the form that ``make agreement`` holds against the schematic, and shifts its band ends by the correction below, as the schematic stage does. From commit 9fc29cd to c05b36c it read them at pre_layout=0, without the layout's wiring, and with the shift on top it put the committed point's f_low at ss_0 at 2.81 GHz and dropped the signed-off point; ``tests/test_size_screen.py`` now holds the committed point to passing the screen with the committed seed.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The screen only filters, so each limit is widened by the worst error of the equa
      - v_tail reads up to 16.5% high, the safe way, and 1.1% low at ss_0
    * - phase_noise
      - 1.7 dB
-     - the model's own eq. 21 reads the tank's own sources 1.61 dB above the ISF sum at tt_27 and Vtune 0.6 V (``make check-isf`` over 9fc29cd)
+     - at pre_layout=0 the model's own eq. 21 reads the tank's own sources 1.61 dB above the ISF sum at tt_27 and Vtune 0.6 V (``make check-isf`` over 9fc29cd); at pre_layout=1, which the screen reads, it reads them 0.12 dB below (-111.14 dBc/Hz in ``make agreement`` at 94a1c9d against -111.02 dBc/Hz in ``make check-isf`` at 304c252), the safe way, and the 1.7 dB was kept
 
 The amplitude's widening is past the 20% that ``make agreement`` takes as the most that the screen can absorb, so the screen passes more of the space than it should there. That miss of the model is listed as ``kahtune:miss:model_amplitude``. The band top's miss of the first point (4.5 to 7.1% high) is within the 3% on the re-centred point.
 

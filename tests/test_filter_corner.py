@@ -115,7 +115,7 @@ def test_extracted_corner_matches_the_hand_value(tmp_path):
 
     corner = measured(run(tmp_path, deck(low_pass_lines(extracted))))
     hand = hand_corner(tomllib.loads(DESIGN.read_text()))
-    assert agrees(corner, hand), f"{corner:.4g} Hz extracted, {hand:.4g} Hz by hand"
+    assert agrees(corner, hand), f"{corner:.4g} Hz extracted, {hand:.4g} Hz from the hand figure"
 
 
 def test_corner_a_quarter_off_fails():

@@ -69,6 +69,23 @@ def test_shift_raises_the_high_band_end():
     assert shifted.judge(figures(changes)).passed
 
 
+def test_committed_point_passes_the_screen_with_the_committed_seed():
+    # the committed point meets every row the screen reads but phase noise after extraction, and the screen's
+    # phase-noise widening covers the model there; read at pre_layout=0 with the schematic-to-extracted shift
+    # on top, the model put f_low at ss_0 near 2.8 GHz and the screen dropped the signed-off point
+    from kahtune.size.correction import Correction
+    seeded = Screen(ROOT / "models/sg13g2_lv_fit.toml", ROOT / "signoff/vco.limits.toml",
+                    shift=Correction.seed(ROOT / "models/correction.toml").shift)
+    outcome = seeded.evaluate(tomllib.loads((ROOT / "design/vco_core.toml").read_text()))
+    assert outcome.passed, outcome.note
+    [low] = [one for one in outcome.readings if one.row == "tuning_low" and one.corner == "ss_0"]
+    assert 2.25 < low.value < 2.45
+
+
+def test_screen_reads_the_model_at_the_schematics_pre_layout():
+    assert screen.PRE_LAYOUT == 1
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_note_names_the_largest_miss_in_either_order(judge, order):
     changes = [("tt_27", 0.6, "amplitude", 0.30), ("ss_0", 0.6, "amplitude", 0.20)][::order]

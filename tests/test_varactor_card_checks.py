@@ -262,7 +262,7 @@ def test_card_constants_are_the_kits():
     assert "xgw" not in found and "ngcon" not in found
 
 
-def test_hand_figures_by_hand():
+def test_hand_figures_from_the_card_constants():
     pmos = tt_27_pmos()
     # 1 / (69.032 uA/V2 x 0.82613 V) = 17.535 kohm/sq, over 0.5 / (12 x 164) squares
     resistance = hand_resistance(pmos, 0.0, 1.2)

@@ -314,8 +314,8 @@ def mos_source(element, offset_density, carrier_density):
     drain, gate, source, bulk = element.nets
     flicker = offset_density - carrier_density
     if varactor(element):
-        # A varactor's noise is that of its series loss, which grows as f^2, so the density at the offset lies
-        # far below the carrier's and holds no flicker.
+        # A varactor's noise is mostly that of its series loss, which grows as f^2, so a density at the offset
+        # below the carrier's is expected here and is no error; an excess at the offset is kept as flicker.
         return Source(element.name, drain, bulk if gate == drain else gate, carrier_density, max(flicker, 0.0))
     if flicker < 0:
         if flicker < -ROUNDING * carrier_density:

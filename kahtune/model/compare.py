@@ -243,7 +243,7 @@ def main(argv=None):
         if lost:
             raise CompareError(f"{args.fixture} has no corner {', '.join(lost)}")
         # the schematic carries the kit's pre_layout=1, so the model takes the grids fitted there
-        model = vco.sweep(core, [fits[corner] for corner in corners], pre_layout=1)
+        model = vco.sweep(core, [fits[corner] for corner in corners], pre_layout=fixture.CARDS["schematic"])
 
         print(f"model evaluated at {len(corners)} corners; running the schematic benches", flush=True)
         text = simulate(CONFIG, "tune", corners, folder / "tune", schematic=True, jobs=args.jobs)

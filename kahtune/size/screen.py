@@ -7,11 +7,17 @@ from kahtune.size.stages import ROWS, SCHEMATIC_CORNERS, TAIL_CORNER, TAIL_DRAIN
 CORNERS = SCHEMATIC_CORNERS
 VTUNES = (vco.VTUNE_LOW, vco.VTUNE_MID, vco.VTUNE_HIGH)
 
+# the model is read in the form that make agreement holds against the schematic and that the correction
+# shifts to the extracted netlist: the tank devices at the schematic's pre_layout
+PRE_LAYOUT = fixture.CARDS["schematic"]
+
 # how far each limit is widened, as a fraction of it (phase noise in dB), because the screen only
 # filters and the model's error must not drop a point that the schematic would pass; each is the worst
 # error in the rejecting direction of the model agreement at 94a1c9d, rounded up, with 5% as the least
 # (3% for the band ends) where the model errs only the other way; phase noise is widened by the model's
-# own eq. 21 less the ISF sum of the tank's sources in make check-isf over 9fc29cd (+1.61 dB), rounded up
+# own eq. 21 less the ISF sum of the tank's sources in make check-isf over 9fc29cd (+1.61 dB, the model at
+# pre_layout=0), rounded up, and kept: at pre_layout=1, which the screen takes, eq. 21 reads those sources
+# 0.12 dB low (make agreement at 94a1c9d against make check-isf at 304c252), the other way
 RELAX = {
     "tuning_low": 0.03,
     "tuning_high": 0.03,
@@ -104,7 +110,8 @@ class Screen:
     def evaluate(self, table):
         try:
             design = core(table)
-            figures = {(fit.name, vtune): vco.evaluate(design, fit, vtune) for fit in self.fits for vtune in VTUNES}
+            figures = {(fit.name, vtune): vco.evaluate(design, fit, vtune, PRE_LAYOUT) for fit in self.fits
+                       for vtune in VTUNES}
         except (DesignError, vco.ModelError) as error:
             return Outcome("screen", False, tuple(1.0 for _ in ROWS), note=f"model: {error}")
         return self.judge(figures)
