@@ -101,7 +101,7 @@ Stages
 
 The tune bench's f_low and f_high are the osc bench's frequency at Vtune 0 and 1.2 V (1.9375 and 2.6671 GHz at ff_0 on the first point's schematic both ways, from ``signoff sim signoff/vco.toml osc --schematic`` on 2026-12-25 near 09:45 UTC against the schematic figures of ``models/correction.toml``, and held by a slow test at ss_85), and the osc bench costs a third as much, so the schematic stage reads the band ends there. A tuning curve that turned back inside the range would be seen only at the extracted stage, which runs the tune bench.
 
-The screen only filters, so each limit is widened by the worst error of the equation model in the direction that would drop a good point, from the model agreement at commit 94a1c9d on the re-centred point (``doc/model_agreement.txt``). Where the model errs only the other way the widening is 5% (3% at the band ends). A test holds each widening to the recorded errors. The screen reads the model with the tank devices' capacitance at the schematic's pre_layout=1, the form that ``make agreement`` holds against the schematic, and shifts its band ends by the correction below, as the schematic stage does. From commit 9fc29cd to c05b36c it read them at pre_layout=0, without the layout's wiring, and with the shift on top it put the committed point's f_low at ss_0 at 2.81 GHz and dropped the signed-off point; ``tests/test_size_screen.py`` now holds the committed point to passing the screen with the committed seed.
+The screen only filters, so each limit is widened by the worst error of the equation model in the direction that would drop a good point, from the model agreement at commit 94a1c9d on the re-centred point (``doc/model_agreement.txt``). Where the model errs only the other way the widening is 5% (3% at the band ends). A test holds each widening to the recorded errors. The screen reads the model with the tank devices' capacitance at the schematic's pre_layout=1, the form that ``make agreement`` holds against the schematic, and shifts its band ends by the correction below, as the schematic stage does. From commit 9fc29cd to c05b36c it read them at pre_layout=0, without the layout's wiring, and with the shift on top it put the committed point's f_low at ss_0 at 2.81 GHz (``kahtune.model.vco.evaluate`` with the committed fixture and seed at commit c05b36c, run on 2026-12-25 near 17:30 UTC; 2.36 GHz at pre_layout=1) and dropped the signed-off point; ``tests/test_size_screen.py`` now holds the committed point to passing the screen with the committed seed.
 
 .. list-table::
    :header-rows: 1
