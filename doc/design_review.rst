@@ -138,7 +138,7 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - high
      - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
      - open
-     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). With the tank on the RF card, the sum of the tank's own sources is 1.85 dB above eq. 21 taken at the simulated carrier and peak (``make check-isf`` on the working tree over 9fc29cd, 14:32 UTC), which ``make check-isf`` reports on every CI run beside its 3 dB gate, so the 1.5 dB agreement with eq. 21 is not met at the re-centred point, and it is listed as ``kahtune:isf:eq21_target``. The transient-noise run was made on the first point, on the default MOS card and without the tail-gate low-pass, and has not been repeated on the RF card (it takes about 1.6 CPU-hours).
+     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). With the tank on the RF card, the sum of the tank's own sources is 1.85 dB above eq. 21 taken at the simulated carrier and peak (``make check-isf`` on the working tree over 9fc29cd, 14:32 UTC), which ``make check-isf`` reports on every CI run beside its 3 dB gate, so the 1.5 dB agreement with eq. 21 is not met at the re-centred point, and it is listed as ``kahtune:isf:eq21``. The transient-noise run was made on the first point, on the default MOS card and without the tail-gate low-pass, and has not been repeated on the RF card (it takes about 1.6 CPU-hours).
 
 Sizing plan, second turn
 ------------------------

@@ -91,7 +91,7 @@ The pushing comes from two settled runs (as the settling run above) at ibias 95 
 ``make check-isf``
 ~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). Eq. 21 is taken with the equation model's conductances at the carrier and differential peak of the simulated oscillator, because its shape goes as the fourth power of the carrier over the square of the peak at one inductance, and the model, evaluated as extracted (pre_layout=0) but without the layout's wiring and the spiral's substrate branches, reads the carrier of the extracted netlist about 15% high (3.1135 against 2.7116 GHz at tt_27 and Vtune 0.6 V). At the committed point that alone would move eq. 21 by 2.4 dB. The model's own eq. 21 is printed beside it. In one run of ``make check-isf`` on the working tree over commit 9fc29cd, with this gate's code, on 2026-12-25 at 14:32 UTC, the tank's sources summed to -111.02 dBc/Hz against -112.87 dBc/Hz from eq. 21 at the simulated carrier and peak (+1.85 dB; the model's own eq. 21 read -109.41 dBc/Hz), and the same run on a copy with ``isf_gamma_dropped`` applied read +6.21 dB and failed. Before this change the gate took the model's own eq. 21, and on the RF card that left the fault at about +2.8 dB, inside the 3 dB gate, so the fault was not caught. The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met (``kahtune:isf:eq21_target``). The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). Eq. 21 is taken with the equation model's conductances at the carrier and differential peak of the simulated oscillator, because its shape goes as the fourth power of the carrier over the square of the peak at one inductance, and the model, evaluated as extracted (pre_layout=0) but without the layout's wiring and the spiral's substrate branches, reads the carrier of the extracted netlist about 15% high (3.1135 against 2.7116 GHz at tt_27 and Vtune 0.6 V). At the committed point that alone would move eq. 21 by 2.4 dB. The model's own eq. 21 is printed beside it. In one run of ``make check-isf`` on the working tree over commit 9fc29cd, with this gate's code, on 2026-12-25 at 14:32 UTC, the tank's sources summed to -111.02 dBc/Hz against -112.87 dBc/Hz from eq. 21 at the simulated carrier and peak (+1.85 dB; the model's own eq. 21 read -109.41 dBc/Hz), and the same run on a copy with ``isf_gamma_dropped`` applied read +6.21 dB and failed. Before this change the gate took the model's own eq. 21, and on the RF card that left the fault at about +2.8 dB, inside the 3 dB gate, so the fault was not caught. The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met (``kahtune:isf:eq21``). The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
 
 The pn bench writes the same breakdown into its run folder at every point (``breakdown.txt``). ``make pn-breakdown`` reads signoff's table of values after ``signoff run``, picks the point where the pn bench read the highest phase noise and prints that point's breakdown into ``build/isf/worst.txt``. ``make test`` runs it after signoff.
 

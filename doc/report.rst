@@ -103,7 +103,7 @@ sum                                                -105.54             -100.33
 
 At both points the common-mode path leads: the tail, RF and the PMOS pair's flicker reach the frequency through the mean of Gamma at the tail and at the tank nodes, because the varactors turn the tank's common mode into frequency. The varactors' own noise (``doc/phase_noise.rst``) is small at these two points, where they sit in depletion. At Vtune 0, where they are inverted, each reads -129.37 dBc/Hz, 0.8% of the sum at tt_27 (the pn bench's breakdown of the same run).
 
-In the same run ``make check-isf`` read the white noise of the tank's own sources (the pairs, the varactors, the coil and its substrate) at -111.02 dBc/Hz, against -112.87 dBc/Hz from eq. 21 with the model's conductances at the simulated carrier (2.7116 GHz) and differential peak (0.9209 V): +1.86 dB, inside the check's gate of 3 dB and past the 1.5 dB target of the design review, which stays open as ``kahtune:isf:eq21_target``. The model's own eq. 21 reads -109.41 dBc/Hz at its own carrier of 3.1135 GHz, which is high because the model carries no wiring.
+In the same run ``make check-isf`` read the white noise of the tank's own sources (the pairs, the varactors, the coil and its substrate) at -111.02 dBc/Hz, against -112.87 dBc/Hz from eq. 21 with the model's conductances at the simulated carrier (2.7116 GHz) and differential peak (0.9209 V): +1.86 dB, inside the check's gate of 3 dB and past the 1.5 dB target of the design review, which stays open as ``kahtune:isf:eq21``. The model's own eq. 21 reads -109.41 dBc/Hz at its own carrier of 3.1135 GHz, which is high because the model carries no wiring.
 
 The bias network's low-frequency path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
