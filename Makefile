@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown trnoise correction size compare test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown voltages trnoise correction size compare test pytest signoff clean
 
 all: netlists layout pex
 
@@ -12,12 +12,14 @@ setup:
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 
-# build/cells holds the fresh netlist, and signoff's rebuilt check holds the committed copy to it
+# build/cells holds the fresh netlist and build/benches the osc bench made from it, and signoff's
+# rebuilt check holds the committed copies to them
 netlists:
 	$(PY) -m kahtune.netlist
 
 schematic: netlists
 	cp build/cells/vco_core.spice cells/vco_core.spice
+	cp build/benches/vco/osc.sp benches/vco/osc.sp
 
 # build/fit holds the fresh device fit, and signoff's rebuilt check holds the committed fixture to it
 fit-fresh:
@@ -58,6 +60,10 @@ bias: netlists layout pex
 pn-breakdown:
 	$(PY) -m kahtune.isf.worst
 
+# the largest terminal-pair voltage and PMOS junction forward bias of the osc bench, from signoff's last run
+voltages:
+	$(PY) -m kahtune.voltages
+
 # one transient-noise run at tt_27 and mid-band, about 1.6 CPU-hours, not part of make test; its
 # report is committed beside doc/phase_noise.rst
 trnoise: netlists layout pex
@@ -85,7 +91,7 @@ signoff: netlists fit-fresh layout pex
 
 # -k so that signoff still runs when an earlier check fails; the exit status still fails
 test: setup
-	$(MAKE) -k pytest check-isf bias signoff pn-breakdown
+	$(MAKE) -k pytest check-isf bias signoff voltages pn-breakdown
 
 clean:
 	rm -rf build

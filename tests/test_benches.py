@@ -133,6 +133,18 @@ def test_osc_reads_known_sine(tmp_path, frequency, amplitude):
     assert figures["icore_ma"] == pytest.approx(1.1, rel=1e-2)
 
 
+# outp and outn swing 0.6 V +- amp/2 against vdd at 1.2 V, vtune at 0.6 V, ibias at 0.1 V (100 uA into
+# 1 kohm), tail at 0.2 V and tail_gate at 0.45 V; at 1.4 V the gate-drain voltage of the NMOS pair, the full
+# differential swing, leads, and at 0.7 V the drain-bulk voltage of the NMOS pair, 0.6 V + amp/2
+@pytest.mark.slow
+@pytest.mark.parametrize("amplitude, pair, junction", [(1.4, 1.4, 0.1), (0.7, 0.95, -0.25)])
+def test_osc_device_voltages_of_known_sine(tmp_path, amplitude, pair, junction):
+    text = run_deck(OSC, SINE_CELL, tmp_path, vtune=0.6, **sine(bench_amp=amplitude))
+    figures = read_figures(text, ["vpair_max_v", "vjunction_fwd_v"])
+    assert figures["vpair_max_v"] == pytest.approx(pair, abs=1e-3)
+    assert figures["vjunction_fwd_v"] == pytest.approx(junction, abs=1e-3)
+
+
 @pytest.mark.slow
 def test_osc_follows_vtune(tmp_path):
     params = sine()

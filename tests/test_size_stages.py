@@ -301,6 +301,7 @@ def test_config_names_the_candidate_files(tmp_path):
     signed = {bench["name"]: bench for bench in tomllib.loads(Path("signoff/vco.toml").read_text())["bench"]}
     assert benches["pn"]["command"].endswith("-m kahtune.isf") and benches["pn"]["minutes"] == signed["pn"]["minutes"]
     assert benches["loopgain"]["deck"] == stages.LOOP_GAIN_DECK
+    assert benches["osc"]["deck"] == f"{where}/benches/vco/osc.sp"
     assert "fault" not in config and "rebuilt" not in config
 
 

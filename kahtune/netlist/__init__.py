@@ -6,6 +6,7 @@ import jinja2
 
 from kahtune import design as design_file
 from kahtune.design import DesignError
+from kahtune.netlist import osc
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -168,21 +169,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kahtune.netlist")
     parser.add_argument("--design", default="design/vco_core.toml")
     parser.add_argument("--out", default="build/cells", help="folder for the netlists")
+    parser.add_argument("--benches", help="folder for the benches made from the netlist, beside --out if not given")
     args = parser.parse_args(argv)
+    benches = Path(args.benches) if args.benches else Path(args.out).parent / "benches"
 
     try:
         text = render(args.design)
         check_cards(text, design_file.load(args.design))
-    except (DesignError, CardError) as error:
+        deck = osc.render(text, Path(args.design).as_posix())
+    except (DesignError, CardError, osc.DeckError) as error:
         print(f"kahtune.netlist: {error}", file=sys.stderr)
         return 1
 
-    out = Path(args.out)
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-        (out / "vco_core.spice").write_text(text)
-    except OSError as error:
-        print(f"kahtune.netlist: cannot write {out / 'vco_core.spice'}: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {out / 'vco_core.spice'}")
+    written = ((Path(args.out) / "vco_core.spice", text), (benches / "vco" / "osc.sp", deck))
+    for path, content in written:
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(content)
+        except OSError as error:
+            print(f"kahtune.netlist: cannot write {path}: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {path}")
     return 0

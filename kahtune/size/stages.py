@@ -93,6 +93,7 @@ def write_config(folder, path, source=CONFIG):
 
         # signoff runs from the repository root, so the candidate's files are named by absolute paths
         where = Path(folder).resolve()
+        benches["osc"] = {**benches["osc"], "deck": f"{where}/benches/vco/osc.sp"}
         return config_copy(path, "vco_candidate", benches | {"loopgain": LOOP_GAIN_DECK},
                            schematic=f"{where}/cells/{{cell}}.spice", layout=f"{where}/gds/{{cell}}.gds",
                            extracted=f"{where}/pex/{{cell}}.spice", source=source)

@@ -8,4 +8,7 @@ Bp outp vss V = 0.6 + bench_amp/2*sin(v(phase))
 Bn outn vss V = 0.6 - bench_amp/2*sin(v(phase))
 Rload vdd vss {1.2/bench_load}
 Rbias ibias vss 1k
+* inner nets of the schematic that the osc bench probes, held still
+Btail tail vss V = 0.2
+Bgate tail_gate vss V = 0.45
 .ends vco_core
