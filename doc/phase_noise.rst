@@ -23,7 +23,7 @@ The phase noise is eq. 7 of the same paper, with one-sided densities::
 
     L(f_off) = 1 / (8 pi^2 f_off^2 q_max^2) * sum over sources of (S_white Gamma_rms^2 + S_flicker(f_off) Gamma_dc^2)
 
-The sources of the core itself (the pairs, the varactors, the coil and its substrate) enter through the Gamma of the nets they join. The bias network (the tail device, the mirror diode and the tail-gate low-pass) enters once, through the tail, as described under "The bias network" below.
+The sources of the core itself (the pairs, the varactors, the coil and its substrate) enter through the Gamma of the nets they join. The bias network (the tail device, the mirror diode and the tail-gate low-pass) enters once, through the tail, as described under "The bias network" below, and a varactor net coupled to the tank through a capacitor enters through its own slow path ("Coupled varactor nets" below). A source on any other net without a Gamma stops the bench with a message that names the net and its sources (for example ``net vx carries XMV1, passive_vx_vss, with no Gamma and on no slow path``), so that no source is dropped from the sum.
 
 A charge dq injected into a net at phase theta moves the oscillator's phase by Gamma(theta) dq / q_max. The definitions are written once in ``kahtune/isf``:
 
@@ -87,11 +87,33 @@ The gate network reaches the core as a slow change of the tail's gate, as the pu
 
 The pushing comes from two settled runs (as the settling run above) at ibias 95 and 105 uA, and the short-circuit tail current of the bias network at the same two currents with the drain held as in the noise bench. df/dI is the change of frequency over the change of that current. The bench prints it against the core current too (the supply's less ibias), which is the figure of the second tail review.
 
+Coupled varactor nets
+~~~~~~~~~~~~~~~~~~~~~
+
+Where a varactor's drain and source sit on a net of their own (vp, vn) that a capacitor joins to a tank node and resistors bias, that net is a slow path of the same kind. The net is found from the varactor. Every element reached from it through resistors, up to the rails, vtune and ibias, belongs to its bias network, and varactor nets that share a bias path (a common divider) form one network. A varactor net without a capacitor to the tank is no slow path. No impulse is injected at these nets, because a charge there moves the net's dc level, which settles through the bias resistor over microseconds.
+
+Two settled runs with a dc current out of and into the net give the frequency and the net's mean voltage over the last three cycles. The current is sized from the net's dc resistance to its bias so that the mean moves by about 5 mV each way, and df/dV is the change of frequency over the change of that mean. The same runs give the net's fundamental over its tank node's (the part in phase), which is the capacitive divider d.
+
+The bias network is then run alone with every outer net held at its operating point, which puts the tank at ground for a slow change. ``.noise`` of the sum over the network's nets of df/dV times v(net) gives the frequency noise S_f at the offset in Hz^2/Hz, with every element's part, so that a noise voltage that two nets share adds with its sign.
+
+=======================  ==============================================================================
+Term                     Weight in eq. 7
+=======================  ==============================================================================
+bias network element     its part of S_f times (2 pi q_max)^2, which reads as S_f / (2 f_off^2), as
+                         the tail network's density through 2 pi q_max df/dI does
+source on a coupled net  its density at the carrier times Gamma_rms^2 - Gamma_dc^2 of d times the Gamma
+                         of its tank node (a varactor, the bias chain's branch at the carrier)
+=======================  ==============================================================================
+
+The sources on a coupled net leave out their density at the offset, which S_f already holds. Both the noise bench and the divider use the dc operating point and the settled swing of the benches, so the slow shift of the net's dc level by the varactor's gate and junction currents through the bias resistor is not carried.
+
+``tests/test_isf_slow.py`` runs the pn path on a case of the committed core with its varactors coupled through 5.2 pF of cap_cmim and biased by nine rhigh segments to vdd, at tt_27 and Vtune 0.6 V. The figures here come from that test's functions, called by a Python script that is not kept, on the working tree over commit eb1ab5e on 2026-12-25 from 19:12 to 19:14 UTC. The carrier read 2.1528 GHz and the sum -114.16 dBc/Hz. df/dV of vp read -274.0 MHz/V, against -275.6 MHz/V from two settled runs of a copy of the case with the far end of RB1 moved by -+5 mV, and the divider read 0.808. RB1's part of the noise at vp read 4.90e-18 V^2/Hz at 1 MHz, against 4.87e-18 V^2/Hz from 4kT RB / (1 + (w RB C)^2) with RB = 2.077 Mohm from a dc run of the chain alone and C = 6.446 pF from an ac run of XCC1 and XMV1 alone at 1 MHz. Each bias chain's term read -127.3 dBc/Hz (4.8% of the sum). The test holds the two RB figures within 20% and the two df/dV figures within 10%.
+
 
 ``make check-isf``
 ~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, white only). Eq. 21 is taken with the equation model's conductances at the carrier and differential peak of the simulated oscillator, because its shape goes as the fourth power of the carrier over the square of the peak at one inductance, and the model, evaluated as extracted (pre_layout=0) but without the layout's wiring and the spiral's substrate branches, reads the carrier of the extracted netlist about 15% high (3.1135 against 2.7116 GHz at tt_27 and Vtune 0.6 V). At the committed point that alone would move eq. 21 by 2.4 dB. The model's own eq. 21 is printed beside it. In one run of ``make check-isf`` on the working tree over commit 9fc29cd, with this gate's code, on 2026-12-25 at 14:32 UTC, the tank's sources summed to -111.02 dBc/Hz against -112.87 dBc/Hz from eq. 21 at the simulated carrier and peak (+1.85 dB; the model's own eq. 21 read -109.41 dBc/Hz), and the same run on a copy with ``isf_gamma_dropped`` applied read +6.21 dB and failed. Before this change the gate took the model's own eq. 21, and on the RF card that left the fault at about +2.8 dB, inside the 3 dB gate, so the fault was not caught. The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met (``kahtune:isf:eq21``). The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, and on coupled varactor nets where there are any, white only). Eq. 21 is taken with the equation model's conductances at the carrier and differential peak of the simulated oscillator, because its shape goes as the fourth power of the carrier over the square of the peak at one inductance, and the model, evaluated as extracted (pre_layout=0) but without the layout's wiring and the spiral's substrate branches, reads the carrier of the extracted netlist about 15% high (3.1135 against 2.7116 GHz at tt_27 and Vtune 0.6 V). At the committed point that alone would move eq. 21 by 2.4 dB. The model's own eq. 21 is printed beside it. In one run of ``make check-isf`` on the working tree over commit 9fc29cd, with this gate's code, on 2026-12-25 at 14:32 UTC, the tank's sources summed to -111.02 dBc/Hz against -112.87 dBc/Hz from eq. 21 at the simulated carrier and peak (+1.85 dB; the model's own eq. 21 read -109.41 dBc/Hz), and the same run on a copy with ``isf_gamma_dropped`` applied read +6.21 dB and failed. Before this change the gate took the model's own eq. 21, and on the RF card that left the fault at about +2.8 dB, inside the 3 dB gate, so the fault was not caught. The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met (``kahtune:isf:eq21``). The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
 
 The pn bench writes the same breakdown into its run folder at every point (``breakdown.txt``). ``make pn-breakdown`` reads signoff's table of values after ``signoff run``, picks the point where the pn bench read the highest phase noise and prints that point's breakdown into ``build/isf/worst.txt``. ``make test`` runs it after signoff.
 

@@ -7,7 +7,7 @@ import pytest
 from kahtune.bias import network, powerup, rules
 from kahtune.bias.__main__ import main
 from kahtune.bias.rules import BiasError, Leakage, Sizing
-from kahtune.isf.noise import NoiseError
+from kahtune.sim.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -115,12 +115,12 @@ def test_run_shorter_than_five_time_constants_is_refused():
 # inputs
 
 def test_missing_netlist_fails():
-    with pytest.raises(NoiseError, match="cannot read"):
+    with pytest.raises(NetlistError, match="cannot read"):
         rules.load(CASES / "bias_missing.spice")
 
 
 def test_garbled_netlist_fails():
-    with pytest.raises(NoiseError, match="XRF1"):
+    with pytest.raises(NetlistError, match="XRF1"):
         rules.load(CASES / "bias_garbled.spice")
 
 

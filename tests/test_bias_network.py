@@ -1,14 +1,13 @@
-import math
 from pathlib import Path
 
 import pytest
 
 from kahtune.bias import network
-from kahtune.bias.network import Pushing
-from kahtune.isf import noise, spice, worst
-from kahtune.isf.noise import NoiseError
-from kahtune.isf import IsfError
+from kahtune.bias.network import BiasError
+from kahtune.isf import IsfError, worst
 from kahtune.model.equations import BOLTZMANN
+from kahtune.sim import spice
+from kahtune.sim.netlist import IBIAS, deck, operating_point, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 HEAD = ".subckt vco_core outp outn vtune ibias vdd vss\n"
@@ -18,7 +17,7 @@ PAIR = "XM1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=12\n"
 def cell_of(tmp_path, body):
     path = tmp_path / "cell.spice"
     path.write_text(HEAD + PAIR + body + ".ends vco_core\n")
-    return noise.read_cell(path)
+    return read_cell(path)
 
 
 # finding the bias network
@@ -60,20 +59,20 @@ def test_wiring_capacitors_are_loads_and_not_paths(tmp_path):
 def test_network_that_reaches_the_tank_fails(tmp_path):
     cell = cell_of(tmp_path, "XM5 tail ibias vss vss sg13_lv_nmos w=192u l=0.5u ng=8\n"
                              "XM6 ibias ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=1\nR1 ibias outp 1k\n")
-    with pytest.raises(NoiseError, match="reaches outp through R1"):
+    with pytest.raises(BiasError, match="reaches outp through R1"):
         network.find(cell)
 
 
 def test_cell_without_tail_device_fails(tmp_path):
     cell = cell_of(tmp_path, "XM6 ibias ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=1\n")
-    with pytest.raises(NoiseError, match="no MOS device between tail and vss"):
+    with pytest.raises(BiasError, match="no MOS device between tail and vss"):
         network.find(cell)
 
 
 def test_tail_devices_on_two_gates_fail(tmp_path):
     cell = cell_of(tmp_path, "XM5 tail ibias vss vss sg13_lv_nmos w=96u l=0.5u ng=4\n"
                              "XM7 tail other vss vss sg13_lv_nmos w=96u l=0.5u ng=4\n")
-    with pytest.raises(NoiseError, match="gates on"):
+    with pytest.raises(BiasError, match="gates on"):
         network.find(cell)
 
 
@@ -94,35 +93,15 @@ def test_owner_of_each_contribution():
     assert network.owner("onoise_n.xm5.nsg13_lv_nmos", names) == "xm5"
     assert network.owner("onoise_n.xrf1.nr1", names) == "xrf1"
     assert network.owner("onoise_rf", names) == "rf"
-    with pytest.raises(NoiseError, match="belongs to no element"):
+    with pytest.raises(BiasError, match="belongs to no element"):
         network.owner("onoise_n.xm9.nsg13_lv_nmos", names)
 
 
 def test_tail_noise_at_a_frequency_not_run_fails():
     found = network.TailNoise((1e6,), (1e-21,), {"xm5": (1e-21,)})
     assert found.at(1e6) == (1e-21, {"xm5": 1e-21})
-    with pytest.raises(NoiseError, match="not computed"):
+    with pytest.raises(BiasError, match="not computed"):
         found.at(2e6)
-
-
-# pushing
-
-def test_pushing_from_its_two_runs_in_either_order():
-    ahead = Pushing((95e-6, 105e-6), (2.6755e9, 2.6687e9), (0.848e-3, 0.912e-3), (0.737e-3, 0.812e-3))
-    behind = Pushing((105e-6, 95e-6), (2.6687e9, 2.6755e9), (0.912e-3, 0.848e-3), (0.812e-3, 0.737e-3))
-    expected = (2.6687e9 - 2.6755e9) / (0.812e-3 - 0.737e-3)
-    assert ahead.per_tail == pytest.approx(expected, rel=1e-12, abs=0)
-    assert behind.per_tail == pytest.approx(expected, rel=1e-12, abs=0)
-    assert ahead.per_core == pytest.approx((2.6687e9 - 2.6755e9) / ((0.912e-3 - 105e-6) - (0.848e-3 - 95e-6)))
-
-
-def test_pushing_without_a_current_step_fails():
-    with pytest.raises(NoiseError, match="same tail current"):
-        Pushing((95e-6, 105e-6), (2.67e9, 2.66e9), (0.8e-3, 0.9e-3), (0.7e-3, 0.7e-3))
-    with pytest.raises(NoiseError, match="two finite values"):
-        Pushing((95e-6,), (2.67e9, 2.66e9), (0.8e-3, 0.9e-3), (0.7e-3, 0.8e-3))
-    with pytest.raises(NoiseError, match="two finite values"):
-        Pushing((95e-6, 105e-6), (2.67e9, math.nan), (0.8e-3, 0.9e-3), (0.7e-3, 0.8e-3))
 
 
 # The tail device's own drain noise at 300 MHz, where its flicker has fallen away and the diode's has not
@@ -130,13 +109,13 @@ def test_pushing_without_a_current_step_fails():
 @pytest.mark.slow
 def test_tail_density_against_four_kt_gamma_gm(tmp_path):
     header = spice.header(spice.corner("tt_27", ROOT / "signoff" / "vco.limits.toml"))
-    cell = noise.read_cell(ROOT / "cells" / "vco_core.spice")
+    cell = read_cell(ROOT / "cells" / "vco_core.spice")
     found = network.find(cell)
-    op = noise.operating_point(cell, header, 0.6, tmp_path)
+    op = operating_point(cell, header, 0.6, tmp_path)
     _, parts = network.tail_noise(cell, found, op, header, tmp_path, (300e6,)).at(300e6)
 
-    body = network.bench_body(cell, found, op, noise.IBIAS, network.bench_names(cell))
-    output = spice.run(tmp_path, "gm", noise.deck("gm", header, body,
+    body = network.bench_body(cell, found, op, IBIAS, network.bench_names(cell))
+    output = spice.run(tmp_path, "gm", deck("gm", header, body,
                                                   "op\nlet gm = @n.xm5.nsg13_lv_nmos[gm]\nprint gm\n"))
     gm = spice.printed(output, ["gm"], tmp_path / "gm.sp")["gm"]
     hand = 4 * BOLTZMANN * 300.15 * 2 / 3 * gm

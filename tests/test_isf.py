@@ -8,10 +8,11 @@ import pytest
 from kahtune.design import load
 from kahtune.isf import BIAS, HARMONICS, Curve, IsfError, Term, cycle_mean, device_gamma, gamma, level, phase_noise, \
     q_max, shares, terms
-from kahtune.isf import bench, spice
+from kahtune.isf import bench
 from kahtune.isf.check import EQ21_GATE_DB, SHORT_AGREEMENT, at_oscillation, judge
 from kahtune.isf.noise import Source
 from kahtune.model.inductor import inductance
+from kahtune.sim import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"

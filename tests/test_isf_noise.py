@@ -6,10 +6,12 @@ import numpy as np
 import pytest
 
 from kahtune.bias import network
-from kahtune.isf import Curve, noise, phase_noise, spice, terms
+from kahtune.isf import Curve, noise, phase_noise, terms
 from kahtune.isf.noise import NoiseError
 from kahtune.model import fixture, inductor
 from kahtune.model.equations import BOLTZMANN
+from kahtune.sim import spice
+from kahtune.sim.netlist import Element, NetlistError, deck, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -93,7 +95,7 @@ def test_nmos_drain_noise_against_the_device_fit(header, tmp_path):
 
 
 def test_flicker_below_zero_past_rounding_raises():
-    element = noise.Element("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos", "")
+    element = Element("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos", "")
     with pytest.raises(NoiseError, match="below"):
         noise.mos_source(element, 1e-22 * (1 - 2 * noise.ROUNDING), 1e-22)
     assert noise.mos_source(element, 1e-22 * (1 - noise.ROUNDING / 2), 1e-22).flicker == 0.0
@@ -104,21 +106,21 @@ def test_flicker_below_zero_past_rounding_raises():
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), 0.0, -1e-22])
 def test_unphysical_drain_density_raises(value):
-    element = noise.Element("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos", "")
+    element = Element("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos", "")
     with pytest.raises(NoiseError, match="XM1"):
         noise.mos_source(element, 1e-21, value)
 
 
 # varactors
 
-VARACTOR = noise.Element("XMV1", ("outp", "vtune", "outp", "vdd"), "sg13_lv_pmos", "")
+VARACTOR = Element("XMV1", ("outp", "vtune", "outp", "vdd"), "sg13_lv_pmos", "")
 
 
 def test_varactor_source_runs_from_its_net_to_its_gate():
     source = noise.mos_source(VARACTOR, 1e-28, 1e-22)
     assert (source.plus, source.minus, source.white, source.flicker) == ("outp", "vtune", 1e-22, 0.0)
     assert noise.mos_source(VARACTOR, 3e-22, 1e-22).flicker == pytest.approx(2e-22, rel=1e-12, abs=0)
-    tied = noise.mos_source(noise.Element("XMV1", ("outp", "outp", "outp", "vdd"), "sg13_lv_pmos", ""), 1e-28, 1e-22)
+    tied = noise.mos_source(Element("XMV1", ("outp", "outp", "outp", "vdd"), "sg13_lv_pmos", ""), 1e-28, 1e-22)
     assert (tied.plus, tied.minus) == ("outp", "vdd")
     with pytest.raises(NoiseError, match="XMV1"):
         noise.mos_source(VARACTOR, 1e-28, float("nan"))
@@ -128,15 +130,15 @@ def test_shorted_dummy_is_left_out_and_a_varactor_is_not(tmp_path):
     path = tmp_path / "cell.spice"
     head = ".subckt vco_core outp outn vtune ibias vdd vss\nXMD vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1\n"
     path.write_text(head + ".ends vco_core\n")
-    assert noise.mos_sources(noise.read_cell(path), {}, "", tmp_path, F_CARRIER, 1e6) == []
+    assert noise.mos_sources(read_cell(path), {}, "", tmp_path, F_CARRIER, 1e6) == []
     path.write_text(head + "XMV1 outp vtune outp vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=32\n.ends vco_core\n")
-    with pytest.raises(NoiseError, match="XMV1: net vtune is missing"):
-        noise.mos_sources(noise.read_cell(path), {}, "", tmp_path, F_CARRIER, 1e6)
+    with pytest.raises(NetlistError, match="XMV1: net vtune is missing"):
+        noise.mos_sources(read_cell(path), {}, "", tmp_path, F_CARRIER, 1e6)
 
 
 @pytest.mark.slow
 def test_garbled_varactor_size_raises(header, tmp_path):
-    cell = noise.read_cell(CASES / "isf_varactor_garbled.spice")
+    cell = read_cell(CASES / "isf_varactor_garbled.spice")
     op = {"outp": 0.6, "vtune": 0.0, "ibias": 0.5, "vdd": 1.2, "vss": 0.0, "0": 0.0}
     with pytest.raises(NoiseError, match="XMV1 cannot be benched"):
         noise.mos_sources(cell, op, header, tmp_path, F_CARRIER, 1e6)
@@ -157,7 +159,7 @@ FIRST_POINT = CASES / "isf_varactor_first_point.spice"
         reason="kahtune:miss:varactor_noise: on the rf card in inversion the first point's 0.5 um varactor reads "
                "1.61 times 4kT Re(Y) at its net"))])
 def test_varactor_noise_against_four_kt_re_y(header, tmp_path, netlist, vtune):
-    cell = noise.read_cell(netlist)
+    cell = read_cell(netlist)
     device = next(element for element in cell.elements if element.name == "XMV1")
     op = {"outp": 0.6, "vtune": vtune, "vdd": 1.2, "0": 0.0}
     source = noise.mos_noise(cell, device, op, header, tmp_path, F_CARRIER, 1e6)
@@ -165,7 +167,7 @@ def test_varactor_noise_against_four_kt_re_y(header, tmp_path, netlist, vtune):
 
     body = f"{device.line}\nVnet outp 0 dc 0.6 ac 1\nVtune vtune 0 dc {vtune:g}\nVbulk vdd 0 dc 1.2\n"
     control = f"ac lin 1 {F_CARRIER:g} {F_CARRIER:g}\nlet conductance = real(-i(Vnet))\nprint conductance\n"
-    output = spice.run(tmp_path, "admittance", noise.deck("XMV1 admittance", header, body, control))
+    output = spice.run(tmp_path, "admittance", deck("XMV1 admittance", header, body, control))
     conductance = spice.printed(output, ["conductance"], tmp_path / "admittance.sp")["conductance"]
     assert source.white == pytest.approx(FOUR_KT * conductance, rel=0.5, abs=0)
 
@@ -174,7 +176,7 @@ def test_varactor_noise_against_four_kt_re_y(header, tmp_path, netlist, vtune):
 @pytest.mark.slow
 def test_sum_without_one_varactor_is_lower(header, tmp_path):
     netlist = ROOT / "cells" / "vco_core.spice"
-    bias = network.find(noise.read_cell(netlist)).names
+    bias = network.find(read_cell(netlist)).names
     phase = np.arange(16) * 2 * np.pi / 16
     outp = Curve("outp", phase, 0.05 + np.cos(phase) / 2)
     curves = {"outp": outp, "outn": outp.shifted("outn", np.pi), "tail": Curve("tail", phase, 0.3 * np.cos(2 * phase))}
@@ -225,18 +227,18 @@ def test_unphysical_net_density_raises():
 # inputs
 
 def test_garbled_device_line_raises():
-    with pytest.raises(NoiseError, match="XM3 has 3 terminals"):
+    with pytest.raises(NetlistError, match="XM3 has 3 terminals"):
         noise.sources(CASES / "isf_noise_garbled.spice", "", 0.6, "unused", F_CARRIER)
 
 
 def test_missing_subckt_raises():
-    with pytest.raises(NoiseError, match="no .subckt vco_core"):
+    with pytest.raises(NetlistError, match="no .subckt vco_core"):
         noise.sources(CASES / "isf_noise_other_cell.spice", "", 0.6, "unused", F_CARRIER)
 
 
 def test_missing_netlist_raises(tmp_path):
-    with pytest.raises(NoiseError, match="cannot read"):
-        noise.read_cell(tmp_path / "absent.spice")
+    with pytest.raises(NetlistError, match="cannot read"):
+        read_cell(tmp_path / "absent.spice")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -250,23 +252,23 @@ def test_unsupported_lines_raise(tmp_path, line, message):
     path.write_text(".subckt vco_core outp outn vtune ibias vdd vss\n"
                     "XM1 ibias ibias vss vss sg13_lv_nmos w=20u l=0.13u ng=4\n"
                     f"{line}\n.ends vco_core\n")
-    with pytest.raises(NoiseError, match=message):
-        noise.read_cell(path)
+    with pytest.raises(NetlistError, match=message):
+        read_cell(path)
 
 
 def test_ports_out_of_order_raise(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt vco_core outn outp vtune ibias vdd vss\n"
                     "XM1 ibias ibias vss vss sg13_lv_nmos w=20u l=0.13u ng=4\n.ends vco_core\n")
-    with pytest.raises(NoiseError, match="ports"):
-        noise.read_cell(path)
+    with pytest.raises(NetlistError, match="ports"):
+        read_cell(path)
 
 
 def test_net_missing_from_the_operating_point_raises():
-    cell = noise.read_cell(CASES / "isf_noise_mos.spice")
+    cell = read_cell(CASES / "isf_noise_mos.spice")
     device = next(element for element in cell.elements if element.name == "XM1")
     op = {"vtune": 0.6, "vss": 0.0, "0": 0.0}
-    with pytest.raises(NoiseError, match="net ibias is missing"):
+    with pytest.raises(NetlistError, match="net ibias is missing"):
         noise.mos_bench(cell, device, op, "", F_CARRIER, 1e6)
 
 
@@ -277,7 +279,7 @@ def test_continuation_lines_and_comments_are_read(tmp_path):
                     "XM1 outp outn tail vss sg13_lv_nmos ; the pair\n+ w=60u l=0.13u ng=12\n"
                     "XMV1 outp vtune outp vdd sg13_lv_pmos w = 164u l=0.5u ng=32\n"
                     ".ends vco_core\n")
-    cell = noise.read_cell(path)
+    cell = read_cell(path)
     assert [(element.name, element.nets, element.model) for element in cell.elements] == [
         ("XM1", ("outp", "outn", "tail", "vss"), "sg13_lv_nmos"),
         ("XMV1", ("outp", "vtune", "outp", "vdd"), "sg13_lv_pmos"),
@@ -285,9 +287,9 @@ def test_continuation_lines_and_comments_are_read(tmp_path):
 
 
 def test_ideal_inductors_between_held_nets_raise():
-    passive = [noise.Element("L1", ("vdd", "outp"), "l", "L1 vdd outp 1u"),
-               noise.Element("L2", ("outp", "mid"), "l", "L2 outp mid 1u"),
-               noise.Element("R1", ("mid", "outn"), "r", "R1 mid outn 1k")]
+    passive = [Element("L1", ("vdd", "outp"), "l", "L1 vdd outp 1u"),
+               Element("L2", ("outp", "mid"), "l", "L2 outp mid 1u"),
+               Element("R1", ("mid", "outn"), "r", "R1 mid outn 1k")]
     with pytest.raises(NoiseError, match="outp, vdd"):
         noise.inductor_loops(passive, {"vdd", "outp", "outn", "0"})
     noise.inductor_loops(passive[1:], {"vdd", "outp", "outn", "0"})

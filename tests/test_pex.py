@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from kahtune import design as design_file
-from kahtune.isf import noise
+from kahtune.sim import netlist
 from kahtune.layout import vco_core
 from kahtune.model.inductor import end_capacitance, end_resistance
 from kahtune.pex import __main__ as pex
@@ -349,7 +349,7 @@ def test_design_point_low_pass_is_extracted_as_drawn(tmp_path):
                            f"l={design['c_l_um']:g}u"] for index in range(design["c_count"])]
 
     # the project's noise reader takes every line
-    cell = noise.read_cell(out)
+    cell = netlist.read_cell(out)
     assert sum(element.model == design["resistor"] for element in cell.elements) == count
     assert not re.search(r"\bn\d+\b", out.read_text())
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from kahtune.isf import noise, spice, trnoise
+from kahtune.isf import noise, trnoise
+from kahtune.sim import spice
 from kahtune.isf.noise import Source
 from kahtune.isf.trnoise import TrnoiseError
 

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from kahtune.bias import powerup, rules
 from kahtune.bias.rules import BiasError
-from kahtune.isf import spice
-from kahtune.isf.noise import IBIAS
+from kahtune.sim import spice
+from kahtune.sim.netlist import IBIAS
 from kahtune.model.compare import run_name
 
 PROGRAM = "python -m kahtune.bias"

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from kahtune.bias import network as bias
-from kahtune.bias.rules import BiasError
-from kahtune.isf import spice
-from kahtune.isf.noise import IBIAS, NoiseError, deck
+from kahtune.bias.network import BiasError
+from kahtune.sim import spice
+from kahtune.sim.netlist import IBIAS, NetlistError, deck
 
 RAMP = 1e-6
 SHORTEST = 2e-6
@@ -38,7 +38,7 @@ def bench(cell, network, op, header, stop):
     """Bias network alone, every source ramped from zero to its operating point over RAMP."""
     try:
         body = bias.bench_body(cell, network, op, IBIAS, bias.bench_names(cell), wave=ramp)
-    except NoiseError as error:
+    except NetlistError as error:
         raise BiasError(str(error)) from None
 
     # op takes the dc values, so it gives the final current; tran starts from the sources at zero

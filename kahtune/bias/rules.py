@@ -3,9 +3,9 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from kahtune.bias import network as bias
-from kahtune.bias.network import CAPACITORS
-from kahtune.isf import spice
-from kahtune.isf.noise import GROUND, IBIAS, Element, NoiseError, deck, operating_point, read_cell, voltage
+from kahtune.bias.network import CAPACITORS, BiasError
+from kahtune.sim import spice
+from kahtune.sim.netlist import GROUND, IBIAS, Element, deck, operating_point, read_cell, voltage
 
 VTUNE = 0.6
 F_NOISE = 1e6
@@ -15,10 +15,6 @@ GROUNDED = ("vss", GROUND)
 # drop across RF, about 1% of the tail current
 DROP_LIMIT = 0.7e-3
 RATIO_LIMIT = 1.0
-
-
-class BiasError(NoiseError):
-    pass
 
 
 # the filter in the netlist

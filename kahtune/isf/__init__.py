@@ -98,8 +98,8 @@ def device_gamma(curves, plus, minus):
     return phase, node(minus) - node(plus)
 
 
-# kinds of term: a device's own white and flicker noise, the bias network's low-frequency noise
-# through the tail, and the tail device's white noise at the harmonics of the carrier
+# kinds of term: a device's own white and flicker noise, a bias network's low-frequency noise through
+# its slow path, and white noise at the carrier's harmonics (the tail device, sources on a slow path)
 OWN, BIAS, HARMONICS = "own", "bias path", "harmonics"
 
 
@@ -121,10 +121,38 @@ class Term:
         return self.white * self.gamma_rms**2 + self.flicker * self.gamma_mean**2
 
 
-def terms(sources, curves):
+def unplaced(sources, curves, slow=()):
+    """Nets that carry a source but have neither a Gamma nor a slow path, each with the names of its sources."""
+    found = {}
+    for source in sources:
+        for net in (source.plus, source.minus):
+            if net not in SUPPLIES and net not in curves and net not in slow:
+                names = found.setdefault(net, [])
+                if source.name not in names:
+                    names.append(source.name)
+    return found
+
+
+def terms(sources, curves, slow=None):
+    """Each source through the Gamma of its nets.
+
+    slow maps every net of a slow path to its Gamma at the harmonics. A source on such a net is summed through
+    that Gamma less its mean, because the slow path carries the source's density at the offset."""
+    slow = slow or {}
+    missing = unplaced(sources, curves, slow)
+    if missing:
+        listed = "; ".join(f"net {net} carries {', '.join(names)}" for net, names in missing.items())
+        raise IsfError(f"{listed}, with no Gamma and on no slow path (injected at {', '.join(sorted(curves))})")
+
     found = []
     for source in sources:
-        phase, g = device_gamma(curves, source.plus, source.minus)
+        phase, g = device_gamma({**curves, **slow}, source.plus, source.minus)
+        if source.plus in slow or source.minus in slow:
+            mean = cycle_mean(phase, g)
+            rest = max(cycle_mean(phase, g**2) - mean**2, 0.0)
+            found.append(Term(source.name, source.white, 0.0, math.sqrt(rest), 0.0, source.plus, source.minus,
+                              HARMONICS))
+            continue
         found.append(Term(source.name, source.white, source.flicker, math.sqrt(cycle_mean(phase, g**2)),
                           cycle_mean(phase, g), source.plus, source.minus))
     return found

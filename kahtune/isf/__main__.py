@@ -3,10 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from kahtune.bias import network
 from kahtune.isf import F_OFFSET, IsfError, level, phase_noise, shares
-from kahtune.isf import bench, noise, spice
+from kahtune.isf import bench, noise, slow
 from kahtune.model.equations import figure_of_merit
+from kahtune.sim import spice
 
 
 def environment(name):
@@ -17,14 +17,14 @@ def environment(name):
 
 
 def evaluate(header, netlist, vtune, vdd, folder, form):
-    """Gamma of every injected net, the noise terms, and L(1 MHz) with the FOM, at one corner and Vtune."""
+    """Gamma of every injected net, the sum and its parts, and L(1 MHz) with the FOM, at one corner and Vtune."""
     oscillator = bench.Vco(header, netlist, vtune, bench.coil(netlist))
     result = bench.measure(oscillator, Path(folder) / "isf", form)
     f0 = 1 / result.state.period
-    found = network.phase_noise_terms(netlist, header, vtune, folder, result, F_OFFSET).terms
-    pn = phase_noise(found, result.q, F_OFFSET)
+    total = slow.phase_noise_terms(netlist, header, vtune, folder, result, F_OFFSET)
+    pn = phase_noise(total.terms, result.q, F_OFFSET)
     power = vdd * result.state.current
-    return result, found, pn, float(figure_of_merit(pn, power, f0, F_OFFSET)), power
+    return result, total, pn, float(figure_of_merit(pn, power, f0, F_OFFSET)), power
 
 
 def breakdown(found, q, f_offset=F_OFFSET):
@@ -52,10 +52,10 @@ def main(argv=None):
         netlist = Path(environment("SIGNOFF_NETLIST"))
         vtune = spice.number(environment("SIGNOFF_VTUNE"))
         vdd = spice.number(environment("SIGNOFF_VDD"))
-        result, found, pn, fom, power = evaluate(header, netlist, vtune, vdd, folder, form)
+        result, total, pn, fom, power = evaluate(header, netlist, vtune, vdd, folder, form)
         (folder / "breakdown.txt").write_text(
             f"L(1 MHz) by source at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, Vtune {vtune:g} V\n"
-            + "\n".join(breakdown(found, result.q)) + "\n")
+            + "\n".join(breakdown(total.terms, result.q)) + "\n")
     except (IsfError, spice.SpiceError, noise.NoiseError, OSError, ValueError) as error:
         print(f"kahtune.isf: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,13 @@
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from kahtune.isf import CHARGE_FRACTION, Curve, IsfError, gamma, q_max
-from kahtune.isf import spice
-from kahtune.isf.noise import IBIAS, read_cell
+from kahtune.sim import spice
+from kahtune.sim.netlist import IBIAS, read_cell
 
 STEPS_PER_PERIOD = 100
 PULSE_FRACTION = 0.02
@@ -28,15 +29,22 @@ FULL = Form(32, 12, ("outp", "outn", "tail"))
 
 
 class Vco:
-    """Copies of vco_core for one transient, with the bias and kick of the osc bench."""
+    """Copies of vco_core for one transient, with the bias and kick of the osc bench.
 
-    def __init__(self, header, netlist, vtune, l_diff, ibias=IBIAS, into_tail=0.0):
+    into maps a net of the core to a dc current driven into it in every copy, and watch names the nets whose
+    mean and fundamental the settling run reads."""
+
+    def __init__(self, header, netlist, vtune, l_diff, ibias=IBIAS, into=None, watch=()):
         self.header = header
         self.netlist = Path(netlist)
         self.vtune = vtune
         self.l_node = l_diff / 2
         self.ibias = ibias
-        self.into_tail = into_tail
+        self.into = dict(into or {})
+        self.watch = tuple(watch)
+        for net in (*self.into, *self.watch):
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", net):
+                raise IsfError(f"cannot name a source or probe after the net '{net}'")
 
     def shared(self):
         return (f'.include "{self.netlist.resolve()}"\n'
@@ -44,7 +52,8 @@ class Vco:
                 f"Vtune vtune 0 {self.vtune:g}\n")
 
     def copy(self, k):
-        extra = f"Itail{k} 0 xdut{k}.tail dc {self.into_tail:.12g}\n" if self.into_tail else ""
+        extra = "".join(f"I{net}{k} 0 {self.node(k, net)} dc {value:.12g}\n" for net, value in self.into.items()
+                        if value)
         return (f"Ibias{k} vdd ibias{k} {self.ibias:.12g}\n"
                 f"Xdut{k} outp{k} outn{k} vtune ibias{k} vdd 0 vco_core\n"
                 f"Ikick{k} outn{k} outp{k} {KICK}\n" + extra)
@@ -62,6 +71,9 @@ class Vco:
 
     def probe(self):
         return "xdut0.tail"
+
+    def watched(self):
+        return self.watch
 
 
 class IdealLc:
@@ -94,6 +106,9 @@ class IdealLc:
 
     def probe(self):
         return None
+
+    def watched(self):
+        return ()
 
 
 # raw file
@@ -163,6 +178,7 @@ def deck(oscillator, copies, injections, stop, step, title, probes=()):
     supply = oscillator.supply()
     if supply:
         saved.append(f"i({supply})")
+    saved = list(dict.fromkeys(saved))
     lines += [
         ".control",
         "set num_threads=1",
@@ -203,15 +219,25 @@ class Settled:
     amplitude: float
     current: float | None
     tail: float | None = None
+    means: dict = field(default_factory=dict)
+    swings: dict = field(default_factory=dict)
+
+
+def fundamental(time, value, period):
+    """Complex amplitude of the fundamental of a waveform sampled over whole periods."""
+    rotation = np.exp(-2j * np.pi * time / period)
+    return complex(2 * np.trapezoid(value * rotation, time) / (time[-1] - time[0]))
 
 
 def settle(oscillator, folder, settle_time=SETTLE, guess=1 / 2.6e9):
     """One copy run to a settled state; its period, a rising crossing near the end, peak, supply current and
-    the tail's mean voltage over the last cycles."""
+    the tail's mean voltage over the last cycles, and the mean and fundamental of each watched net."""
     step = guess / STEPS_PER_PERIOD
     stop = settle_time + 5 * guess
     probe = oscillator.probe()
-    spice.run(folder, "settle", deck(oscillator, 1, {}, stop, step, "settle", [probe] if probe else []))
+    watched = {net: oscillator.node(0, net) for net in oscillator.watched()}
+    probes = ([probe] if probe else []) + list(watched.values())
+    spice.run(folder, "settle", deck(oscillator, 1, {}, stop, step, "settle", probes))
     vectors = read(folder, "settle")
     time = vectors["time"]
     value = waveform(vectors, oscillator, 0)
@@ -234,7 +260,14 @@ def settle(oscillator, folder, settle_time=SETTLE, guess=1 / 2.6e9):
         if v is None:
             raise IsfError(f"the raw file has no v({probe}); it holds {', '.join(vectors)}")
         tail = float(np.trapezoid(v[ends], time[ends]) / span)
-    return Settled(t, crossing, amplitude, current, tail)
+    means, swings = {}, {}
+    for net, node in watched.items():
+        v = vectors.get(f"v({node})")
+        if v is None:
+            raise IsfError(f"the raw file has no v({node}); it holds {', '.join(vectors)}")
+        means[net] = float(np.trapezoid(v[ends], time[ends]) / span)
+        swings[net] = fundamental(time[ends], v[ends], t)
+    return Settled(t, crossing, amplitude, current, tail, means, swings)
 
 
 # impulses

@@ -3,13 +3,13 @@ import math
 import sys
 from pathlib import Path
 
-from kahtune.bias import network
 from kahtune.design import DesignError, load as load_design
-from kahtune.isf import F_OFFSET, IsfError, level, phase_noise, tank_terms, terms
-from kahtune.isf import bench, noise, spice
+from kahtune.isf import F_OFFSET, IsfError, level, phase_noise, tank_terms
+from kahtune.isf import bench, noise, slow
 from kahtune.isf.__main__ import breakdown
 from kahtune.model import fixture, vco
 from kahtune.model.compare import run_name
+from kahtune.sim import spice
 
 EQ21_GATE_DB = 3.0
 EQ21_TARGET_DB = 1.5
@@ -36,7 +36,7 @@ def injected(header, netlist, folder, current=INTO_TAIL):
     at the tail over 2 pi q_max, without the impulses."""
     frequencies = []
     for index, value in enumerate((-current, current)):
-        oscillator = bench.Vco(header, netlist, VTUNE, bench.coil(netlist), into_tail=value)
+        oscillator = bench.Vco(header, netlist, VTUNE, bench.coil(netlist), into={"tail": value})
         frequencies.append(1 / bench.settle(oscillator, Path(folder) / f"into_tail_{index}").period)
     return (frequencies[1] - frequencies[0]) / (2 * current)
 
@@ -101,14 +101,14 @@ def main(argv=None):
         print("short form: 16 phases, 8 cycles apart", flush=True)
         short = bench.measure(oscillator, folder / "short", bench.SHORT, state=state)
         print("noise densities, bias network and pushing runs", flush=True)
-        total = network.phase_noise_terms(netlist, header, VTUNE, folder, full, F_OFFSET)
+        total = slow.phase_noise_terms(netlist, header, VTUNE, folder, full, F_OFFSET)
         found = total.terms
+        coupled = tuple(net for path in total.paths for net in path.network.nets)
         pn_full = phase_noise(found, full.q)
-        pn_tank = phase_noise(tank_terms(found), full.q)
-        pn_short = phase_noise(terms(total.own, short.curves) + network.terms(
-            total.noise, total.network, short.curves, short.q, total.push, F_OFFSET, 1 / state.period), short.q)
+        pn_tank = phase_noise(tank_terms(found, ("outp", "outn", *coupled)), full.q)
+        pn_short = phase_noise(total.rebuilt(short.curves, short.q, F_OFFSET, 1 / state.period), short.q)
         density, _ = total.noise.at(F_OFFSET)
-        mean, _ = network.tail_gamma(full.curves)
+        mean, _ = slow.tail_gamma(full.curves)
         through_gamma, through_pushing = low_path(density, mean, full.q, total.push)
         direct = injected(header, netlist, folder)
     except (IsfError, spice.SpiceError, noise.NoiseError, DesignError, fixture.FixtureError, vco.ModelError,

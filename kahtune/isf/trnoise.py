@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kahtune.isf import IsfError, bench, noise, spice
+from kahtune.isf import IsfError, bench, noise
+from kahtune.sim import netlist, spice
 
 CORNER = "tt_27"
 VTUNE = 0.6
@@ -85,7 +86,7 @@ def deck(cell_text, header, vtune, stop, start, step, title):
 
 Vdd vdd 0 {{vdd}}
 Vtune vtune 0 {vtune:.12g}
-Ibias vdd ibias {noise.IBIAS:g}
+Ibias vdd ibias {netlist.IBIAS:g}
 Xdut outp outn vtune ibias vdd 0 vco_core
 Ikick outn outp {bench.KICK}
 Ediff diff 0 outp outn 1
@@ -231,7 +232,7 @@ def main(argv=None):
             raise TrnoiseError(f"{SEEDED[0]} is not on PATH")
         commit = revision()
         header = spice.header(spice.corner(CORNER))
-        cell = noise.read_cell(NETLIST)
+        cell = netlist.read_cell(NETLIST)
 
         print(f"carrier of {NETLIST} at {CORNER}, Vtune {VTUNE:g} V", flush=True)
         f_carrier, amplitude = carrier(cell, header, FOLDER)

@@ -8,7 +8,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from kahtune.isf.spice import SpiceError, corner_names
+from kahtune.sim.spice import SpiceError, corner_names
 from kahtune.size.evaluate import EvaluationError, parse, simulate
 
 SEED = Path("models/correction.toml")
