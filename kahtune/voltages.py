@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from kahtune.isf.spice import ERROR_LINE
+from kahtune.sim.spice import ERROR_LINE
 from kahtune.model.compare import run_name
 from kahtune.netlist.osc import cards
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kahtune import voltages
-from kahtune.isf import spice
+from kahtune.sim import spice
 from kahtune.layout.vco_core import NAMED
 from kahtune.netlist import osc
 from kahtune.voltages import Reading, VoltageError

@@ -66,8 +66,9 @@ The Python package needs numpy, scipy, jinja2, spicelib, gdstk, klayout, optuna,
 | `benches/model/` | the schematic loop-gain deck that the comparison runs |
 | `benches/vco/` | the ngspice testbenches that signoff runs (`osc.sp` is generated from the schematic and committed) |
 | `kahtune/voltages.py` | the device-voltage rows of the osc bench from signoff's last run (`make voltages`) |
-| `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`, `make pn-breakdown`) and the transient-noise run (`make trnoise`) |
-| `kahtune/bias/` | the bias network: its noise bench and pushing runs for the phase-noise sum, and the rules and power-up bench of the tail-gate low-pass (`make bias`) |
+| `kahtune/sim/` | ngspice runs, raw files, corners and deck headers, and the reader of the core's netlist with its DC operating point, shared by `kahtune/isf/` and `kahtune/bias/` |
+| `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`, `make pn-breakdown`), with the noise-source benches and the slow paths of the sum (the pushing runs of the tail and the runs of coupled varactor nets), and the transient-noise run (`make trnoise`) |
+| `kahtune/bias/` | the bias networks and their own benches: the tail-gate network's noise and dc transfer, the noise of coupled varactor nets' bias, and the rules and power-up bench of the tail-gate low-pass (`make bias`) |
 | `kahtune/layout/` | the layout script (`make layout`, writes `build/gds/vco_core.gds`) |
 | `kahtune/size/` | the area search: the design vector, the screen, schematic and extracted stages, the correction (`make correction`, writes `models/correction.toml`), the methods and the driver (`make size`, `make compare`) |
 | `kahtune/pex/` | the project's own extraction (`make pex`, writes `build/pex/vco_core.spice`), and the band of the extracted netlist in the ng form of the RF card and with pre_layout=1 (`make bands`, `doc/bands.txt`) |
