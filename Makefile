@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown voltages trnoise correction size compare test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown voltages steer trnoise correction size compare test pytest signoff clean
 
 all: netlists layout pex
 
@@ -59,6 +59,13 @@ bias: netlists layout pex
 # the phase-noise breakdown at the point where signoff's pn bench read worst, from its last run
 pn-breakdown:
 	$(PY) -m kahtune.isf.worst
+
+# the common mode's reach into the frequency and the phase-noise shares by lever at the band ends of tt_27,
+# ss_0 and ff_85, about 15 CPU-minutes, not part of make test; STEER_FLAGS passes options, e.g.
+# STEER_FLAGS="--jobs 4"; its report is committed beside doc/phase_noise.rst
+steer: netlists layout pex
+	$(PY) -m kahtune.isf.steer $(STEER_FLAGS)
+	cp build/steer/steer.txt doc/steer.txt
 
 # the largest terminal-pair voltage and PMOS junction forward bias of the osc bench, from signoff's last run
 voltages:
