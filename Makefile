@@ -4,7 +4,7 @@ PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown voltages steer trnoise correction size compare test pytest signoff clean
+.PHONY: all setup netlists schematic fit-fresh fit agreement layout pex bands check-isf bias pn-breakdown voltages steer attempts trnoise correction size compare test pytest signoff clean
 
 all: netlists layout pex
 
@@ -66,6 +66,18 @@ pn-breakdown:
 steer: netlists layout pex
 	$(PY) -m kahtune.isf.steer $(STEER_FLAGS)
 	cp build/steer/steer.txt doc/steer.txt
+
+# make steer on the schematic of each recorded attempt of design/attempts, about 15 CPU-minutes each; the
+# reports are committed in doc/attempts
+attempts:
+	mkdir -p doc/attempts
+	for design in design/attempts/*.toml; do \
+	  name=$$(basename $$design .toml); \
+	  $(PY) -m kahtune.netlist --design $$design --out build/attempts/$$name --benches build/attempts/$$name && \
+	  $(PY) -m kahtune.isf.steer --netlist build/attempts/$$name/vco_core.spice --out build/attempts/$$name \
+	    $(STEER_FLAGS) && \
+	  cp build/attempts/$$name/steer.txt doc/attempts/$$name.txt || exit 1; \
+	done
 
 # the largest terminal-pair voltage and PMOS junction forward bias of the osc bench, from signoff's last run
 voltages:
