@@ -9,7 +9,7 @@ from kahtune import netlist
 from kahtune.design import DesignError, Spiral
 from kahtune.layout import floorplan
 from kahtune.layout import vco_core
-from kahtune.layout.floorplan import LOCAL_TRACK, RING_GAP, TRACK_SPACE, WELL_GAP, keepout_um, plan
+from kahtune.layout.floorplan import GATE_ZONE, LOCAL_TRACK, RING_GAP, TOP_SPACE, TRACK_SPACE, WELL_GAP, keepout_um, plan
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN_POINT = ROOT / "design" / "vco_core.toml"
@@ -144,15 +144,15 @@ def test_vector_box(tmp_path, name):
 
 def test_core_without_filter_keeps_its_box():
     width, height = floorplan(NO_FILTER)
-    assert (width, height) == pytest.approx((308.90, 319.20), abs=1e-9)
-    assert round(width * height) == 98_601
+    assert (width, height) == pytest.approx((308.90, 323.79), abs=1e-9)
+    assert round(width * height) == 100_019
 
 
 @pytest.mark.slow
 def test_core_without_filter_draws_its_box(tmp_path):
     layout = build_gds(tmp_path, NO_FILTER)
     box = top_cell(layout).dbbox()
-    assert (box.width(), box.height()) == pytest.approx((308.90, 319.20), abs=1e-9)
+    assert (box.width(), box.height()) == pytest.approx((308.90, 323.79), abs=1e-9)
 
 
 def test_filter_row_lies_under_the_band_and_keepout():
@@ -161,7 +161,9 @@ def test_filter_row_lies_under_the_band_and_keepout():
         row = layout_plan.low_pass
         assert max(row.ring[3], row.plate[3]) <= layout_plan.band[1]
         assert layout_plan.band[3] < layout_plan.spiral_origin[1]
-        assert layout_plan.tracks["tail_gate"][1] > layout_plan.tracks["ibias"][3]
+        # under outp's track, so that the column up from the landing meets no tank metal
+        assert layout_plan.tracks["vss"][3] < layout_plan.tracks["tail_gate"][1]
+        assert layout_plan.tracks["tail_gate"][3] < layout_plan.tracks["outp"][1]
 
 
 def test_filter_adds_its_row_and_a_track_to_the_height():
@@ -200,6 +202,48 @@ def test_wider_of_core_and_spiral_sets_width():
     assert reference.size_um[0] == pytest.approx(reference.keepout / 1000)
     assert wide.size_um[0] == pytest.approx((wide.band[2] - wide.band[0]) / 1000)
     assert wide.size_um[0] > wide.keepout / 1000
+
+
+def test_tank_tracks_lie_outside_the_other_nets_landings():
+    for design in [DESIGN_POINT] + [VECTORS[name] for name in sorted(VECTORS)]:
+        layout_plan = plan(design)
+        tracks = layout_plan.tracks
+        landings = []
+        for ring in layout_plan.rings:
+            for unit in ring.units:
+                if unit.tied_to_ring or unit.turned:
+                    continue
+                landings += [unit.y + 150, unit.y + unit.finger + 165 + GATE_ZONE]
+        assert tracks["outp"][3] <= min(landings)
+        assert tracks["outn"][1] >= max(landings)
+        assert tracks["outn"][1] - tracks["outp"][3] >= TOP_SPACE
+
+
+@pytest.mark.slow
+def test_no_tank_riser_passes_under_the_other_track(tmp_path):
+    layout = build_gds(tmp_path, DESIGN_POINT)
+    tracks = plan(DESIGN_POINT).tracks
+    pads = {net: own_shapes(layout, "Metal4") & db.Region(db.Box(*tracks[net])) for net in ("outp", "outn")}
+    for net, other in (("outp", "outn"), ("outn", "outp")):
+        risers = own_shapes(layout, "Metal3").merged().interacting(own_shapes(layout, "Via3").inside(pads[net]))
+        assert risers.count() == 12
+        band = db.Region(db.Box(tracks[other][0], tracks[other][1], tracks[other][2], tracks[other][3]))
+        assert (risers & band).is_empty()
+
+
+@pytest.mark.parametrize("layer, width, height, cuts", [
+    # 3 columns of Via2 at 0.22 um, 0.19 x 3 + 0.22 x 2 = 1.01 um, with any number of rows
+    ("Via2", 1010, 3000, (3, 7, 220, 220)),
+    # 4 x 4 at 0.22 um is past V2.b1, which then spaces one direction 0.29 um: 3 x 4 in 1.42 um square
+    ("Via2", 1420, 1420, (4, 3, 220, 220)),
+    # 9 x 7 at 0.22 um: 0.29 um between rows keeps 9 x 6, more than 7 x 7 with 0.29 um between columns
+    ("Via3", 3500, 3000, (9, 6, 220, 290)),
+    # Cnt.b1 spaces both directions once an array passes 4 x 4: 5 x 5 at 0.18 um becomes 5 x 4
+    ("Cont", 1520, 1520, (5, 4, 180, 180)),
+    ("TopVia1", 2520, 2520, (3, 3, 420, 420)),
+])
+def test_via_arrays_keep_the_array_space(layer, width, height, cuts):
+    assert vco_core.array(layer, width, height) == cuts
 
 
 def test_reference_area_under_limit():

@@ -16,6 +16,7 @@ from kahtune.pex import __main__ as pex
 from kahtune.pex import layout as gds
 from kahtune.pex.kit import KitError, magicrc, place
 from kahtune.pex.magic import MagicError, Netlist, farads, parse, run
+from synthetic_tank import draw_tank_wire
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "vco_core.toml"
@@ -24,6 +25,8 @@ DESIGN = ROOT / "design" / "vco_core.toml"
 # area over 11.63 um of oxide only. They differed by 10 to 18% over five spirals of 2 to 5 turns,
 # so 30% holds the two together and still fails a factor of 2 either way.
 TOLERANCE = 0.30
+
+SPIRAL = {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}
 
 
 def design_inductor():
@@ -48,8 +51,11 @@ def spiral_capacitance(tmp_path, inductor):
     return pex.spiral_capacitance(inductor, tmp_path)
 
 
-def tank_gds(path, inductor, short=False, skip_label=None):
-    """Inductor2 with a TopMetal1 tank wire on each terminal and a Metal1 pad for every other port."""
+def tank_gds(path, inductor, short=False, skip_label=None, track=True):
+    """Inductor2 with a TopMetal1 tank wire on each terminal and a Metal1 pad for every other port.
+
+    Each wire lands on a Metal4 track that runs 20 um outwards, with one riser near the track's far end.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("vco_core")
@@ -58,9 +64,15 @@ def tank_gds(path, inductor, short=False, skip_label=None):
     })
     pins = sorted(gds.pin_boxes(layout, inst.cell), key=lambda pin: pin[1].left)
     metal, text = layout.layer(126, 0), layout.layer(126, 25)
-    for (_, pin), name in zip(pins, ("outp", "outn")):
+    for (_, pin), name, side in zip(pins, ("outp", "outn"), (-1, 1)):
         wire = db.Box(pin.left, pin.bottom - 20000, pin.right, pin.top)
-        top.shapes(metal).insert(wire)
+        if track:
+            reach = (pin.left - 20000, pin.right) if side < 0 else (pin.left, pin.right + 20000)
+            riser = pin.left - 18000 if side < 0 else pin.right + 18000
+            draw_tank_wire(layout, top, (wire.left, wire.bottom, wire.right, wire.top),
+                           (reach[0], wire.bottom, reach[1], wire.bottom + 2000), [riser])
+        else:
+            top.shapes(metal).insert(wire)
         if name != skip_label:
             top.shapes(text).insert(db.Text(name, db.Trans(wire.center().x, wire.bottom + 1000)))
     if short:
@@ -116,22 +128,31 @@ def test_netlist_ports_inductor_and_spiral_branches(tmp_path):
     lines = read_lines(out)
     assert lines[0] == [".subckt", "vco_core", "outp", "outn", "vtune", "ibias", "vdd", "vss"]
     assert lines[-1] == [".ends", "vco_core"]
-    assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=200u", "nr_r=3", "shunt=0"] in lines
+    assert ["XL1", "nt1a", "nt1b", "vss", "inductor2", "w=8u", "s=2.1u", "d=200u", "nr_r=3", "shunt=0"] in lines
 
     capacitance, resistance = float(end_capacitance(*si(inductor))), float(end_resistance(*si(inductor)))
     branches = sorted(line for line in lines if line[0][:3] in ("CL1", "RL1"))
     assert [line[:3] for line in branches] == [
-        ["CL1a", "outp", "nl1a"], ["CL1b", "outn", "nl1b"], ["RL1a", "nl1a", "vss"], ["RL1b", "nl1b", "vss"],
+        ["CL1a", "nt1a", "nl1a"], ["CL1b", "nt1b", "nl1b"], ["RL1a", "nl1a", "vss"], ["RL1b", "nl1b", "vss"],
     ]
     assert [float(line[3]) for line in branches] == pytest.approx([capacitance] * 2 + [resistance] * 2, rel=1e-5, abs=0)
 
-    # each inner node joins its own capacitor and resistor and nothing else
+    # each inner node joins its own capacitor and resistor and nothing else, each terminal node the
+    # inductor, its substrate branch and its tank wire
     for node in ("nl1a", "nl1b"):
         assert sum(node in line for line in lines) == 2
+    for node in ("nt1a", "nt1b"):
+        assert sum(node in line for line in lines) == 3
 
-    # no TopMetal2 is left, so Magic's wiring is the short tank wires only
+    # the two wires are drawn as mirror images
+    wires = [line for line in lines if line[0].startswith("RT1")]
+    assert [line[:3] for line in wires] == [["RT1a", "nt1a", "outp"], ["RT1b", "nt1b", "outn"]]
+    assert float(wires[0][3]) > 0 and float(wires[0][3]) == pytest.approx(float(wires[1][3]), rel=1e-9)
+
+    # no TopMetal2 is left, so Magic's wiring is the short tank wires, their landings and the port pads
+    # only (about a quarter of the spiral's figure); a spiral left in place would add all of its own
     wiring = sum(farads(line[3]) for line in lines if line[0].startswith("Cw"))
-    assert 0 < wiring < 0.2 * spiral_capacitance(tmp_path, inductor)
+    assert 0 < wiring < 0.4 * spiral_capacitance(tmp_path, inductor)
 
 
 @pytest.mark.slow
@@ -141,26 +162,46 @@ def test_tank_short_shows_in_the_netlist(tmp_path, capsys):
     layout = tank_gds(tmp_path / "vco_core.gds", inductor, short=True)
     out = tmp_path / "vco_core.spice"
     assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
-    inductor_line = next(line for line in read_lines(out) if line[0] == "XL1")
+    lines = read_lines(out)
+    inductor_line = next(line for line in lines if line[0] == "XL1")
     assert inductor_line[1] == inductor_line[2]
-    assert "both ends of the spiral are on one net" in capsys.readouterr().err
+    assert not any(line[0].startswith("RT1") for line in lines)
+    err = capsys.readouterr().err
+    assert "both ends of the spiral are on one net" in err
+    assert "no tank wire resistance is written" in err
 
 
 def test_ends_in_either_order_are_written_outp_first(tmp_path):
     inductor = {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}
-    for ends in (["outp", "outn"], ["outn", "outp"]):
+    for ends, tank in ((["outp", "outn"], [3.5, 2.5]), (["outn", "outp"], [2.5, 3.5])):
         out = tmp_path / "netlist.spice"
-        pex.write_netlist(out, Netlist(ports=[]), ends, inductor, (1e-14, 2e3), "test")
+        pex.write_netlist(out, Netlist(ports=[]), ends, inductor, (1e-14, 2e3), "test", tank=tank)
         lines = read_lines(out)
-        assert ["XL1", "outp", "outn", "vss", "inductor2", "w=8u", "s=2.1u", "d=90u", "nr_r=5", "shunt=0"] in lines
-        assert ["CL1a", "outp", "nl1a", "1e-14"] in lines and ["CL1b", "outn", "nl1b", "1e-14"] in lines
+        assert ["XL1", "nt1a", "nt1b", "vss", "inductor2", "w=8u", "s=2.1u", "d=90u", "nr_r=5", "shunt=0"] in lines
+        assert ["CL1a", "nt1a", "nl1a", "1e-14"] in lines and ["CL1b", "nt1b", "nl1b", "1e-14"] in lines
+        assert ["RT1a", "nt1a", "outp", "3.5"] in lines and ["RT1b", "nt1b", "outn", "2.5"] in lines
 
 
-def test_net_named_like_an_inner_node_fails(tmp_path):
-    magic = parse(".subckt vco_core\nC0 nl1b sub 1.5f\n.ends\n", "vco_core")
-    with pytest.raises(pex.PexError, match="net named nl1b"):
-        pex.write_netlist(tmp_path / "x.spice", magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0},
-                          (1e-14, 2e3), "test")
+def test_ends_without_a_tank_wire_sit_on_their_nets(tmp_path):
+    out = tmp_path / "netlist.spice"
+    pex.write_netlist(out, Netlist(ports=[]), ["outp", "outp"], SPIRAL, (1e-14, 2e3), "test", tank=[None, None])
+    lines = read_lines(out)
+    assert ["XL1", "outp", "outp", "vss", "inductor2", "w=8u", "s=2.1u", "d=90u", "nr_r=5", "shunt=0"] in lines
+    assert ["CL1a", "outp", "nl1a", "1e-14"] in lines
+    assert not any(line[0].startswith("RT1") or "nt1a" in line for line in lines)
+
+
+@pytest.mark.parametrize("tank", [[0.0, 3.0], [3.0, -1.0], [float("nan"), 3.0]])
+def test_tank_wire_without_resistance_fails(tmp_path, tank):
+    with pytest.raises(pex.PexError, match="the tank wire of"):
+        pex.write_netlist(tmp_path / "x.spice", Netlist(ports=[]), ["outp", "outn"], SPIRAL, (1e-14, 2e3), "test", tank=tank)
+
+
+@pytest.mark.parametrize("node", ["nl1b", "nt1a"])
+def test_net_named_like_an_inner_node_fails(tmp_path, node):
+    magic = parse(f".subckt vco_core\nC0 {node} sub 1.5f\n.ends\n", "vco_core")
+    with pytest.raises(pex.PexError, match=f"net named {node}"):
+        pex.write_netlist(tmp_path / "x.spice", magic, ["outp", "outn"], SPIRAL, (1e-14, 2e3), "test", tank=[3.0, 3.0])
 
 
 def merged(text):
@@ -175,7 +216,7 @@ def test_magic_device_line_keeps_its_model_and_gets_pre_layout(tmp_path):
         "vco_core",
     )
     out = tmp_path / "netlist.spice"
-    pex.write_netlist(out, magic, ["outp", "outn"], {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}, (1e-14, 2e3), "test")
+    pex.write_netlist(out, magic, ["outp", "outn"], SPIRAL, (1e-14, 2e3), "test", tank=[3.0, 3.0])
     lines = read_lines(out)
     assert ["XM1", "outp", "outn", "n1", "vss", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=1", "m=1", "as=0.68p", "ad=0.38p",
             "ps=4.68u", "pd=2.38u", "rfmode=1", "pre_layout=0"] in lines
@@ -247,13 +288,12 @@ C2 a_6_6# outp 2f
 C3 tail outp 1f
 """
 BODIES = {"a_5_5#": ["ibias", "a_1_2#"], "a_6_6#": ["a_1_2#", "tail_gate"]}
-SPIRAL = {"w_um": 8.0, "s_um": 2.1, "d_um": 90.0, "nr_r": 5.0}
 
 
 def low_pass_netlist(tmp_path, text=LOW_PASS, bodies=BODIES):
     magic = parse(".subckt vco_core\n" + text + ".ends\n", "vco_core")
     out = tmp_path / "netlist.spice"
-    pex.write_netlist(out, magic, ["outp", "outn"], SPIRAL, (1e-14, 2e3), "test", bodies)
+    pex.write_netlist(out, magic, ["outp", "outn"], SPIRAL, (1e-14, 2e3), "test", bodies, tank=[3.0, 3.0])
     return read_lines(out)
 
 
@@ -354,6 +394,29 @@ def test_design_point_low_pass_is_extracted_as_drawn(tmp_path):
     assert not re.search(r"\bn\d+\b", out.read_text())
 
 
+@pytest.mark.slow
+def test_design_point_tank_wires_are_written_the_same_twice(tmp_path):
+    layout = tmp_path / "vco_core.gds"
+    assert vco_core.main(["--design", str(DESIGN), "--out", str(layout)]) == 0
+    texts = []
+    for run_number in range(2):
+        out = tmp_path / f"vco_core_{run_number}.spice"
+        assert pex.main(["--gds", str(layout), "--design", str(DESIGN), "--out", str(out),
+                         "--work", str(tmp_path / f"work{run_number}")]) == 0
+        texts.append(out.read_text().splitlines()[1:])
+    assert texts[0] == texts[1]
+
+    loaded = gds.read(layout)
+    top = gds.top_cell(loaded, "vco_core")
+    terminals, _ = gds.drop_spiral(loaded, top)
+    gds.flatten(loaded, top)
+    sheets, cuts = pex.resistances()
+    figures = [gds.tank_wire(loaded, top, terminal, sheets, cuts).lumped() for terminal in terminals]
+    wires = [line.split() for line in texts[0] if line.startswith("RT1")]
+    assert [line[:3] for line in wires] == [["RT1a", "nt1a", "outp"], ["RT1b", "nt1b", "outn"]]
+    assert [float(line[3]) for line in wires] == pytest.approx(figures, rel=1e-5)
+
+
 # inputs that must fail
 
 def test_missing_gds_fails_with_a_message(tmp_path, capsys):
@@ -404,6 +467,17 @@ def test_missing_port_label_fails(tmp_path, capsys):
     assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(tmp_path / "x.spice"),
                      "--work", str(tmp_path / "work")]) == 1
     assert "no label for port vtune" in capsys.readouterr().err
+
+
+def test_tank_wire_that_reaches_no_track_fails(tmp_path, capsys):
+    layout = tank_gds(tmp_path / "vco_core.gds", {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3.0}, track=False)
+    design = design_with(tmp_path, {"w_um": 8.0, "s_um": 2.1, "d_um": 200.0, "nr_r": 3})
+    out = tmp_path / "x.spice"
+    out.write_text("* netlist of an earlier run\n")
+    assert pex.main(["--gds", str(layout), "--design", str(design), "--out", str(out), "--work", str(tmp_path / "work")]) == 1
+    assert ("the tank wire of spiral terminal l0a ends on TopMetal1: no TopVia1 joins it to Metal5, so it reaches no "
+            "Metal4 track") in capsys.readouterr().err
+    assert not out.exists() and not (tmp_path / "work").exists()
 
 
 def test_layout_without_inductor_fails(tmp_path):

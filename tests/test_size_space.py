@@ -25,7 +25,7 @@ def test_committed_point_is_a_vector_of_the_space(space):
         assert dimension.low <= vector[dimension.name] <= dimension.high, dimension.name
     table = space.table(vector)
     assert design.core(table) == design.core(COMMITTED)
-    assert space.area(vector) == pytest.approx(98_012, abs=1)
+    assert space.area(vector) == pytest.approx(99_385, abs=1)
 
 
 def test_decode_is_repeatable_and_every_draw_is_a_legal_design(space):
@@ -61,7 +61,7 @@ def test_coil_diameter_rises_to_the_pcell_minimum_on_its_grid(space):
 def test_no_filter_when_the_segment_count_is_zero(space):
     vector = space.vector(COMMITTED) | {"filter.r_count": 0}
     assert "filter" not in space.table(vector)
-    assert space.area(vector) == pytest.approx(83_523, abs=1)
+    assert space.area(vector) == pytest.approx(84_791, abs=1)
     assert space.vector(space.table(vector))["filter.r_count"] == 0
 
 
@@ -105,4 +105,4 @@ def test_area_of_a_small_coil_vector_against_the_built_gds(space, tmp_path):
     width, height = floorplan(table)
     assert box.width() == pytest.approx(width, rel=0.01) and box.height() == pytest.approx(height, rel=0.01)
     assert space.area(vector) == pytest.approx(box.width() * box.height(), rel=0.01)
-    assert space.area(vector) == pytest.approx(37_656, rel=0.01)
+    assert space.area(vector) == pytest.approx(38_347, rel=0.01)

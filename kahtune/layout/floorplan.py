@@ -7,8 +7,10 @@ from kahtune.model.inductor import minimum_inner
 
 # drawing rules, in nm
 GAP = 700            # Activ to Activ between units of a row
-SLOT = 600           # pitch of the Metal3 risers over a device
-FOOTPRINT = 2 * SLOT + 600
+FOOTPRINT = 1800     # least room across a device for its three risers
+RISER_SPACE = 300    # Metal3 between risers, over the 0.24 um of M3.e
+RISER_EDGE = 5       # risers end where the outer stripes' straps do
+GATE_ZONE = 700      # height of the gate's Metal2 landing, two rows of Via2
 RING = 500           # guard ring Activ and Metal1 width
 CLEAR = 800          # guard ring to devices and gate bars
 BAR = 500            # gate bar height above the fingers
@@ -17,8 +19,10 @@ NWELL_ENCLOSURE = 500
 PSD_ENCLOSURE = 100
 WELL_GAP = 1500      # NWell edge to the P+ ring
 LOCAL_TRACK = 800
-TANK_TRACK = 2000
+TANK_TRACK = 3000
 TRACK_SPACE = 600
+TOP_SPACE = 1640     # TopMetal1 space, TM1.b
+TOP_WIDTH = 1640     # TopMetal1 width, TM1.a
 TERMINAL_DROP = 1000  # the PCell terminals reach 1 um below its keep-out
 
 # low-pass row under the band
@@ -88,6 +92,22 @@ class Unit:
 
     def stripes(self):
         return [70 + k * self.pitch for k in range(self.ng + 1)]
+
+    def riser_spans(self):
+        """Metal3 riser of each terminal across the device, (left, right) in its own frame.
+
+        An upright device shares its footprint among the three; a turned one lands its terminals at
+        different x, so each riser takes the whole width.
+        """
+        centre = self.width // 2
+        half = max(self.width, FOOTPRINT) // 2 - RISER_EDGE
+        if self.turned:
+            return {terminal: (centre - half, centre + half) for terminal in "SGD"}
+        width = (2 * half - 2 * RISER_SPACE) // 3
+        width -= width % 10
+        gate = (centre - width // 2, centre + width // 2)
+        return {"S": (gate[0] - RISER_SPACE - width, gate[0] - RISER_SPACE), "G": gate,
+                "D": (gate[1] + RISER_SPACE, gate[1] + RISER_SPACE + width)}
 
     def gates(self):
         return [340 + k * self.pitch for k in range(self.ng)]
@@ -272,12 +292,26 @@ def plan(source):
                 f"{unit.name} finger of {unit.finger / 1000:g} um is under the {MIN_FINGER / 1000:g} um "
                 f"that the source and drain straps need")
 
-    # device rows
+    # track levels: supplies, tail gate and outp under the devices, tail, vtune and ibias over them, and outn
+    # above every landing, so that no riser of one tank net runs under the other's track. outp goes under
+    # because the break that its wire leaves in the outn strip then falls beside outn's few nmos risers
     row_top = max(unit.size[1] for ring in rings for unit in ring.units)
     ring_bottom = NWELL_ENCLOSURE
-    active_bottom = ring_bottom + RING + CLEAR
+    levels = {}
+    y = ring_bottom
+    for pair in [("vss", "vdd")] + ([("tail_gate", None)] if core.filter else []):
+        levels[pair] = (y, y + LOCAL_TRACK)
+        y += LOCAL_TRACK + TRACK_SPACE
+    levels["outp", None] = (y, y + TANK_TRACK)
+    y += TANK_TRACK
+    active_bottom = max(ring_bottom + RING + CLEAR, y)
+    y += TRACK_SPACE
+    for pair in (("tail", "vtune"), ("ibias", None)):
+        levels[pair] = (y, y + LOCAL_TRACK)
+        y += LOCAL_TRACK + TRACK_SPACE
     ring_top = active_bottom + row_top + CLEAR + RING
 
+    # device rows
     x = PSD_ENCLOSURE
     for ring in rings:
         if ring.kind == "pmos":
@@ -297,22 +331,21 @@ def plan(source):
         x += NWELL_ENCLOSURE if ring.kind == "pmos" else WELL_GAP
     band_right = x
 
-    # Metal4 tracks run over the rows, so the band is no taller than the rings
+    # the gate pads are the highest landings
+    landings = [unit.y + unit.finger + 165 + GATE_ZONE for ring in rings for unit in ring.units
+                if not unit.turned and not unit.tied_to_ring]
+    levels["outn", None] = (max([y] + landings), max([y] + landings) + TANK_TRACK)
+
     nmos_ring, pmos_ring = rings
     tracks = {}
-    y = ring_bottom
-    pairs = [("vss", "vdd"), ("tail", "vtune"), ("ibias", None)]
-    if core.filter:
-        pairs.append(("tail_gate", None))
-    for pair in pairs:
+    for pair, (y1, y2) in levels.items():
+        if pair[0] in ("outn", "outp"):
+            tracks[pair[0]] = (nmos_ring.box[0], y1, pmos_ring.box[2], y2)
+            continue
         for ring, net in zip(rings, pair):
             if net:
-                tracks[net] = (ring.box[0], y, ring.box[2], y + LOCAL_TRACK)
-        y += LOCAL_TRACK + TRACK_SPACE
-    for net in ("outn", "outp"):
-        tracks[net] = (nmos_ring.box[0], y, pmos_ring.box[2], y + TANK_TRACK)
-        y += TANK_TRACK + TRACK_SPACE
-    band_top = max(y - TRACK_SPACE, ring_top + NWELL_ENCLOSURE)
+                tracks[net] = (ring.box[0], y1, ring.box[2], y2)
+    band_top = max(tracks["outn"][3], ring_top + NWELL_ENCLOSURE)
 
     # centre the band under the spiral
     shift = -band_right // 2

@@ -6,8 +6,8 @@ import klayout.db as db
 
 from kahtune.design import DesignError
 from kahtune.layout import kit
-from kahtune.layout.floorplan import (LANDING_PAD, MIM_BORDER, NWELL_ENCLOSURE, PSD_ENCLOSURE, RES_HEAD, RES_SIDE, RING,
-                                      SLOT, nm, plan, terminal_um)
+from kahtune.layout.floorplan import (GATE_ZONE, LANDING_PAD, MIM_BORDER, NWELL_ENCLOSURE, PSD_ENCLOSURE, RES_HEAD,
+                                      RES_SIDE, RING, TOP_SPACE, TOP_WIDTH, nm, plan, terminal_um)
 
 CELL = "vco_core"
 PORTS = ("outp", "outn", "vtune", "ibias", "vdd", "vss")
@@ -16,16 +16,41 @@ TANK = ("outp", "outn")
 # inner nets that the benches probe, named by a bare text label so that extraction keeps the name
 NAMED = ("tail", "tail_gate")
 
-# cut size and space in nm, with the wider V4.b1 space for Via4 because the tank landings are large arrays
+# tank track pads in nm: how far they reach past a riser along the track and past a break of the
+# TopMetal1 strip, and the gap under which two pads are drawn as one
+PAD_REACH = 1500
+BRIDGE_REACH = 8000
+PAD_GAP = 1500
+
+# cut size and space in nm, then the wider space that an array of more than `most` rows and columns needs
+# (Cnt.b1 in both directions, Vn.b1 in one direction only)
 VIAS = {
-    "Cont": (160, 180),
-    "Via1": (190, 220),
-    "Via2": (190, 220),
-    "Via3": (190, 220),
-    "Via4": (190, 290),
-    "TopVia1": (420, 420),
-    "TopVia2": (900, 1060),
+    "Cont": (160, 180, 200, 4, False),
+    "Via1": (190, 220, 290, 3, True),
+    "Via2": (190, 220, 290, 3, True),
+    "Via3": (190, 220, 290, 3, True),
+    "Via4": (190, 220, 290, 3, True),
+    "TopVia1": (420, 420, None, None, False),
+    "TopVia2": (900, 1060, None, None, False),
 }
+
+
+def fit(length, size, space):
+    return max(0, (length - size) // (size + space) + 1)
+
+
+def array(layer, width, height):
+    """Columns, rows and the space between columns and between rows of the largest array in a box."""
+    size, space, wide, most, one_way = VIAS[layer]
+    columns, rows = fit(width, size, space), fit(height, size, space)
+    if wide is None or columns <= most or rows <= most:
+        return columns, rows, space, space
+    options = [(columns, most, space, space), (most, rows, space, space)]
+    if one_way:
+        options += [(fit(width, size, wide), rows, wide, space), (columns, fit(height, size, wide), space, wide)]
+    else:
+        options.append((fit(width, size, wide), fit(height, size, wide), wide, wide))
+    return max(options, key=lambda option: option[0] * option[1])
 
 
 class Drawing:
@@ -36,6 +61,7 @@ class Drawing:
         self.layers = {name: self.layout.layer(*spec) for name, spec in kit.LAYERS.items()}
         self.devices = {}
         self.frame = db.Trans()
+        self.taps = {net: [] for net in TANK}
 
     def rect(self, layer, x1, y1, x2, y2):
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -45,20 +71,19 @@ class Drawing:
         self.top.shapes(self.layers[layer]).insert(region)
 
     def vias(self, layer, x1, y1, x2, y2):
-        """Fill a box with as many cuts as fit, centred; returns their count."""
-        size, space = VIAS[layer]
-        columns = (x2 - x1 - size) // (size + space) + 1
-        rows = (y2 - y1 - size) // (size + space) + 1
+        """Fill a box with as many cuts as the rules allow, centred; returns their count."""
+        size = VIAS[layer][0]
+        columns, rows, x_space, y_space = array(layer, x2 - x1, y2 - y1)
         if columns < 1 or rows < 1:
             raise RuntimeError(f"no room for {layer} in {(x1, y1, x2, y2)}")
-        x0 = x1 + (x2 - x1 - columns * size - (columns - 1) * space) // 2
-        y0 = y1 + (y2 - y1 - rows * size - (rows - 1) * space) // 2
+        x0 = x1 + (x2 - x1 - columns * size - (columns - 1) * x_space) // 2
+        y0 = y1 + (y2 - y1 - rows * size - (rows - 1) * y_space) // 2
         x0 -= x0 % 5
         y0 -= y0 % 5
         for i in range(columns):
             for j in range(rows):
-                x = x0 + i * (size + space)
-                y = y0 + j * (size + space)
+                x = x0 + i * (size + x_space)
+                y = y0 + j * (size + y_space)
                 self.rect(layer, x, y, x + size, y + size)
         return columns * rows
 
@@ -87,8 +112,8 @@ class Drawing:
         return db.Region(cell.begin_shapes_rec(self.layout.layer(number, purpose)))
 
 
-def strap_span(centres, extra):
-    points = [c - 145 for c in centres] + [c + 145 for c in centres] + [x - 150 for x in extra] + [x + 150 for x in extra]
+def strap_span(centres, span):
+    points = [c - 145 for c in centres] + [c + 145 for c in centres] + list(span)
     return min(points), max(points)
 
 
@@ -109,13 +134,14 @@ def draw_unit(drawing, unit, ring, tracks):
     landings = draw_device_wiring(drawing, unit, ring)
     drawing.frame = db.Trans()
 
-    for terminal, (x, y) in landings.items():
-        point = frame * db.Point(x, y)
-        riser(drawing, point.x, point.y, tracks[unit.nets[terminal]])
+    for terminal, box in landings.items():
+        placed = db.Box(*box).transformed(frame)
+        net = unit.nets[terminal]
+        riser(drawing, (placed.left, placed.bottom, placed.right, placed.top), tracks[net], net)
 
 
 def draw_device_wiring(drawing, unit, ring):
-    """Gate bar, straps and Via2 landings in the device's own frame; returns the landings."""
+    """Gate bar, straps and the Metal2 landing of each riser in the device's own frame; returns the landings."""
     finger = unit.finger
     stripes = [s + 80 for s in unit.stripes()]
     gates = unit.gates()
@@ -137,8 +163,7 @@ def draw_device_wiring(drawing, unit, ring):
             drawing.rect("Metal1", centre - 80, ring.box[1] - unit.y, centre + 80, 10)
         return {}
 
-    centre = unit.width // 2
-    risers = {"S": centre - SLOT, "G": centre, "D": centre + SLOT}
+    spans = unit.riser_spans()
     height = min(1000, (finger - 600) // 2)
     zones = {"S": (150, 150 + height), "D": (finger - 150 - height, finger - 150)}
 
@@ -148,32 +173,34 @@ def draw_device_wiring(drawing, unit, ring):
         for c in own:
             drawing.rect("Metal1", c - 145, z1, c + 145, z2)
             drawing.vias("Via1", c - 95, z1 + 50, c + 95, z2 - 50)
-        left, right = strap_span(own, [risers[terminal]])
+        left, right = strap_span(own, spans[terminal])
         drawing.rect("Metal2", left, z1, right, z2)
 
-    # gate to Metal2
+    # gate to Metal2, with a pad that reaches up into the ring's clearance for two rows of Via2
     gate_x = (bar_left + bar_right) // 2
     drawing.vias("Via1", gate_x - 95, finger + 225, gate_x + 95, finger + 415)
-    pad_left = min(gate_x, risers["G"]) - 250
-    pad_right = max(gate_x, risers["G"]) + 250
-    drawing.rect("Metal2", pad_left, finger + 165, pad_right, finger + 475)
-    zones["G"] = (finger + 165, finger + 475)
+    zones["G"] = (finger + 165, finger + 165 + GATE_ZONE)
+    pad_left = min(gate_x - 250, spans["G"][0])
+    pad_right = max(gate_x + 250, spans["G"][1])
+    drawing.rect("Metal2", pad_left, zones["G"][0], pad_right, zones["G"][1])
 
-    return {terminal: (x, (zones[terminal][0] + zones[terminal][1]) // 2) for terminal, x in risers.items()}
+    return {terminal: (spans[terminal][0], zones[terminal][0], spans[terminal][1], zones[terminal][1])
+            for terminal in spans}
 
 
-def riser(drawing, x, y, track):
-    """Metal3 from a Via2 at (x, y) to a Via3 on a Metal4 track."""
-    track_y = (track[1] + track[3]) // 2
-    if not track[0] + 200 <= x <= track[2] - 200:
-        raise RuntimeError(f"riser at x = {x} misses its track {track}")
-    drawing.rect("Via2", x - 95, y - 95, x + 95, y + 95)
-    drawing.rect("Via3", x - 95, track_y - 95, x + 95, track_y + 95)
-    low, high = min(y, track_y) - 155, max(y, track_y) + 155
-    if high - low < 500:
-        low = (low + high) // 2 - 250
-        high = low + 500
-    drawing.rect("Metal3", x - 150, low, x + 150, high)
+def riser(drawing, landing, track, net):
+    """Metal3 from a Metal2 landing to a Metal4 track, with as many Via2 and Via3 as fit at its two ends.
+
+    A tank track has Metal4 only where its risers land, so the riser is noted for draw_tank.
+    """
+    x1, y1, x2, y2 = landing
+    if x1 < track[0] + 50 or x2 > track[2] - 50:
+        raise RuntimeError(f"riser from x = {x1} to {x2} misses its track {track}")
+    if net in TANK:
+        drawing.taps[net].append((x1, x2))
+    drawing.vias("Via2", x1 + 10, y1 + 50, x2 - 10, y2 - 50)
+    drawing.vias("Via3", x1 + 10, track[1] + 50, x2 - 10, track[3] - 50)
+    drawing.rect("Metal3", x1, min(y1, track[1]), x2, max(y2, track[3]))
 
 
 def draw_tie_ring(drawing, kind, box):
@@ -207,12 +234,13 @@ def draw_ring(drawing, ring, tracks):
             top = max(unit.y + unit.finger for unit in row)
             drawing.rect("pSD", row[0].x - 180, row[0].y - 300, row[-1].x + row[-1].width + 180, top + 300)
 
-    # ring to its supply track at both ends
+    # ring to its supply track at both ends, from the side nearer the track
+    track = tracks[ring.net]
+    y = y1 + middle if track[3] <= (y1 + y2) // 2 else y2 - middle
     for x in (x1 + RING + 150, x2 - RING - 150):
-        y = y2 - middle
         drawing.rect("Via1", x - 95, y - 95, x + 95, y + 95)
         drawing.rect("Metal2", x - 250, y - 150, x + 250, y + 150)
-        riser(drawing, x, y, tracks[ring.net])
+        riser(drawing, (x - 150, y - 150, x + 150, y + 150), tracks[ring.net], ring.net)
 
     for unit in ring.units:
         draw_unit(drawing, unit, ring, tracks)
@@ -232,27 +260,61 @@ def spiral_terminals(drawing, cell):
 def draw_tank(drawing, layout_plan, spiral_cell):
     ox, oy = layout_plan.spiral_origin
     tracks = layout_plan.tracks
-    bottom = tracks["outn"][1] - 500
     expected = nm(terminal_um(layout_plan.core.spiral))
+    wires = {}
     for (pin, metal), net in zip(spiral_terminals(drawing, spiral_cell), TANK):
         if abs(abs(pin.center().x) - expected) > 5:
             raise kit.KitError(f"inductor2 terminal at x = {pin.center().x} nm, the floorplan expects +-{expected} nm")
         left, right = pin.left + ox, pin.right + ox
         top = pin.top + oy
+        track = tracks[net]
 
-        # wide wire from the terminal straight down over both tank tracks
-        drawing.rect(metal, left, bottom, right, top)
+        # wire from the terminal straight down onto the TopMetal1 of its own track
         if metal == "TopMetal2":
-            step = tracks["outp"][3] + 3000
-            drawing.rect("TopMetal1", left, bottom, right, step)
+            step = max(tracks[other][3] for other in TANK) + 3000
+            drawing.rect("TopMetal2", left, step - 3000, right, top)
+            drawing.rect("TopMetal1", left, track[1], right, step)
             drawing.vias("TopVia2", left + 500, step - 2500, right - 500, step - 500)
+        else:
+            drawing.rect("TopMetal1", left, track[1], right, top)
+        drawing.label("TopMetal1", net, (left, track[1], right, track[3]))
+        wires[net] = (left, right, track[1])
 
-        # down to the track of its own net
-        t = tracks[net]
-        drawing.rect("Metal5", left + 320, t[1], right - 320, t[3])
-        drawing.vias("TopVia1", left + 420, t[1] + 100, right - 420, t[3] - 100)
-        drawing.vias("Via4", left + 370, t[1] + 50, right - 370, t[3] - 50)
-        drawing.label("TopMetal1", net, (left, t[1], right, t[3]))
+    # TopMetal1 along each tank track, broken where the other net's wire passes down through it
+    for net in TANK:
+        x1, y1, x2, y2 = tracks[net]
+        pieces = [(x1, x2)]
+        for other, (left, right, bottom) in wires.items():
+            if other != net and bottom < y1:
+                pieces = [piece for a, b in pieces
+                          for piece in ((a, min(b, left - TOP_SPACE)), (max(a, right + TOP_SPACE), b))]
+        pieces = [(a, b) for a, b in pieces if b - a >= TOP_WIDTH]
+        for a, b in pieces:
+            drawing.rect("TopMetal1", a, y1, b, y2)
+
+        # Metal4 and Metal5 pads under the TopMetal1 where the risers land, and a bridge under each break
+        spans = [(a - PAD_REACH, b + PAD_REACH) for a, b in drawing.taps[net]]
+        spans += [(b - BRIDGE_REACH, c + BRIDGE_REACH) for (_, b), (c, _) in zip(pieces, pieces[1:])]
+        for a, b in merged_spans(spans, PAD_GAP):
+            a, b = max(a, x1), min(b, x2)
+            drawing.rect("Metal4", a, y1, b, y2)
+            drawing.rect("Metal5", a, y1, b, y2)
+            drawing.vias("Via4", a + 10, y1 + 50, b - 10, y2 - 50)
+            for c, d in pieces:
+                left, right = max(a + 110, c + 420), min(b - 110, d - 420)
+                if right - left >= 420:
+                    drawing.vias("TopVia1", left, y1 + 420, right, y2 - 420)
+
+
+def merged_spans(spans, gap):
+    """Spans along x joined where they overlap or stand less than gap apart."""
+    joined = []
+    for a, b in sorted(spans):
+        if joined and a - joined[-1][1] < gap:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], b))
+        else:
+            joined.append((a, b))
+    return joined
 
 
 def via_stack(drawing, x, y, lowest, highest):
@@ -295,7 +357,7 @@ def draw_low_pass(drawing, layout_plan):
     x, y = low.left_end, low.rows[0][1] + width // 2
     drawing.rect("Via1", x - 95, y - 95, x + 95, y + 95)
     drawing.rect("Metal2", x - 250, y - 150, x + 250, y + 150)
-    riser(drawing, x, y, tracks["ibias"])
+    riser(drawing, (x - 150, y - 150, x + 150, y + 150), tracks["ibias"], "ibias")
 
     # the chain's far end to the landing on Metal2, then up to Metal5
     x, y = low.free_end()
@@ -349,10 +411,12 @@ def build(design_path):
     kit.library()
     drawing = Drawing()
 
-    # tracks
+    # tracks, the tank tracks drawn with the tank
     for net, (x1, y1, x2, y2) in layout_plan.tracks.items():
+        if net in TANK:
+            continue
         drawing.rect("Metal4", x1, y1, x2, y2)
-        if net in PORTS and net not in TANK:
+        if net in PORTS:
             drawing.label("Metal4", net, (x1, y1, x1 + 2000, y2))
         elif net in NAMED:
             drawing.label("Metal4", net, (x1, y1, x1 + 2000, y2), pin=False)

@@ -8,7 +8,7 @@ from kahtune.design import DesignError
 from kahtune.model.inductor import end_capacitance, end_resistance
 from kahtune.netlist import rf_fingers
 from kahtune.pex import layout as gds
-from kahtune.pex.kit import KitError, inductor_gds
+from kahtune.pex.kit import KitError, inductor_gds, resistances
 from kahtune.pex.magic import MagicError, Probe, run
 
 CELL = "vco_core"
@@ -230,14 +230,19 @@ def inner_node(end):
     return f"nl1{end}"
 
 
-def write_netlist(path, magic, ends, inductor, branch, source, bodies=None):
+def terminal_node(end):
+    return f"nt1{end}"
+
+
+def write_netlist(path, magic, ends, inductor, branch, source, bodies=None, *, tank):
+    """The extracted cell; tank holds the lumped wire resistance of each spiral end, None where none is written."""
     renamed = {}
     capacitance, resistance = branch
 
     # Magic keeps a labelled net's own name, which could be an inner node's
     nets = {node for words in magic.devices for node in words[1:] if "=" not in node}
     nets |= {node for first, second, _ in magic.capacitors for node in (first, second)} | set(ends)
-    clash = sorted(nets & {inner_node("a"), inner_node("b")})
+    clash = sorted(nets & {inner_node("a"), inner_node("b"), terminal_node("a"), terminal_node("b")})
     if clash:
         raise PexError(f"the layout has a net named {', '.join(clash)}, which the spiral's inner nodes use")
 
@@ -268,18 +273,28 @@ def write_netlist(path, magic, ends, inductor, branch, source, bodies=None):
                      f"l={um(capacitor['l'] * 1e6)}")
 
     lines += ["", "* tank inductor, series branch only"]
-    a, b = (node_name(node, renamed) for node in ends)
-    if {a, b} == {"outp", "outn"}:
-        a, b = "outp", "outn"
+    nets = [node_name(node, renamed) for node in ends]
+    wires = list(tank)
+    if nets == ["outn", "outp"]:
+        nets, wires = nets[::-1], wires[::-1]
+    spiral = [net if wire is None else terminal_node(end) for end, net, wire in zip("ab", nets, wires)]
     lines.append(
-        f"XL1 {a} {b} {GROUND} inductor2 w={um(inductor['w_um'])} s={um(inductor['s_um'])} "
+        f"XL1 {spiral[0]} {spiral[1]} {GROUND} inductor2 w={um(inductor['w_um'])} s={um(inductor['s_um'])} "
         f"d={um(inductor['d_um'])} nr_r={int(inductor['nr_r'])} shunt=0"
     )
 
     lines += ["", "* spiral to substrate, oxide then substrate"]
-    for end, node in zip("ab", (a, b)):
+    for end, node in zip("ab", spiral):
         lines.append(f"CL1{end} {node} {inner_node(end)} {capacitance:.6g}")
         lines.append(f"RL1{end} {inner_node(end)} {GROUND} {resistance:.6g}")
+
+    if any(wire is not None for wire in wires):
+        lines += ["", "* tank wires, spiral terminal to the devices, lumped"]
+    for end, node, net, wire in zip("ab", spiral, nets, wires):
+        if wire is not None:
+            if not wire > 0:
+                raise PexError(f"the tank wire of {net} reads {wire} ohm")
+            lines.append(f"RT1{end} {node} {net} {wire:.6g}")
 
     # Magic writes its capacitors in an order that changes from run to run, and ngspice's transient follows
     # the element order in its last digits, so the wiring is written sorted by its two nets
@@ -318,14 +333,24 @@ def extract(gds_path, design, out, workdir):
         raise PexError(f"expected one inductor2 in {CELL}, found {len(terminals) // 2}")
     check_geometry(drawn, inductor)
     gds.flatten(layout, top)
+
+    # a short across the feed joins both tank wires, which then have no path of their own
+    if gds.terminals_joined(layout, top, terminals):
+        print("warning: one piece of metal holds both spiral terminals, so no tank wire resistance is written",
+              file=sys.stderr)
+        wires = [None] * len(terminals)
+    else:
+        sheets, cuts = resistances()
+        wires = [gds.tank_wire(layout, top, terminal, sheets, cuts) for terminal in terminals]
+
     copy = Path(workdir) / f"{CELL}_nospiral.gds"
     gds.write(layout, copy)
 
     probes = []
     for terminal in terminals:
-        box = terminal.box
-        x, y = box.center().x, box.center().y
-        probes.append(Probe(terminal.name, gds.MAGIC_METAL[terminal.layer], (x - 0.05, y - 0.05, x + 0.05, y + 0.05)))
+        point = gds.plain_point(layout, top, terminal)
+        probes.append(Probe(terminal.name, gds.MAGIC_METAL[terminal.layer],
+                            (point.x - 0.05, point.y - 0.05, point.x + 0.05, point.y + 0.05)))
 
     # each resistor body and a point on each of its heads, to tell the body's capacitance apart
     resistors = gds.resistor_bodies(layout, top)
@@ -347,8 +372,9 @@ def extract(gds_path, design, out, workdir):
         print("warning: both ends of the spiral are on one net", file=sys.stderr)
 
     branch = end_branch(inductor)
-    wiring = write_netlist(out, magic, ends, inductor, branch, gds_path, bodies)
-    return {"wiring_f": wiring, "spiral_f": 2 * branch[0], "rsub": branch[1], "ends": ends}
+    tank = [None if wire is None else wire.lumped() for wire in wires]
+    wiring = write_netlist(out, magic, ends, inductor, branch, gds_path, bodies, tank=tank)
+    return {"wiring_f": wiring, "spiral_f": 2 * branch[0], "rsub": branch[1], "ends": ends, "tank": tank}
 
 
 def spiral_capacitance(inductor, workdir):
@@ -373,6 +399,32 @@ def spiral_report(design, workdir):
           f"Magic {magic * 1e15:.2f} fF, 2 Cox {2 * capacitance * 1e15:.2f} fF, Rsub {resistance:.1f} ohm per end")
 
 
+def wire_report(gds_path):
+    """The tank wires of a layout piece by piece, without running Magic."""
+    layout = gds.read(gds_path)
+    top = gds.top_cell(layout, CELL)
+    terminals, _ = gds.drop_spiral(layout, top)
+    gds.flatten(layout, top)
+    if gds.terminals_joined(layout, top, terminals):
+        raise PexError("one piece of metal holds both spiral terminals")
+    sheets, cuts = resistances()
+    for terminal in terminals:
+        wire = gds.tank_wire(layout, top, terminal, sheets, cuts)
+        nets = gds.labels_within(layout, top, wire.track.box) or ["no label"]
+        drop = ", ".join(f"{name} {ohms:.4f}" for name, ohms in wire.drop) or "none"
+        stack = ", ".join(f"{name} {max(b for _, _, b in pieces):g} um in {len(pieces)} "
+                          f"{'piece' if len(pieces) == 1 else 'pieces'}" for name, _, pieces in wire.track.layers)
+        stitches = "".join(f", {len(positions)} {name}" for name, _, positions in wire.track.cuts)
+        positions = [riser.position for riser in wire.risers]
+        paths = wire.paths()
+        parts = wire.parts()
+        print(f"{terminal.name} ({', '.join(nets)}): drop {drop} ohm; track {stack}{stitches}, entered at "
+              f"{wire.entry:g} um; {len(wire.risers)} risers from {min(positions):g} to {max(positions):g} um of "
+              f"{min(r.ohms for r in wire.risers):.3f} to {max(r.ohms for r in wire.risers):.3f} ohm; terminal to one "
+              f"riser {min(paths):.3f} to {max(paths):.3f} ohm; lumped {wire.lumped():.4f} ohm (drop {parts[0]:.4f}, "
+              f"track {parts[1]:.4f}, risers {parts[2]:.4f})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kahtune.pex")
     parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
@@ -380,20 +432,25 @@ def main(argv=None):
     parser.add_argument("--out", default=f"build/pex/{CELL}.spice")
     parser.add_argument("--work", default="build/pex/work/extract")
     parser.add_argument("--spiral", action="store_true", help="compare the spiral's capacitance with Magic's and stop")
+    parser.add_argument("--wires", action="store_true", help="print the tank wires of the layout piece by piece and stop")
     args = parser.parse_args(argv)
 
     try:
         if args.spiral:
             spiral_report(args.design, Path(args.work) / "spiral")
             return 0
+        if args.wires:
+            wire_report(args.gds)
+            return 0
         summary = extract(args.gds, args.design, args.out, args.work)
     except (PexError, DesignError, MagicError, KitError, gds.LayoutError) as error:
         print(f"pex: {error}", file=sys.stderr)
         return 1
+    wires = [f"{end} {ohms:.3f} ohm" for end, ohms in zip(summary["ends"], summary["tank"]) if ohms is not None]
     print(
         f"pex: wrote {args.out}: {summary['wiring_f'] * 1e15:.2f} fF of wiring from Magic, "
         f"{summary['spiral_f'] * 1e15:.2f} fF of spiral to substrate through {summary['rsub']:.1f} ohm per end, "
-        f"ends on {' and '.join(summary['ends'])}"
+        f"ends on {' and '.join(summary['ends'])}, tank wires {', '.join(wires) or 'not written'}"
     )
     return 0
 

@@ -1,5 +1,5 @@
 # the design point as it stood before the tail-gate low-pass, without a [filter] table; its netlist
-# is tests/cases/filter_none.spice and its box 308.90 x 319.20 um
+# is tests/cases/filter_none.spice and its box 308.90 x 323.79 um
 
 [source]
 run = "sized outside the search"
