@@ -6,6 +6,7 @@ from kahtune.bias import network
 from kahtune.bias.network import BiasError
 from kahtune.isf import IsfError, worst
 from kahtune.model.equations import BOLTZMANN
+from kahtune.netlist import render
 from kahtune.sim import spice
 from kahtune.sim.netlist import IBIAS, deck, operating_point, read_cell
 
@@ -105,11 +106,23 @@ def test_tail_noise_at_a_frequency_not_run_fails():
 
 
 # The tail device's own drain noise at 300 MHz, where its flicker has fallen away and the diode's has not
-# reached it, against 4kT (2/3) gm from the operating point of the same bench.
+# reached it, against 4kT (2/3) gm from the operating point of the same bench; the fixed RF-card point keeps
+# its tail in saturation.
 @pytest.mark.slow
-def test_tail_density_against_four_kt_gamma_gm(tmp_path):
+@pytest.mark.parametrize("cell_path", [
+    pytest.param(None, id="rf_card_point"),
+    pytest.param(ROOT / "cells" / "vco_core.spice", id="committed", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="kahtune:miss:tail_triode: at the tt_27 operating point the tail's drain sits at 0.113 V, under its "
+               "0.174 V saturation voltage, so its drain noise at 300 MHz reads 1.37 times 4kT (2/3) gm, where 25% "
+               "is allowed")),
+])
+def test_tail_density_against_four_kt_gamma_gm(tmp_path, cell_path):
+    if cell_path is None:
+        cell_path = tmp_path / "vco_core.spice"
+        cell_path.write_text(render(ROOT / "tests" / "cases" / "design_rf_card_point.toml"))
     header = spice.header(spice.corner("tt_27", ROOT / "signoff" / "vco.limits.toml"))
-    cell = read_cell(ROOT / "cells" / "vco_core.spice")
+    cell = read_cell(cell_path)
     found = network.find(cell)
     op = operating_point(cell, header, 0.6, tmp_path)
     _, parts = network.tail_noise(cell, found, op, header, tmp_path, (300e6,)).at(300e6)

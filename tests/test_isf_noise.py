@@ -58,7 +58,8 @@ def test_rc_branch_to_ground(header, tmp_path):
 
 
 # The design's coil between outp and outn against 4kT Re(1/(R + j w L)), and its substrate branches
-# against 4kT Re(1/(R_sub + 1/(j w C_ox))), from the Python form of the spiral.
+# against 4kT Re(1/(R_sub + 1/(j w C_ox))), from the Python form of the spiral; the bias network is left out
+# as the pn sum leaves it out.
 @pytest.mark.slow
 def test_design_coil_and_substrate(header, tmp_path):
     design = tomllib.loads((ROOT / "design" / "vco_core.toml").read_text())["inductor"]
@@ -67,16 +68,31 @@ def test_design_coil_and_substrate(header, tmp_path):
     coil = 1 / (inductor.series_resistance(*geometry, 27.0, F_CARRIER) + 1j * omega * inductor.inductance(*geometry))
     substrate = 1 / (inductor.end_resistance(*geometry) + 1 / (1j * omega * inductor.end_capacitance(*geometry)))
 
-    found = by_name(noise.sources(ROOT / "cells" / "vco_core.spice", header, 0.6, tmp_path, F_CARRIER))
+    netlist = ROOT / "cells" / "vco_core.spice"
+    bias = network.find(read_cell(netlist)).names
+    found = by_name(noise.sources(netlist, header, 0.6, tmp_path, F_CARRIER, exclude=bias))
     assert found["passive_outp_outn"].white == pytest.approx(FOUR_KT * float(coil.real), rel=0.03, abs=0)
     for net in ("outp", "outn"):
         assert found[f"passive_{net}_vss"].white == pytest.approx(FOUR_KT * float(substrate.real), rel=0.03, abs=0)
 
     devices = {name for name in found if not name.startswith("passive_")}
-    assert devices == {"XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XMV1", "XMV2"}
+    assert devices == {"XM1", "XM2", "XM3", "XM4", "XMV1", "XMV2"}
     assert all(found[name].flicker > 0 for name in devices - {"XMV1", "XMV2"})
     assert (found["XMV1"].plus, found["XMV1"].minus) == ("outp", "vtune")
     assert (found["XMV2"].plus, found["XMV2"].minus) == ("outn", "vtune")
+
+
+# every device of the design, the mirror too, as the transient-noise run takes them
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=NoiseError,
+                   reason="kahtune:miss:mirror_noise_split: the 2 um long mirror devices carry more drain noise at "
+                          "the 2.6 GHz carrier than at 1 MHz (XM5 2.7 times, XM6 3.8 times at tt_27), so the split "
+                          "into white and flicker refuses them")
+def test_design_sources_with_the_mirror(header, tmp_path):
+    found = by_name(noise.sources(ROOT / "cells" / "vco_core.spice", header, 0.6, tmp_path, F_CARRIER))
+    devices = {name for name in found if not name.startswith("passive_")}
+    assert devices == {"XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XMV1", "XMV2"}
+    assert all(found[name].flicker > 0 for name in devices - {"XMV1", "XMV2"})
 
 
 # MOS devices

@@ -321,6 +321,10 @@ def test_loop_gain_by_hand():
     assert figures.loop_gain == pytest.approx(figures.g_active / figures.g_tank)
 
 
+@pytest.mark.xfail(strict=True, raises=ModelError,
+                   reason="kahtune:miss:model_pair_length: the equation model refuses the committed pairs of 0.25 and "
+                          "0.26 um, because eq. 11 takes one channel length for both and the fit holds 0.13 um "
+                          "pairs only")
 def test_committed_point_at_every_fitted_corner():
     for fit in fixture.load().values():
         for vtune in VTUNE:

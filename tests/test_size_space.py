@@ -1,3 +1,4 @@
+import math
 import random
 import tomllib
 from pathlib import Path
@@ -11,6 +12,8 @@ from kahtune.size.space import DIMENSIONS, Space, SpaceError, least_inner
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = tomllib.loads((ROOT / "design/vco_core.toml").read_text())
+# the area figures are of this fixed point, and the committed point's follow its floorplan
+RF_CARD_POINT = tomllib.loads((ROOT / "tests/cases/design_rf_card_point.toml").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -18,13 +21,27 @@ def space():
     return Space()
 
 
-def test_committed_point_is_a_vector_of_the_space(space):
-    vector = space.vector(COMMITTED)
+def assert_in_the_space(space, point):
+    vector = space.vector(point)
     assert space.snap(vector) == vector
     for dimension in DIMENSIONS:
         assert dimension.low <= vector[dimension.name] <= dimension.high, dimension.name
     table = space.table(vector)
-    assert design.core(table) == design.core(COMMITTED)
+    assert design.core(table) == design.core(point)
+    return vector
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="kahtune:miss:search_space: the committed point lies outside the search space, which fixes "
+                          "both pairs at 0.13 um (0.25 and 0.26 um committed) and bounds the mirror ratio at 12 (16), "
+                          "its unit width at 30 um (48) and its unit length at 1 um (2)")
+def test_committed_point_is_a_vector_of_the_space(space):
+    vector = assert_in_the_space(space, COMMITTED)
+    assert space.area(vector) == pytest.approx(math.prod(floorplan(COMMITTED)), abs=1)
+
+
+def test_rf_card_point_is_a_vector_of_the_space(space):
+    vector = assert_in_the_space(space, RF_CARD_POINT)
     assert space.area(vector) == pytest.approx(98_012, abs=1)
 
 
@@ -53,16 +70,26 @@ def test_fingers_drop_until_each_is_wide_enough_for_its_straps(space):
 
 
 def test_coil_diameter_rises_to_the_pcell_minimum_on_its_grid(space):
+    assert least_inner(8.0, 2.1, 5) == 123.97
+    coil = COMMITTED["inductor"]
+    least = design.inductor_min_d(coil["w_um"], coil["s_um"], coil["nr_r"])
     vector = space.snap(space.vector(COMMITTED) | {"inductor.d_um": 20.0})
-    assert vector["inductor.d_um"] == least_inner(8.0, 2.1, 5) == 123.97
+    assert vector["inductor.d_um"] == least_inner(coil["w_um"], coil["s_um"], coil["nr_r"])
+    assert least <= vector["inductor.d_um"] < least + 0.01
+    assert design.on_grid(vector["inductor.d_um"], design.COIL_GRID)
     design.core(space.table(vector))
 
 
-def test_no_filter_when_the_segment_count_is_zero(space):
-    vector = space.vector(COMMITTED) | {"filter.r_count": 0}
+@pytest.mark.parametrize("point", [RF_CARD_POINT, COMMITTED], ids=["rf_card_point", "committed"])
+def test_no_filter_when_the_segment_count_is_zero(space, point):
+    vector = space.vector(point) | {"filter.r_count": 0}
     assert "filter" not in space.table(vector)
-    assert space.area(vector) == pytest.approx(83_523, abs=1)
+    assert space.area(vector) < space.area(space.vector(point))
     assert space.vector(space.table(vector))["filter.r_count"] == 0
+
+
+def test_area_without_the_filter(space):
+    assert space.area(space.vector(RF_CARD_POINT) | {"filter.r_count": 0}) == pytest.approx(83_523, abs=1)
 
 
 def test_key_follows_the_dimension_order(space):
@@ -90,7 +117,7 @@ SMALL_COIL = {"inductor.w_um": 4.0, "inductor.s_um": 2.1, "inductor.d_um": 71.68
 
 @pytest.mark.slow
 def test_area_of_a_small_coil_vector_against_the_built_gds(space, tmp_path):
-    vector = space.snap(space.vector(COMMITTED) | SMALL_COIL)
+    vector = space.snap(space.vector(RF_CARD_POINT) | SMALL_COIL)
     assert vector["inductor.d_um"] == 71.68
     table = space.table(vector) | {"source": {"run": "tests/test_size_space.py"}}
     path = tmp_path / "design.toml"

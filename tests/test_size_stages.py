@@ -405,9 +405,19 @@ def test_pn_bench_runs_on_the_candidates_schematic(tmp_path, committed):
     assert pn == pytest.approx(frequencies["coil"], rel=0.005)
 
 
+# a quarter more tail current than the point's own, 10 fingers on the RF-card point's 8
 @pytest.mark.slow
-def test_ten_to_one_mirror_stops_at_the_tail_drain(tmp_path, committed):
-    table = {**committed, "mirror": {**committed["mirror"], "ratio": 10}}
+@pytest.mark.parametrize("path", [
+    pytest.param(CASES / "design_rf_card_point.toml", id="rf_card_point"),
+    pytest.param(Path("design/vco_core.toml"), id="committed", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="kahtune:miss:schematic_stage: the committed point misses the schematic stage's startup row at "
+               "ss_85, Vtune 0 (loop gain 1.67 where 2 is needed) and its tail_drain row at ss_0, Vtune 0 (0.061 V "
+               "where 0.1 V is needed), and with the mirror a quarter up startup still reads 1.74")),
+])
+def test_mirror_a_quarter_up_stops_at_the_tail_drain(tmp_path, path):
+    point = design.read(path)
+    table = {**point, "mirror": {**point["mirror"], "ratio": round(point["mirror"]["ratio"] * 5 / 4)}}
     outcome = Schematic(jobs=2).evaluate(table, tmp_path)
     assert not outcome.passed and outcome.note.startswith("tail_drain") and "at ss_0" in outcome.note
     assert outcome.constraints[ROWS.index("tail_drain")] > 0

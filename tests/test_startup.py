@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -112,12 +113,17 @@ def test_extracted_netlist_names_the_tail(tmp_path):
     assert pex.main(["--gds", str(gds), "--design", str(ROOT / "design/vco_core.toml"), "--out", str(netlist),
                      "--work", str(tmp_path / "work")]) == 0
 
+    # the pair and the mirror are told apart by their channel lengths
+    design = tomllib.loads((ROOT / "design/vco_core.toml").read_text())
+    pair, mirror = f"l={design['pair_n']['l_um']:g}u", f"l={design['mirror']['unit_l_um']:g}u"
+    assert pair != mirror
+
     tails = {}
     for line in netlist.read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("XM") and words[5] == "sg13_lv_nmos":
             length = next(word for word in words if word.startswith("l="))
             tails.setdefault(length, []).append("tail" in (words[1], words[3]))
-    assert tails["l=0.13u"] == [True, True]
-    assert tails["l=0.5u"].count(True) == 1
+    assert tails[pair] == [True, True]
+    assert tails[mirror].count(True) == 1
     assert not re.search(r"\bn\d+\b", netlist.read_text())

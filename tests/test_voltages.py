@@ -224,7 +224,7 @@ def test_mos_capacitor_in_the_filter_enters_the_bench():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("sg13_lv_nmos w=24u", "sg13_hv_nmos w=24u", "lv devices only"),
+    ("XM6 ibias ibias vss vss sg13_lv_nmos", "XM6 ibias ibias vss vss sg13_hv_nmos", "lv devices only"),
     (".subckt vco_core outp outn vtune ibias vdd vss", ".subckt vco_core outp outn vtune ibias vdd vss vref",
      "drives no net for the port vref"),
     (".subckt vco_core", ".subckt other_core", "no subcircuit vco_core"),
