@@ -137,8 +137,8 @@ A second review of the plan raised six cases. Their status is one of fixed, alre
      - A 3 dB agreement between the ISF figure and eq. 21 lets a factor of 2 in phase noise pass unnoticed against the binding phase_noise row.
      - high
      - The ISF figure must agree within 1.5 dB at tt_27 with eq. 21 or with a recorded ``make trnoise`` run.
-     - open
-     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB (``doc/phase_noise.rst``). With the tank on the RF card, the sum of the tank's own sources is 1.85 dB above eq. 21 taken at the simulated carrier and peak (``make check-isf`` on the working tree over 9fc29cd, 14:32 UTC), which ``make check-isf`` reports on every CI run beside its 3 dB gate, so the 1.5 dB agreement with eq. 21 is not met at the re-centred point, and it is listed as ``kahtune:isf:eq21``. The transient-noise run was made on the first point, on the default MOS card and without the tail-gate low-pass, and has not been repeated on the RF card (it takes about 1.6 CPU-hours).
+     - fixed at the committed point
+     - The recorded ``make trnoise`` run (``doc/trnoise.txt``) reads -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form at tt_27 and Vtune 0.6 V, within 0.59 dB, on the first point (``doc/phase_noise.rst``). At the RF-card point the sum of the tank's own sources read 1.85 dB above eq. 21 taken at the simulated carrier and peak. At the committed point ``make check-isf`` reads it 1.49 dB below (-115.55 against -114.06 dBc/Hz, on the working tree over e2d7cae at 21:24 UTC), within the 1.5 dB by 0.01 dB, and prints the figure on every CI run beside its 3 dB gate. The equation model takes the committed pairs with its 0.13 um tables (``kahtune:miss:model_lengths``), but eq. 21 at the simulated carrier needs only the conductances, whose channel term uses the committed lengths. The transient-noise run has not been repeated on the RF card.
 
 Sizing plan, second turn
 ------------------------
@@ -223,7 +223,7 @@ The review of the RC low-pass between the diode's gate and the tail's gate found
 Tank on the RF card, third turn
 -------------------------------
 
-The review of the tank on the kit's RF MOS card found six faults. R2 and R3 are built with the tank on the RF card. R1, R4 and R5 concern varactors coupled through capacitors to a bias net of their own, which the present tank does not have (its varactors sit on outp and outn), and R6 is the phase-noise work that follows.
+The review of the tank on the kit's RF MOS card found six faults. R2 and R3 are built with the tank on the RF card. R6 is the phase-noise work of the point that followed, which cut the common-mode path at its sources and gain and kept the varactors on outp and outn, because the steering measurement found the path at the band's top in the pairs, where coupling does not act (``doc/report.rst``). R1, R4 and R5 concern varactors coupled through capacitors to a bias net of their own. Their checks are built and held by tests on coupled test cores, and the point itself has no such net.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +239,8 @@ The review of the tank on the kit's RF MOS card found six faults. R2 and R3 are 
      - A varactor bias at vdd overstresses the oxide (1.74 V against the kit's 1.6 V at ss_0) and forward-biases the junction every cycle, and the gate and junction currents shift the bias net by 146 to 300 mV through 5 to 20 Mohm, which no 50 ns bench sees.
      - high
      - The bias keeps every lv terminal pair within 1.6 V and the junction at most 0.3 V forward at the largest-amplitude corner, the osc bench prints both, and the DC shift is held under 20 mV or applied to the benches' start.
-     - not built yet
-     - The varactors are not coupled, so no bias net exists. ``vco:spec:phase_noise`` carries the work that may add one.
+     - fixed for the rows, no bias net at the point
+     - The osc bench prints the largest voltage across every MOS terminal pair of the core and the largest forward bias of a PMOS source or drain above its NWell, from a deck generated with the schematic, and ``make voltages`` holds both against the kit's 1.6 V and 0.3 V at every corner and Vtune of each signoff run in CI (``doc/benches.rst``). ``tests/test_voltages.py`` holds the limits just past and just inside, the worst in both orders, a missing or garbled print, and a coupled test core biased at vdd that fails both rows at ss_0 (``tests/cases/voltages_coupled_vdd.spice``). The point's varactors sit on outp and outn, so it has no bias net and no DC shift to hold.
    * - R2
      - The finger-by-finger form of the RF card adds capacitance (the varactor's Cmin 0.29 to 0.34 pF against 0.21 pF with ng=32, and the pairs 38% and 58% with pre_layout=1), and the plan blamed the band's fall on the varactor's Q.
      - high
@@ -257,20 +257,20 @@ The review of the tank on the kit's RF MOS card found six faults. R2 and R3 are 
      - The power-up of coupled varactors' bias nets is not benched, and settles in 0.17 to 0.68 ms, past the tail filter.
      - medium
      - The power-up bench carries CC, RB and the varactors and reports the longer settling time.
-     - not built yet
-     - As R1. The power-up bench of ``python -m kahtune.bias`` carries the present bias network.
+     - not built, no bias net at the point
+     - The power-up bench of ``python -m kahtune.bias`` carries the tail-gate network that the point has. A bench with CC, RB and the varactors is not written, because the point does not couple its varactors.
    * - R5
      - A bias resistor sized by the lumped noise formula is too optimistic above about 3 Mohm, and its drop grows with it.
      - medium
      - RB's noise comes from ``.noise`` of the segmented chain, and its drop is held with R1's.
-     - not built yet
-     - As R1.
+     - built in the pn command, not used by the point
+     - The pn command carries the sources of a coupled varactor net through df/dV of that net from two settled runs and ``.noise`` of the net's own segmented network (``kahtune/bias/varactor.py``, ``kahtune/isf/slow.py``). ``tests/test_isf_slow.py`` holds RB's noise at the net against 4kT RB/(1 + (w RB C)^2) and df/dV against a second run on a coupled test core (``tests/cases/isf_coupled_core.spice``). No RB was sized, because the point has none.
    * - R6
      - Coupling the varactors does not cut the common-mode path at 1 MHz, because the coupled net's corner lies near 5 kHz.
      - high
      - The path is cut at its sources and gain (quieter bias, lower common-mode impedance, flat C-V at the band ends, less pair flicker, larger q_max), and the coupling is kept only for what it measurably gives.
-     - not built yet
-     - ``vco:spec:phase_noise``.
+     - fixed
+     - ``make steer`` measures the path at the band ends (``doc/steer_rfcard.txt``, ``doc/steer.txt``) and ``make attempts`` records three attempts on their schematics (``doc/attempts``). The committed point meets phase_noise at all 21 points after extraction, worst -110.76 dBc/Hz at ff_85 and Vtune 1.2 V (``make signoff`` on the working tree over e2d7cae, 21:12 UTC), with df/dI of the tail at the top cut from -287 to -33 MHz/mA (``doc/report.rst``). Signoff judges the row on every CI run.
 
 Budgets that close
 ------------------

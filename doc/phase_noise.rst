@@ -110,10 +110,38 @@ The sources on a coupled net leave out their density at the offset, which S_f al
 ``tests/test_isf_slow.py`` runs the pn path on a case of the committed core with its varactors coupled through 5.2 pF of cap_cmim and biased by nine rhigh segments to vdd, at tt_27 and Vtune 0.6 V. The figures here come from that test's functions, called by a Python script that is not kept, on the working tree over commit eb1ab5e on 2026-12-25 from 19:12 to 19:14 UTC. The carrier read 2.1528 GHz and the sum -114.16 dBc/Hz. df/dV of vp read -274.0 MHz/V, against -275.6 MHz/V from two settled runs of a copy of the case with the far end of RB1 moved by -+5 mV, and the divider read 0.808. RB1's part of the noise at vp read 4.90e-18 V^2/Hz at 1 MHz, against 4.87e-18 V^2/Hz from 4kT RB / (1 + (w RB C)^2) with RB = 2.077 Mohm from a dc run of the chain alone and C = 6.446 pF from an ac run of XCC1 and XMV1 alone at 1 MHz. Each bias chain's term read -127.3 dBc/Hz (4.8% of the sum). The test holds the two RB figures within 20% and the two df/dV figures within 10%.
 
 
+Steering at the band ends
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make steer`` (``python -m kahtune.isf.steer``) measures, at Vtune 0 and 1.2 V at tt_27, ss_0 and ff_85, how the tank's common mode reaches the frequency, and splits the pn bench's sum by the lever that acts on each part. It runs any netlist (``--netlist``), so ``make attempts`` uses it on the schematic of each design of ``design/attempts``. Each point takes the pn bench's evaluation and four more settled runs of the pn bench's oscillator:
+
+===========  =====================================================================================
+Run          Change
+===========  =====================================================================================
+base         none
+up, down     a dc current of +-10 uA into each tank node (20 uA into the common mode each way)
+loaded       a 3 kohm resistor across outp and outn
+===========  =====================================================================================
+
+The report gives, for each point:
+
+==================  ==========================================================================================
+Column              Meaning
+==================  ==========================================================================================
+df/dVcm             change of frequency over change of the mean common mode between up and down
+Zcm                 change of the mean common mode over the 40 uA between up and down
+df/dIcm             change of frequency over the same 40 uA
+df/dItail           df/dI of the tail's short-circuit current, from the pn bench's pushing runs
+at held A, df/dA    the two slopes of f(Vcm, A) that fit the changes of frequency, common mode and differential
+                    peak of up against down and of loaded against base
+==================  ==========================================================================================
+
+The common-mode runs move the amplitude too, so df/dVcm holds both paths, and the loaded run, which drops the amplitude at nearly the same common mode, tells them apart. The split fails when the two runs move the common mode and the amplitude in nearly one ratio. The lever shares group the breakdown: the bias network (the tail's own noise, RF, the diode and CF, and the tail at the harmonics), the PMOS and NMOS pairs' flicker and white noise, the varactors, and the coil with the wiring. ``tests/test_isf_steer.py`` holds the slopes and the split on made-up runs with known slopes, with the runs swapped, and the grouping of every kind of share.
+
 ``make check-isf``
 ~~~~~~~~~~~~~~~~~~
 
-``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, and on coupled varactor nets where there are any, white only). Eq. 21 is taken with the equation model's conductances at the carrier and differential peak of the simulated oscillator, because its shape goes as the fourth power of the carrier over the square of the peak at one inductance, and the model, evaluated as extracted (pre_layout=0) but without the layout's wiring and the spiral's substrate branches, reads the carrier of the extracted netlist about 15% high (3.1135 against 2.7116 GHz at tt_27 and Vtune 0.6 V). At the committed point that alone would move eq. 21 by 2.4 dB. The model's own eq. 21 is printed beside it. In one run of ``make check-isf`` on the working tree over commit 9fc29cd, with this gate's code, on 2026-12-25 at 14:32 UTC, the tank's sources summed to -111.02 dBc/Hz against -112.87 dBc/Hz from eq. 21 at the simulated carrier and peak (+1.85 dB; the model's own eq. 21 read -109.41 dBc/Hz), and the same run on a copy with ``isf_gamma_dropped`` applied read +6.21 dB and failed. Before this change the gate took the model's own eq. 21, and on the RF card that left the fault at about +2.8 dB, inside the 3 dB gate, so the fault was not caught. The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and stays open in ``signoff/pending`` while it is not met (``kahtune:isf:eq21``). The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
+``make check-isf`` runs the full and the short form on the extracted netlist at tt_27 and Vtune 0.6 V from one settled state, with the linearity check, the noise sources and the pushing runs, and writes ``build/isf/check/check.txt``. The report gives the sum by device and by kind (white through Gamma_rms, flicker through the mean of Gamma, the bias path and the tail at the harmonics), each with its level and share. It computes the bias network's whole low-frequency density twice, through the mean of Gamma at the tail and through the pushing, against the target of 1.5 dB, and it reads df/dI a third way, from two settled runs with a dc current of 20 uA into and out of the tail, which is Gamma's mean without the impulses. Eq. 21 counts the white noise of the coil, the varactors and the pairs only, so it is held against the ISF sum of the same sources (the sources on outp and outn, and on coupled varactor nets where there are any, white only). Eq. 21 is taken with the equation model's conductances at the carrier and differential peak of the simulated oscillator, because its shape goes as the fourth power of the carrier over the square of the peak at one inductance, and the model, evaluated as extracted (pre_layout=0) but without the layout's wiring and the spiral's substrate branches, reads the carrier of the extracted netlist about 15% high (3.1135 against 2.7116 GHz at tt_27 and Vtune 0.6 V). At the committed point that alone would move eq. 21 by 2.4 dB. The model's own eq. 21 is printed beside it. In one run of ``make check-isf`` on the working tree over commit 9fc29cd, with this gate's code, on 2026-12-25 at 14:32 UTC, the tank's sources summed to -111.02 dBc/Hz against -112.87 dBc/Hz from eq. 21 at the simulated carrier and peak (+1.85 dB; the model's own eq. 21 read -109.41 dBc/Hz), and the same run on a copy with ``isf_gamma_dropped`` applied read +6.21 dB and failed. Before this change the gate took the model's own eq. 21, and on the RF card that left the fault at about +2.8 dB, inside the 3 dB gate, so the fault was not caught. The check fails when that sum and eq. 21 differ by more than 3 dB, when the short form's Gamma_rms at any net is more than 10% from the full form's, or when a net fails the linearity check. The 1.5 dB target of the second review is reported, and is listed in ``signoff/pending`` while it is not met (as ``kahtune:isf:eq21``). At the committed point the check read -1.49 dB (on the working tree over e2d7cae at 21:24 UTC), so the row is off the list, by 0.01 dB. The fault ``isf_gamma_dropped`` (``tests/faults/isf_gamma_dropped.patch``, which takes every white density at full weight) must make the check fail, and signoff plants it in a copy on every run.
 
 The pn bench writes the same breakdown into its run folder at every point (``breakdown.txt``). ``make pn-breakdown`` reads signoff's table of values after ``signoff run``, picks the point where the pn bench read the highest phase noise and prints that point's breakdown into ``build/isf/worst.txt``. ``make test`` runs it after signoff.
 

@@ -113,9 +113,9 @@ def test_tail_noise_at_a_frequency_not_run_fails():
     pytest.param(None, id="rf_card_point"),
     pytest.param(ROOT / "cells" / "vco_core.spice", id="committed", marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="kahtune:miss:tail_triode: at the tt_27 operating point the tail's drain sits at 0.113 V, under its "
-               "0.174 V saturation voltage, so its drain noise at 300 MHz reads 1.37 times 4kT (2/3) gm, where 25% "
-               "is allowed")),
+        reason="kahtune:miss:tail_triode: at the tt_27 operating point the 1:24 tail sits in triode, so its drain "
+               "noise at 300 MHz reads 1.91 times 4kT (2/3) gm (3.56e-22 against 1.86e-22 A^2/Hz), where 25% is "
+               "allowed")),
 ])
 def test_tail_density_against_four_kt_gamma_gm(tmp_path, cell_path):
     if cell_path is None:

@@ -20,6 +20,11 @@ def committed():
     return read(DESIGN)
 
 
+# the committed point has no low-pass, so the former RF-card point carries the filter's cases
+def rf_card_point():
+    return read(CASES / "design_rf_card_point.toml")
+
+
 def first_point():
     return read(CASES / "design_first_point.toml")
 
@@ -52,7 +57,7 @@ def test_committed_file_round_trips(tmp_path):
 
 
 def test_written_file_names_the_tool_and_opens_with_source():
-    lines = dumps(committed()).splitlines()
+    lines = dumps(rf_card_point()).splitlines()
     assert lines[0].startswith("#") and "python -m kahtune.size" in lines[0]
     tables = [line for line in lines if line.startswith("[")]
     assert tables == ["[source]", "[pair_n]", "[pair_p]", "[mirror]", "[varactor]", "[inductor]", "[filter]"]
@@ -75,7 +80,7 @@ def test_a_length_within_the_grid_tolerance_is_written_on_the_grid():
 
 
 def test_a_table_without_a_filter_is_written_without_one(tmp_path):
-    table = committed()
+    table = rf_card_point()
     del table["filter"]
     path = tmp_path / "vco_core.toml"
     write(path, table)

@@ -151,6 +151,7 @@ def test_phase_noise_single_gamma_is_the_paper_form():
     (lambda: equations.varactor_width(-1e-12, 5e-3, 0.5e-6), "c_varactor_max"),
     (lambda: equations.phase_noise(**dict(PHASE_NOISE, f_offset=0.0)), "f_offset"),
     (lambda: equations.active_conductance(300e-6, 50e-6, 80e-6, 150e-6, 0.13e-6, np.inf), "i_bias"),
+    (lambda: equations.active_conductance(300e-6, 50e-6, 80e-6, 150e-6, 0.13e-6, 1e-3, -0.2e-6), "length_p"),
     (lambda: equations.channel_conductance(3e-3, 0.13e-6, 0.0), "e_sat"),
     (lambda: equations.startup_margin(5e-3, "abc"), "g_tank"),
     (lambda: equations.tank_amplitude(3e-3, [2e-3, -1e-3], 2.5), "g_tank"),

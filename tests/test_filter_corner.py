@@ -13,7 +13,8 @@ from kahtune.layout import vco_core
 from kahtune.pex import __main__ as pex
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "design" / "vco_core.toml"
+# the committed point has no low-pass, so the former RF-card point carries the corner
+DESIGN = ROOT / "tests" / "cases" / "design_rf_card_point.toml"
 KIT = "ihp-sg13g2"
 
 # 20% fails a factor of 2 either way and a hand value that misses the kit's second width offset (9%)
@@ -132,7 +133,7 @@ def test_corner_that_is_no_number_fails():
         agrees(4e3, 0.0)
 
 
-def test_hand_corner_of_the_committed_point():
+def test_hand_corner_of_the_rf_card_point():
     # 6.0 Mohm and 7.52 pF
     assert hand_corner(tomllib.loads(DESIGN.read_text())) == pytest.approx(1 / (2 * math.pi * 6.0e6 * 7.52e-12),
                                                                            rel=0.01)

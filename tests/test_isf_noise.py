@@ -85,9 +85,9 @@ def test_design_coil_and_substrate(header, tmp_path):
 # every device of the design, the mirror too, as the transient-noise run takes them
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, raises=NoiseError,
-                   reason="kahtune:miss:mirror_noise_split: the 2 um long mirror devices carry more drain noise at "
-                          "the 2.6 GHz carrier than at 1 MHz (XM5 2.7 times, XM6 3.8 times at tt_27), so the split "
-                          "into white and flicker refuses them")
+                   reason="kahtune:miss:mirror_noise_split: the 2 um long tail carries more drain noise at the "
+                          "2.6 GHz carrier than at 1 MHz (1.13e-21 against 4.07e-22 A^2/Hz at tt_27), so the split "
+                          "into white and flicker refuses it")
 def test_design_sources_with_the_mirror(header, tmp_path):
     found = by_name(noise.sources(ROOT / "cells" / "vco_core.spice", header, 0.6, tmp_path, F_CARRIER))
     devices = {name for name in found if not name.startswith("passive_")}

@@ -307,10 +307,12 @@ def test_gate_on_tank_is_refused():
         vco.evaluate(dataclasses.replace(DESIGN, gate_on="tank"), corner(), 0.6)
 
 
-def test_unequal_pair_lengths_are_refused():
+def test_each_pair_takes_its_own_length_in_eq_11():
     longer = dataclasses.replace(DESIGN, pair_p=dataclasses.replace(DESIGN.pair_p, l=0.2))
-    with pytest.raises(ModelError, match="one channel length"):
-        vco.evaluate(longer, corner(), 0.6)
+    figures = vco.evaluate(longer, corner(), 0.6)
+    # eq. 11 at kp 1e-4 and 800 uA with the PMOS pair at 0.2 um: the NMOS term as before, the PMOS term over 0.2
+    assert figures.g_active == pytest.approx((math.sqrt(1e-4 * 60 / 0.13 * 8e-4) + math.sqrt(1e-4 * 160 / 0.2 * 8e-4)) / 2)
+    assert figures.g_active < vco.evaluate(DESIGN, corner(), 0.6).g_active
 
 
 def test_loop_gain_by_hand():
@@ -321,10 +323,10 @@ def test_loop_gain_by_hand():
     assert figures.loop_gain == pytest.approx(figures.g_active / figures.g_tank)
 
 
-@pytest.mark.xfail(strict=True, raises=ModelError,
-                   reason="kahtune:miss:model_pair_length: the equation model refuses the committed pairs of 0.25 and "
-                          "0.26 um, because eq. 11 takes one channel length for both and the fit holds 0.13 um "
-                          "pairs only")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="kahtune:miss:model_lengths: the equation model reads the committed point's band top at "
+                          "3.64 GHz at tt_27, because it takes the 0.22 and 0.18 um pairs' capacitance from the fit's "
+                          "0.13 um devices")
 def test_committed_point_at_every_fitted_corner():
     for fit in fixture.load().values():
         for vtune in VTUNE:
@@ -334,17 +336,22 @@ def test_committed_point_at_every_fitted_corner():
             assert figures.loop_gain > 1
 
 
-# the committed varactor's line of the schematic, alone in ngspice at the model's operating point, against the
+# a design's varactor line of the schematic, alone in ngspice at the model's operating point, against the
 # model's small-signal capacitance from the two parts; the fit's 16-finger device carries a larger share of the
 # outer diffusion than 48 fingers do, so the model reads 0.4 to 2.2% high
 @pytest.mark.slow
 @pytest.mark.parametrize("pre_layout", [0, 1])
-def test_committed_varactor_against_ngspice(tmp_path, pre_layout):
+@pytest.mark.parametrize("point", [
+    pytest.param("tests/cases/design_rf_card_point.toml", id="rf_card_point"),
+    pytest.param("design/vco_core.toml", id="committed"),
+])
+def test_design_varactor_against_ngspice(tmp_path, pre_layout, point):
     _, library, spiceinit = device_fit.kit_paths()
     shutil.copy(spiceinit, tmp_path / ".spiceinit")
     corner = fixture.load()["tt_27"]
-    common_mode = vco.bias(COMMITTED, corner).common_mode
-    form = netlist.tank_device(COMMITTED.varactor)["fingers"]
+    core = load_design(point)
+    common_mode = vco.bias(core, corner).common_mode
+    form = netlist.tank_device(core.varactor)["fingers"]
     lines = [f"Vnode node 0 dc {common_mode:.6f} ac 1", "Vtune vtune 0 dc 0", "Vdd vdd 0 dc 1.2",
              f"XV node vtune node vdd sg13_lv_pmos {form} pre_layout={pre_layout}", ".control", "set num_threads=1"]
     for index, vtune in enumerate(VTUNE):
@@ -355,5 +362,14 @@ def test_committed_varactor_against_ngspice(tmp_path, pre_layout):
                                  dict(os.environ, PDK=device_fit.KIT))
     measured = device_fit.printed(values, [f"cap{index}" for index in range(len(VTUNE))], "varactor.cir")
     for vtune, spice_value in zip(VTUNE, measured):
-        model = vco.varactor_capacitance(corner.varactor, COMMITTED, vtune, common_mode, 0.0, pre_layout)
+        model = vco.varactor_capacitance(corner.varactor, core, vtune, common_mode, 0.0, pre_layout)
         assert 0.0 < model / spice_value - 1 < 0.03, f"Vtune {vtune} V: model {model:.4g} F, ngspice {spice_value:.4g} F"
+
+
+# the fit holds its pair tables at one length, and the model reads them at any other
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="kahtune:miss:model_lengths: the equation model evaluates the committed 0.22 and 0.18 um pairs "
+                          "with the kp, Vgs and capacitance tables of the fit's 0.13 um devices, and refuses nothing")
+def test_pairs_off_the_fitted_length_are_refused():
+    fit = fixture.load()["tt_27"]
+    assert {COMMITTED.pair_n.l, COMMITTED.pair_p.l} == {fit.nmos.l_um, fit.pmos.l_um}

@@ -371,12 +371,13 @@ def test_capacitor_with_a_third_terminal_fails(tmp_path):
 
 
 @pytest.mark.slow
-def test_design_point_low_pass_is_extracted_as_drawn(tmp_path):
+def test_rf_card_point_low_pass_is_extracted_as_drawn(tmp_path):
+    point = ROOT / "tests" / "cases" / "design_rf_card_point.toml"
     gds = tmp_path / "vco_core.gds"
     out = tmp_path / "vco_core.spice"
-    assert vco_core.main(["--design", str(DESIGN), "--out", str(gds)]) == 0
-    assert pex.main(["--gds", str(gds), "--design", str(DESIGN), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
-    design = tomllib.loads(DESIGN.read_text())["filter"]
+    assert vco_core.main(["--design", str(point), "--out", str(gds)]) == 0
+    assert pex.main(["--gds", str(gds), "--design", str(point), "--out", str(out), "--work", str(tmp_path / "work")]) == 0
+    design = tomllib.loads(point.read_text())["filter"]
     lines = read_lines(out)
     count = design["r_count"]
     resistors = [line for line in lines if line[0].startswith("XRF")]

@@ -12,8 +12,9 @@ from kahtune.size.screen import RELAX, ROWS, Screen, ScreenError
 ROOT = Path(__file__).resolve().parents[1]
 AGREEMENT = ROOT / "doc" / "model_agreement.txt"
 RF_CARD_POINT = ROOT / "tests" / "cases" / "design_rf_card_point.toml"
-MODEL_PAIR_LENGTH = ("kahtune:miss:model_pair_length: the equation model refuses the committed pairs of 0.25 and 0.26 um, "
-                     "because eq. 11 takes one channel length for both and the fit holds 0.13 um pairs only")
+MODEL_PAIR_LENGTH = ("kahtune:miss:model_lengths: the equation model reads the committed 0.22 and 0.18 um pairs "
+                     "with the fit's 0.13 um tables, and the screen rejects the point on its tail drain (-0.10 V "
+                     "at ss_0 where 0.095 V is needed)")
 
 # relaxed limits: 2.45 x 1.03, 2.75 x 0.97, 0.6 x 0.60, 2.5 x 1.05, 2 x 0.95, 0.1 x 0.95, -110 + 1.7
 PAST = [
@@ -100,8 +101,7 @@ def test_note_names_the_largest_miss_in_either_order(judge, order):
 
 @pytest.mark.parametrize("path", [
     pytest.param(RF_CARD_POINT, id="rf_card_point"),
-    pytest.param(ROOT / "design/vco_core.toml", id="committed",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=MODEL_PAIR_LENGTH)),
+    pytest.param(ROOT / "design/vco_core.toml", id="committed"),
 ])
 def test_design_point_runs_the_model(judge, path):
     outcome = judge.evaluate(tomllib.loads(path.read_text()))

@@ -33,8 +33,9 @@ def assert_in_the_space(space, point):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="kahtune:miss:search_space: the committed point lies outside the search space, which fixes "
-                          "both pairs at 0.13 um (0.25 and 0.26 um committed) and bounds the mirror ratio at 12 (16), "
-                          "its unit width at 30 um (48) and its unit length at 1 um (2)")
+                          "both pairs at 0.13 um (0.22 and 0.18 um committed), bounds the mirror ratio at 12 (24), "
+                          "its unit width at 30 um (48), its unit length at 1 um (2) and the varactor's width at "
+                          "320 um (344)")
 def test_committed_point_is_a_vector_of_the_space(space):
     vector = assert_in_the_space(space, COMMITTED)
     assert space.area(vector) == pytest.approx(math.prod(floorplan(COMMITTED)), abs=1)
@@ -80,8 +81,8 @@ def test_coil_diameter_rises_to_the_pcell_minimum_on_its_grid(space):
     design.core(space.table(vector))
 
 
-@pytest.mark.parametrize("point", [RF_CARD_POINT, COMMITTED], ids=["rf_card_point", "committed"])
-def test_no_filter_when_the_segment_count_is_zero(space, point):
+# the committed point has no low-pass, so only the former RF-card point can lose one
+def test_no_filter_when_the_segment_count_is_zero(space, point=RF_CARD_POINT):
     vector = space.vector(point) | {"filter.r_count": 0}
     assert "filter" not in space.table(vector)
     assert space.area(vector) < space.area(space.vector(point))

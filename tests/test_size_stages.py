@@ -405,15 +405,22 @@ def test_pn_bench_runs_on_the_candidates_schematic(tmp_path, committed):
     assert pn == pytest.approx(frequencies["coil"], rel=0.005)
 
 
+# the search's schematic stage holds the tail drain at 100 mV or more at ss_0 so that the mirror sets the
+# current, and the committed point's 1:24 tail works in triode
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="kahtune:miss:schematic_stage: the committed point misses the schematic stage's tail_drain "
+                          "row only, with the tail drain at 44 mV at ss_0, Vtune 0, where 100 mV is needed")
+def test_committed_point_passes_the_schematic_stage(tmp_path):
+    outcome = Schematic(jobs=2).evaluate(design.read("design/vco_core.toml"), tmp_path)
+    assert outcome.passed, outcome.note
+
+
 # a quarter more tail current than the point's own, 10 fingers on the RF-card point's 8
 @pytest.mark.slow
 @pytest.mark.parametrize("path", [
     pytest.param(CASES / "design_rf_card_point.toml", id="rf_card_point"),
-    pytest.param(Path("design/vco_core.toml"), id="committed", marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="kahtune:miss:schematic_stage: the committed point misses the schematic stage's startup row at "
-               "ss_85, Vtune 0 (loop gain 1.67 where 2 is needed) and its tail_drain row at ss_0, Vtune 0 (0.061 V "
-               "where 0.1 V is needed), and with the mirror a quarter up startup still reads 1.74")),
+    pytest.param(Path("design/vco_core.toml"), id="committed"),
 ])
 def test_mirror_a_quarter_up_stops_at_the_tail_drain(tmp_path, path):
     point = design.read(path)

@@ -12,7 +12,8 @@ from kahtune.pex.kit import KitError, extract_tech, resistances
 from synthetic_tank import RISE, TOP_METAL1, TOP_VIA1_CUTS, VIA4_CUTS, draw_tank_wire
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "design" / "vco_core.toml"
+# the hand figures below were worked on the former RF-card point, whose layout the design file fixes
+DESIGN = ROOT / "tests" / "cases" / "design_rf_card_point.toml"
 
 # typical figures of the SG13G2 Process Specification Rev. 1.2, section 2.13 (RSMET3, RSMET4, RSMET5, RSTM1,
 # in ohm/sq) and section 2.14 (RVIA2, RVIA3, RVIA4, RTV1, in ohm per cut)

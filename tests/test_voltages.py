@@ -190,7 +190,7 @@ def pair_set(path):
 def test_pairs_of_the_committed_schematic():
     assert pair_set(SCHEMATIC) == {
         ("outn", "outp"), ("outn", "tail"), ("outn", "vss"), ("outp", "tail"), ("outp", "vss"), ("tail", "vss"),
-        ("outn", "vdd"), ("outp", "vdd"), ("tail", "tail_gate"), ("tail_gate", "vss"), ("ibias", "vss"),
+        ("outn", "vdd"), ("outp", "vdd"), ("ibias", "tail"), ("ibias", "vss"),
         ("outn", "vtune"), ("outp", "vtune"), ("vdd", "vtune")}
     _, devices = osc.read_cell(SCHEMATIC.read_text())
     assert osc.junctions(devices) == [("outn", "vdd"), ("outp", "vdd")]

@@ -67,10 +67,12 @@ def varactor_conductance(c_varactor, r_series, freq):
 
 
 # start-up
-def active_conductance(kp_n, width_n, kp_p, width_p, length, i_bias):
-    kp_n, width_n, kp_p, width_p, length, i_bias = _positive(
-        kp_n=kp_n, width_n=width_n, kp_p=kp_p, width_p=width_p, length=length, i_bias=i_bias)
-    return (np.sqrt(kp_n * width_n / length * i_bias) + np.sqrt(kp_p * width_p / length * i_bias)) / 2
+def active_conductance(kp_n, width_n, kp_p, width_p, length, i_bias, length_p=None):
+    """Eq. 11, with one channel length for both pairs as printed, or the PMOS pair's own where length_p is given."""
+    length_p = length if length_p is None else length_p
+    kp_n, width_n, kp_p, width_p, length, i_bias, length_p = _positive(
+        kp_n=kp_n, width_n=width_n, kp_p=kp_p, width_p=width_p, length=length, i_bias=i_bias, length_p=length_p)
+    return (np.sqrt(kp_n * width_n / length * i_bias) + np.sqrt(kp_p * width_p / length_p * i_bias)) / 2
 
 
 def tank_conductance(lambda_n, lambda_p, i_bias, g_varactor, g_inductor):

@@ -204,8 +204,6 @@ def evaluate(core, corner, vtune, pre_layout=PRE_LAYOUT):
     capacitance at the kit's pre_layout (0 as extracted, 1 as in the schematic)."""
     if core.gate_on != "vtune":
         raise ModelError("the C-V fit holds the varactor with its gate on vtune only")
-    if core.pair_p.l != core.pair_n.l:
-        raise ModelError("eq. 11 takes one channel length for both pairs")
     operating = bias(core, corner)
     large = tank(core, corner, operating, vtune, pre_layout=pre_layout)
     small = tank(core, corner, operating, vtune, swing=False, pre_layout=pre_layout)
@@ -214,7 +212,8 @@ def evaluate(core, corner, vtune, pre_layout=PRE_LAYOUT):
     half = operating.i_tail / 2
     g_active = float(equations.active_conductance(
         kp_at(n, half, core.pair_n.w, "the NMOS pair"), core.pair_n.w * 1e-6,
-        kp_at(p, half, core.pair_p.w, "the PMOS pair"), core.pair_p.w * 1e-6, core.pair_n.l * 1e-6, operating.i_tail))
+        kp_at(p, half, core.pair_p.w, "the PMOS pair"), core.pair_p.w * 1e-6, core.pair_n.l * 1e-6, operating.i_tail,
+        core.pair_p.l * 1e-6))
 
     l_diff = inductor_side(core, corner.temp, large.frequency)[0]
     g_d0_n = equations.channel_conductance(operating.i_tail, core.pair_n.l * 1e-6, n.e_sat)

@@ -21,19 +21,19 @@ The project needs the `signoff` command of this machine. It judges what the proj
 
 ## The committed design point
 
-The committed point has an NMOS pair of 80 um, a PMOS pair of 120 um, a 1:8 mirror, varactors of 240/0.3 um on the tank nodes, a five-turn inductor2 (w 8 um, d 127 um) and a tail-gate low-pass (6.0 Mohm of rhigh, 7.52 pF of cap_cmim) between the mirror diode and the tail. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction (`doc/varactor.rst`). It meets every binding row of the specification but phase noise at all seven corners on the project's extracted netlist. The worst figures, from the timed CI run at commit 304c252 on 2026-12-25 (`doc/timing.rst`), are:
+The committed point has an NMOS pair of 44/0.22 um, a PMOS pair of 100/0.18 um, a 1:24 mirror of 48/2.0 um units with no tail-gate low-pass, varactors of 344/0.3 um on the tank nodes and a four-turn inductor2 (w 10 um, d 160 um). Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction, which carries the resistance of the tank wires (`doc/varactor.rst`, `doc/extraction.rst`). It meets every row of the specification at all seven corners on the project's extracted netlist, and misses the two stretch rows. The worst figures, from `make signoff` on the working tree over commit e2d7cae on 2026-12-25 at 21:12 UTC (`doc/report.rst`), are:
 
 | Row | Limit | Worst |
 |---|---|---|
-| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.3313 GHz at ss_0, 2.7843 GHz at ff_0 |
-| core_current | at most 2.5 mA | 1.0224 mA at ff_85 |
-| amplitude | at least 0.6 V | 0.660 V at ff_85, Vtune 0 |
-| area | at most 150,000 um2 | 98,012 um2 |
-| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.7058 to 2.7203 GHz, at least 0.904 V |
-| startup | loop gain at least 2 | 2.384 at ss_85, Vtune 0 |
-| phase_noise | at most -110 dBc/Hz at 1 MHz | -100.33 dBc/Hz at ff_0, Vtune 1.2 V, missed at 18 of 21 points |
+| tuning_low, tuning_high | band over Vtune 0 to 1.2 V covers 2.45 to 2.75 GHz | 2.3650 GHz at ss_0, 2.8004 GHz at ff_0 |
+| core_current | at most 2.5 mA | 2.3647 mA at ff_85, Vtune 0 |
+| amplitude | at least 0.6 V | 1.023 V at ff_85, Vtune 0 |
+| area | at most 150,000 um2 | 137,608 um2 |
+| mc_frequency, mc_amplitude | 30 samples in 2.45 to 2.75 GHz, at least 0.6 V | 2.7159 to 2.7209 GHz, at least 1.166 V |
+| startup | loop gain at least 2 | 2.113 at ss_85, Vtune 0 |
+| phase_noise | at most -110 dBc/Hz at 1 MHz | -110.76 dBc/Hz at ff_85, Vtune 1.2 V, met at all 21 points |
 
-The first point was signed off on the kit's default MOS card, on which the varactor has no channel resistance. On the RF card it oscillated far below the band and swung under 0.6 V at Vtune 0, so the point was re-centred outside the search with shorter varactors and a smaller coil, and with pairs wide enough to keep the tail drain at 100 mV at ss_0. What is left of the phase noise is the tank's common mode, which the tail, RF and the pairs' flicker noise move and the varactors turn into frequency, and the row is listed in `signoff/pending`. `doc/report.rst` gives the margins, the re-centring, the breakdown of the phase noise and the known limits, `doc/varactor.rst` the hand checks of the RF card, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
+The point was sized outside the search. The phase noise at the band's top came from the tank's common mode: a slow current into the tank moved the swing, and the swing moved the frequency through the pairs' capacitance. The 1:24 tail drives the swing against the supply, where it barely follows the current, and the longer pairs cut their flicker. The search cannot represent this point yet (`signoff/pending`). `doc/report.rst` gives the margins, the steering measurement and the attempts, the breakdown of the phase noise and the known limits, `doc/varactor.rst` the hand checks of the RF card, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
 
 ## The area search
 
@@ -43,7 +43,7 @@ The default run (60 schematic evaluations, at commit 5c7c282 on 2026-12-25) took
 
 ## Phase noise checks
 
-`make check-isf` runs the full impulse-sensitivity form at tt_27 and mid-band, checks its linearity, holds the short form of the signoff bench to it, holds the sum of the tank's own sources to eq. 21 within 3 dB, prints the sum by device and kind, and computes the bias network's low-frequency path through the mean of Gamma at the tail and through the measured frequency pushing. It runs in CI, and so does `make pn-breakdown`, which prints the breakdown where signoff's pn bench read worst. `make bias` judges the tail-gate low-pass at every corner (its noise against the tail's own, the leakage drop across RF) and reports the bias network's power-up settling time (`doc/bias.txt`). `make voltages` holds the largest terminal-pair voltage and the largest PMOS junction forward bias that signoff's osc runs printed to 1.6 V and 0.3 V (`doc/benches.rst`). `make trnoise` runs one transient-noise simulation at tt_27 and mid-band, about 1.6 CPU-hours, as the second simulation of the figure, outside CI. Its committed run (`doc/trnoise.txt`, 2026-12-25) was made on the point without the low-pass and read -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form of the CI run at 7f4f95a.
+`make check-isf` runs the full impulse-sensitivity form at tt_27 and mid-band, checks its linearity, holds the short form of the signoff bench to it, holds the sum of the tank's own sources to eq. 21 within 3 dB, prints the sum by device and kind, and computes the bias network's low-frequency path through the mean of Gamma at the tail and through the measured frequency pushing. It runs in CI, and so does `make pn-breakdown`, which prints the breakdown where signoff's pn bench read worst. `make bias` judges the tail-gate low-pass at every corner (its noise against the tail's own, the leakage drop across RF) and reports the bias network's power-up settling time (`doc/bias.txt`). `make voltages` holds the largest terminal-pair voltage and the largest PMOS junction forward bias that signoff's osc runs printed to 1.6 V and 0.3 V (`doc/benches.rst`). `make steer` measures at the band ends of tt_27, ss_0 and ff_85 how the tank's common mode and amplitude reach the frequency and splits the phase noise by lever (`doc/steer.txt`), and `make attempts` runs it on the schematic of each recorded phase-noise attempt of `design/attempts` (`doc/attempts/`), both outside CI. `make trnoise` runs one transient-noise simulation at tt_27 and mid-band, about 1.6 CPU-hours, as the second simulation of the figure, outside CI. Its committed run (`doc/trnoise.txt`, 2026-12-25) was made on the point without the low-pass and read -106.67 dBc/Hz against -106.08 dBc/Hz from the full ISF form of the CI run at 7f4f95a.
 
 ## Equation model
 
@@ -67,7 +67,7 @@ The Python package needs numpy, scipy, jinja2, spicelib, gdstk, klayout, optuna,
 | `benches/vco/` | the ngspice testbenches that signoff runs (`osc.sp` is generated from the schematic and committed) |
 | `kahtune/voltages.py` | the device-voltage rows of the osc bench from signoff's last run (`make voltages`) |
 | `kahtune/sim/` | ngspice runs, raw files, corners and deck headers, and the reader of the core's netlist with its DC operating point, shared by `kahtune/isf/` and `kahtune/bias/` |
-| `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`, `make pn-breakdown`), with the noise-source benches and the slow paths of the sum (the pushing runs of the tail and the runs of coupled varactor nets), and the transient-noise run (`make trnoise`) |
+| `kahtune/isf/` | phase noise by the impulse-sensitivity function (bench `pn`, `make check-isf`, `make pn-breakdown`, `make steer`), with the noise-source benches and the slow paths of the sum (the pushing runs of the tail and the runs of coupled varactor nets), and the transient-noise run (`make trnoise`) |
 | `kahtune/bias/` | the bias networks and their own benches: the tail-gate network's noise and dc transfer, the noise of coupled varactor nets' bias, and the rules and power-up bench of the tail-gate low-pass (`make bias`) |
 | `kahtune/layout/` | the layout script (`make layout`, writes `build/gds/vco_core.gds`) |
 | `kahtune/size/` | the area search: the design vector, the screen, schematic and extracted stages, the correction (`make correction`, writes `models/correction.toml`), the methods and the driver (`make size`, `make compare`) |
