@@ -37,4 +37,4 @@ The lines that compute both figures are generated from the schematic, because th
 
 The figures are net voltages. On the RF card the gate, bulk and well resistances lie inside the kit's device, so the voltage on the model's inner nodes is not read.
 
-On the extracted netlist of the committed point (``signoff sim signoff/vco.toml osc`` on the working tree at commit eb1ab5e, 2026-12-25 from 19:03 to 19:09 UTC) the largest terminal-pair voltage reads 1.2436 V and the largest junction forward bias 0.0436 V, both at ff_0 and Vtune 1.2 V, with margins of 0.356 V and 0.256 V. The terminal pair is the NMOS pair's drain to bulk (outp or outn against vss) at the top of the swing, and at Vtune 0 every corner reads exactly 1.2 V from vdd to the varactor gate. A core with 264/0.3 um varactors coupled to the tank through 5.2 pF and biased from vdd through 5 Mohm (``tests/cases/voltages_coupled_vdd.spice``, with a 1.4 mA tail) reads 1.6573 V and 0.4573 V at ss_0 and Vtune 0, where vp swings above vdd (an ngspice run of the generated bench on that netlist with the kit's ss_0 models, made as ``tests/test_voltages.py`` makes it, on the same working tree at 2026-12-25 19:10 UTC). The test requires the check to fail on both rows there.
+On the extracted netlist of the committed point (``make signoff`` on the working tree over commit e2d7cae, 2026-12-25 at 21:12 UTC, then ``make voltages``) the largest terminal-pair voltage reads 1.2649 V and the largest junction forward bias 0.0649 V, both at ff_0 and Vtune 1.2 V, with margins of 0.335 V and 0.235 V. The former RF-card point read 1.2436 V and 0.0436 V at the same place (``signoff sim signoff/vco.toml osc`` on the working tree at commit eb1ab5e, 19:03 to 19:09 UTC). The terminal pair is the NMOS pair's drain to bulk (outp or outn against vss) at the top of the swing, and at Vtune 0 every corner reads exactly 1.2 V from vdd to the varactor gate. A core with 264/0.3 um varactors coupled to the tank through 5.2 pF and biased from vdd through 5 Mohm (``tests/cases/voltages_coupled_vdd.spice``, with a 1.4 mA tail) reads 1.6573 V and 0.4573 V at ss_0 and Vtune 0, where vp swings above vdd (an ngspice run of the generated bench on that netlist with the kit's ss_0 models, made as ``tests/test_voltages.py`` makes it, on the same working tree at 2026-12-25 19:10 UTC). The test requires the check to fail on both rows there.

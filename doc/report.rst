@@ -1,7 +1,7 @@
 Report of vco_core
 ==================
 
-The committed point (``design/vco_core.toml``: NMOS pair 44/0.22 um in 8 fingers, PMOS pair 100/0.18 um in 20 fingers, tail mirror 1:24 of 48/2.0 um units from 100 uA with no tail-gate low-pass, varactors 344/0.3 um in 64 fingers with the gate on vtune, a four-turn inductor2 of w 10 um, s 2.1 um, d 160 um) is drawn, extracted by the project with the resistance of the tank wires, and judged by ``signoff run signoff/vco.toml`` on every landing. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m (``doc/varactor.rst``). Every figure below is from the extracted netlist, made by ``make signoff`` on the working tree over commit e2d7cae, 2026-12-25 from 21:12 to 21:20 UTC, on eight cores, and is the worst over the seven corners of the specification, unless a section names another run. In that run every row of the specification passed, and the verdict failed only because ``signoff/pending`` still listed the phase-noise row, which this change removes.
+The committed point (``design/vco_core.toml``: NMOS pair 44/0.22 um in 8 fingers, PMOS pair 100/0.18 um in 20 fingers, tail mirror 1:24 of 48/2.0 um units from 100 uA with no tail-gate low-pass, varactors 344/0.3 um in 64 fingers with the gate on vtune, a four-turn inductor2 of w 10 um, s 2.1 um, d 160 um) is drawn, extracted by the project with the resistance of the tank wires, and judged by ``signoff run signoff/vco.toml`` on every landing. Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m (``doc/varactor.rst``). Every figure below is from the extracted netlist, made by ``make signoff`` on the working tree over commit e2d7cae, 2026-12-25 from 21:12 to 21:20 UTC, on eight cores, and is the worst over the seven corners of the specification, unless a section names another run. In that run every row of the specification passed, and the verdict failed only because ``signoff/pending`` still listed the phase-noise row, which this change removes. The timed CI run of ``bash .ci/run`` on a fresh clone at commit bb80325 (2026-12-25, 21:37 to 22:03 UTC, 26 min 14 s on two cores, ``doc/timing.rst``) read every figure of the specification alike, digit for digit, and ended with ``SIGNOFF OPEN``, with only the fault nmos_quarter_amplitude open.
 
 Specification
 -------------

@@ -1,7 +1,7 @@
 Run time
 ========
 
-The CI budget is 60 minutes on a 2-core machine. The figures below come from one run of ``bash .ci/run`` in a fresh clone of main at commit 304c252, with ``CI=true``, an empty home folder and the process pinned to two cores with ``taskset -c 0,1``, on 2026-12-25 from 15:52:10 to 16:35:12 UTC. It ended with ``SIGNOFF OPEN`` and exit status 0. This is the first timed run with both pairs and both varactors on the kit's RF card finger by finger. For one minute of it (16:01:46 to 16:02:58 UTC) the timed pn run below ran on core 6, and no other work of the project ran on the machine.
+The CI budget is 60 minutes on a 2-core machine. The figures below come from one run of ``bash .ci/run`` in a fresh clone of main at commit bb80325, with ``CI=true``, an empty home folder and the process pinned to two cores with ``taskset -c 0,1``, on 2026-12-25 from 21:37:06 to 22:03:20 UTC. It ended with ``SIGNOFF OPEN`` and exit status 0, with only the fault nmos_quarter_amplitude open. For one minute of it (21:38:37 to 21:39:15 UTC) the timed pn run below ran on core 7, and no other work of the project ran on cores 0 and 1.
 
 Whole run
 ---------
@@ -11,14 +11,14 @@ The steps run one after the other. Their times come from the run's log and from 
 =====================================================  ===================================
 Step                                                   Wall time
 =====================================================  ===================================
-``.ci/run`` from start to end                          43 min 2 s
-system packages and ``make setup``                     about 40 s
-pytest, 923 tests and 2 expected failures              360 s
+``.ci/run`` from start to end                          26 min 14 s
+system packages and ``make setup``                     about 30 s
+pytest, 1074 tests and 9 expected failures             366 s
 schematic, layout and extraction                       4 s
-``make check-isf``                                     4 min 43 s (283 s of CPU)
-``make bias``                                          11 s (10.6 s of CPU)
-device fit and ``signoff run signoff/vco.toml``        31 min 10 s (16:04:02 to 16:35:12)
-``make pn-breakdown``                                  under 1 s
+``make check-isf``                                     2 min 28 s (146 s of CPU)
+``make bias``                                          5 s (4.5 s of CPU)
+device fit and ``signoff run signoff/vco.toml``        17 min 2 s (21:46:17 to 22:03:19)
+``make voltages`` and ``make pn-breakdown``            under 1 s
 =====================================================  ===================================
 
 Checks of the signoff run
@@ -29,24 +29,22 @@ signoff prints the time of each check.
 =======  =========  ==================================================================
 Check    Time (s)   Work
 =======  =========  ==================================================================
-lock     0          not applicable in a clone outside the shared folder
-rebuilt  0          ``cells/vco_core.spice`` and the device fit against fresh builds
-drc      10         the kit's KLayout deck on ``build/gds/vco_core.gds``
-lvs      10         the kit's KLayout deck and the project's netlist against the schematic
-pex      10         Magic's extraction for the capacitance comparison
-spec     1290       the tune bench at 7 corners, 21 osc and 30 mismatch transients, 14 start-up AC runs, 21 pn runs
-faults   579        tank_short, inductor_spacing, the two NMOS quarter-width faults (each rebuilt),
+lock     0          the project's pending rows and locked files against the shared lock
+rebuilt  0          ``cells/vco_core.spice``, ``benches/vco/osc.sp`` and the device fit against fresh builds
+drc      14         the kit's KLayout deck on ``build/gds/vco_core.gds``
+lvs      7          the kit's KLayout deck and the project's netlist against the schematic
+pex      7          Magic's extraction for the capacitance comparison
+spec     708        the tune bench at 7 corners, 21 osc and 30 mismatch transients, 14 start-up AC runs, 21 pn runs
+faults   305        tank_short, inductor_spacing, the two NMOS quarter-width faults (each rebuilt),
                     and isf_gamma_dropped (``make check-isf`` on a clean and on a patched copy)
 =======  =========  ==================================================================
 
-Against the last timed run on the default MOS card (commit f4af0f2, 15 min 41 s, spec 519 s, faults 210 s), the spec check took 2.5 times as long and the faults check 2.8 times, because the RF card's charge model and the finger form make every transient slower (one pn run went from 24.5 to 72.5 s).
-
-An earlier run of the same kind at commit c9f793f (2026-12-25, 15:02 to 15:49 UTC, before the extraction sorted its wiring) took 46 min 26 s with ``make bands`` running on three other cores for its first ten minutes. Its spec check took 1386 s, its faults check 639 s and its LVS check 111 s.
+Against the timed run at the RF-card point (commit 304c252, 43 min 2 s, spec 1290 s, faults 579 s), the spec check took 0.55 times as long and the faults check 0.53 times. The committed point has no tail-gate low-pass, so the pn command's noise benches lost the 26 resistors of RF, and one pn run went from 72.5 to 37.9 s.
 
 One pn run
 ----------
 
-One pn run at ss_0 and Vtune 0.6 V on the extracted netlist took 72.45 s of wall time and 72.2 s of CPU on one core (``signoff sim signoff/vco.toml pn --corner ss_0 --at vtune=0.6 --samples 0 -j 1`` under ``taskset -c 6`` and ``/usr/bin/time``, at commit 304c252 on 2026-12-25 from 16:01:46 UTC). A run of the same command at commit bdc872a took 73.9 s. The bench's ``minutes = 3`` is its budget, about 2.5 times the timed run, so that a run that hangs fails signoff before it holds up CI. The run holds the settling run of one copy, one transient of three copies, two more settling runs for the pushing, the operating point, the bias network's ``.noise`` and DC runs and the device ``.noise`` runs, the varactors' among them.
+One pn run at ss_0 and Vtune 0.6 V on the extracted netlist took 37.90 s of wall time and 37.7 s of CPU on one core (``signoff sim signoff/vco.toml pn --corner ss_0 --at vtune=0.6 --samples 0 -j 1`` under ``taskset -c 7`` and ``/usr/bin/time``, on the working tree over bb80325 on 2026-12-25 from 21:38:37 UTC). The bench's ``minutes = 3`` is its budget, about 4.7 times the timed run, so that a run that hangs fails signoff before it holds up CI. The run holds the settling run of one copy, one transient of three copies, two more settling runs for the pushing, the operating point, the bias network's ``.noise`` and DC runs and the device ``.noise`` runs, the varactors' among them.
 
 With the area search
 --------------------
@@ -56,4 +54,4 @@ With the area search
 Budget
 ------
 
-Of the 60 minutes about 43 are spent now, 17 are left. The signoff run takes 31 of them, and most of that is the 21 pn runs and the faults' rebuilt copies. The random-sample check on the screen stage and its fault copy come with the next issues and must fit in what is left.
+Of the 60 minutes about 26 are spent now, 34 are left. The signoff run takes 17 of them, and most of that is the 21 pn runs and the faults' rebuilt copies. The random-sample check on the screen stage and its fault copy come with the next issues and must fit in what is left.

@@ -21,7 +21,7 @@ The project needs the `signoff` command of this machine. It judges what the proj
 
 ## The committed design point
 
-The committed point has an NMOS pair of 44/0.22 um, a PMOS pair of 100/0.18 um, a 1:24 mirror of 48/2.0 um units with no tail-gate low-pass, varactors of 344/0.3 um on the tank nodes and a four-turn inductor2 (w 10 um, d 160 um). Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction, which carries the resistance of the tank wires (`doc/varactor.rst`, `doc/extraction.rst`). It meets every row of the specification at all seven corners on the project's extracted netlist, and misses the two stretch rows. The worst figures, from `make signoff` on the working tree over commit e2d7cae on 2026-12-25 at 21:12 UTC (`doc/report.rst`), are:
+The committed point has an NMOS pair of 44/0.22 um, a PMOS pair of 100/0.18 um, a 1:24 mirror of 48/2.0 um units with no tail-gate low-pass, varactors of 344/0.3 um on the tank nodes and a four-turn inductor2 (w 10 um, d 160 um). Both pairs and both varactors are simulated on the kit's RF MOS card, one finger repeated by the kit device's m, in the schematic and in the project's extraction, which carries the resistance of the tank wires (`doc/varactor.rst`, `doc/extraction.rst`). It meets every row of the specification at all seven corners on the project's extracted netlist, and misses the two stretch rows. The worst figures, from `make signoff` on the working tree over commit e2d7cae on 2026-12-25 at 21:12 UTC and read alike by the timed CI run at bb80325 (26 min 14 s on two cores, `doc/timing.rst`), are:
 
 | Row | Limit | Worst |
 |---|---|---|
