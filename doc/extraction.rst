@@ -68,7 +68,7 @@ The layout (``doc/layout.rst``) draws each tank wire as a strip of TopMetal1 fro
 
 ``make pex`` follows this metal in the flattened copy with klayout.db. From the terminal's pin area it steps down through any metal above TopMetal1 (a TopMetal2 terminal and its TopVia2 step), taking on each metal the rectangle that holds it, the cuts of the next via layer inside that rectangle and the one shape they land on. It then collects every piece of TopMetal1, Metal5 and Metal4 that the TopVia1 and Via4 cuts join to the wire. The Metal4 pieces must be rectangles in one line, and their extent is the track. Along the track each metal becomes a line of the pieces that lie over it, with their width across the track, and each cut joins the two lines at its place. The lines are cut into nodes every 0.5 um and at every end of a piece, the wire enters the TopMetal1 line where it meets the track, and each riser leaves the Metal4 line at the centre of its Via3 array. The network is solved with scipy. This ladder follows the current where it changes metal, which a single sheet for the stacked metals would not. At a riser the current comes down from TopMetal1 over a few um of pad, and at the break it runs along the bridge. A track of one Metal4 rectangle gives the squares of that rectangle. On the track every Via3 is read and, for each, the Metal3 riser and the Via2 at its foot.
 
-Above the track and in each riser, a rectangle counts |dx| / height + |dy| / width squares between the points where the current enters and leaves it, which is the run along a straight wire. An array of n cuts there counts the cut resistance over n, at the array's centre. The figures are the typical ones of the kit's Magic technology (extraction section, style ngspice, default variant), which are the targets of the SG13G2 Process Specification Rev. 1.2:
+Above the track and in each riser, a rectangle counts ``|dx| / height + |dy| / width`` squares between the points where the current enters and leaves it, which is the run along a straight wire. An array of n cuts there counts the cut resistance over n, at the array's centre. The figures are the typical ones of the kit's Magic technology (extraction section, style ngspice, default variant), which are the targets of the SG13G2 Process Specification Rev. 1.2:
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ The two rows of devices only were taken at 21:28 to 21:33 UTC on the same layout
 Tank wires
 ~~~~~~~~~~
 
-Two layouts of the committed design (w = 8 um, s = 2.1 um, d = 127 um, nr_r = 5) were extracted on 2026-12-25 on the working tree over eb1ab5e. In the first, written by ``make netlists layout pex`` at 19:12 UTC, both tank tracks were 2 um of Metal4 side by side above the devices, and each riser was one Via3, a Metal3 strip 0.3 um wide and one Via2. Its figures were read at 19:12 UTC by the reader of that time, which took each landing array whole at its centre and counted the landing in the drop. The second is the layout of ``doc/layout.rst``, written by ``make layout pex`` at 19:51 UTC and read by ``python -m kahtune.pex --wires`` at the same time. Its landing is part of the track's ladder. The ladder reads the first layout as 3.661 ohm on outp and 3.008 ohm on outn (``python -m kahtune.pex --wires --gds`` on a copy of its GDS, 20:04 UTC), 1.4% and 1.8% under the figures of that time, because it lets the current spread over the landing's cuts.
+Two layouts of the then committed design, the RF-card point (w = 8 um, s = 2.1 um, d = 127 um, nr_r = 5), were extracted on 2026-12-25 on the working tree over eb1ab5e. In the first, written by ``make netlists layout pex`` at 19:12 UTC, both tank tracks were 2 um of Metal4 side by side above the devices, and each riser was one Via3, a Metal3 strip 0.3 um wide and one Via2. Its figures were read at 19:12 UTC by the reader of that time, which took each landing array whole at its centre and counted the landing in the drop. The second is the layout of ``doc/layout.rst``, written by ``make layout pex`` at 19:51 UTC and read by ``python -m kahtune.pex --wires`` at the same time. Its landing is part of the track's ladder. The ladder reads the first layout as 3.661 ohm on outp and 3.008 ohm on outn (``python -m kahtune.pex --wires --gds`` on a copy of its GDS, 20:04 UTC), 1.4% and 1.8% under the figures of that time, because it lets the current spread over the landing's cuts. At the present committed point (w = 10 um, d = 160 um, nr_r = 4, with a wider device band) the second layout's method reads 0.675 ohm on outp and 0.579 ohm on outn (``make pex`` within ``make signoff`` on the working tree over e2d7cae, 2026-12-25 21:12 UTC).
 
 .. list-table::
    :header-rows: 1

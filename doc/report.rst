@@ -101,7 +101,7 @@ Three choices follow from the extraction rather than from the schematic. The low
 Area
 ~~~~
 
-The box is 137,608 um2 (394.0 x 349.2 um), against 98,601 um2 for the first point and 98,012 um2 for the RF-card point. The coil went from 6.28 to 5.18 nH, with w from 8 to 10 um and its box from 224 to 253 um,, and the mirror's long units widen the device band. Without the low-pass the filter row is gone.
+The box is 137,608 um2 (394.0 x 349.2 um), against 98,601 um2 for the first point (``doc/first_design_point.rst``) and 98,012 um2 for the RF-card point (CI run at 304c252, before the tank wires were redrawn). The coil went from 6.28 to 5.18 nH, with w from 8 to 10 um and its box from 224 to 253 um,, and the mirror's long units widen the device band. Without the low-pass the filter row is gone.
 
 The tank on the RF card
 -----------------------

@@ -75,7 +75,7 @@ The vector holds every size that the layout draws (``kahtune/size/space.py``). E
      - 0.01, 1
      - d at or above the PCell's least inner dimension
 
-Both pairs keep one channel length of 0.13 um because eq. 11 as printed takes one and the device fit holds the pairs at that length. The model takes each pair's own length in eq. 11 and in the channel conductance of eq. 21, and reads every other figure of a pair from the 0.13 um tables. The mirror card of the device fit was fitted at 0.5 um, so the screen reads other mirror lengths with the 0.5 um figures and leaves the decision to the schematic stage. The varactor's C-V is fitted at 0.3 and 1 um and the model refuses a varactor length outside them (``doc/model.rst``). The committed point, sized outside the search for the phase-noise row (``doc/report.rst``), is not a vector of this space: its pairs are 0.22 and 0.18 um long, its mirror is 1:24 of 48/2.0 um units and its varactor 344 um wide (``kahtune:miss:search_space``). The former RF-card point (``tests/cases/design_rf_card_point.toml``) is one, with a box of 99,385 um2 in the present layout.
+Both pairs keep one channel length of 0.13 um because eq. 11 as printed takes one and the device fit holds the pairs at that length. The model takes each pair's own length in eq. 11 and in the channel conductance of eq. 21, and reads every other figure of a pair from the 0.13 um tables. The mirror card of the device fit was fitted at 0.5 um, so the screen reads other mirror lengths with the 0.5 um figures and leaves the decision to the schematic stage. The varactor's C-V is fitted at 0.3 and 1 um and the model refuses a varactor length outside them (``doc/model.rst``). The committed point, sized outside the search for the phase-noise row (``doc/report.rst``), is not a vector of this space: its pairs are 0.22 and 0.18 um long, its mirror is 1:24 of 48/2.0 um units and its varactor 344 um wide (``kahtune:miss:search_space``). The former RF-card point (``tests/cases/design_rf_card_point.toml``) is one, with a floorplan box of 99,385 um2 in the present layout, which ``tests/test_size_space.py`` holds.
 
 The floorplan still places every device in one band under the spiral (``doc/layout.rst``), so at the least-area end the band sets the width. A floorplan that folds the core into rows is not built yet, so the search sees the one-band box.
 

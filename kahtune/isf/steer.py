@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kahtune.isf import BIAS, F_OFFSET, IsfError, phase_noise, shares
-from kahtune.isf import bench, noise, slow
-from kahtune.isf.__main__ import breakdown
+from kahtune.isf import BIAS, IsfError, shares
+from kahtune.isf import bench, noise
+from kahtune.isf.__main__ import breakdown, evaluate
 from kahtune.model.compare import run_name
 from kahtune.sim import spice
 
@@ -162,10 +162,9 @@ def measure(netlist, corner, vtune, folder):
 
     sensitivity = Sensitivity(probe("base"), probe("up", into_tank=CM_STEP), probe("down", into_tank=-CM_STEP),
                               probe("loaded", load=LOAD), CM_STEP)
-    result = bench.measure(bench.Vco(header, netlist, vtune, coil), folder / "isf", bench.SHORT)
-    total = slow.phase_noise_terms(netlist, header, vtune, folder, result, F_OFFSET)
-    return Point(corner, vtune, sensitivity, total.push.per_tail, phase_noise(total.terms, result.q),
-                 by_lever(total.terms), breakdown(total.terms, result.q))
+    result, total, pn, _, _ = evaluate(header, netlist, vtune, spice.corner(corner)["vdd"], folder, bench.SHORT)
+    return Point(corner, vtune, sensitivity, total.push.per_tail, pn, by_lever(total.terms),
+                 breakdown(total.terms, result.q))
 
 
 def report(points, title):

@@ -66,13 +66,7 @@ class CardError(ValueError):
 
 def mos_lines(text):
     """(name, nets, model, parameters) of every kit MOS instance of a netlist, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
+    lines = osc.cards(text)
     found = []
     for line in lines:
         words = line.split()

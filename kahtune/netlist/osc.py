@@ -4,12 +4,10 @@ from pathlib import Path
 
 import jinja2
 
+from kahtune.sim.netlist import BENCH as BENCH_NETS, GROUND
+
 TEMPLATES = Path(__file__).parent / "templates"
 CELL = "vco_core"
-
-# the net that the osc bench ties each port of the core to; "0" is ground and has no vector
-BENCH_NETS = {"outp": "outp", "outn": "outn", "vtune": "vtune", "ibias": "ibias", "vdd": "vdd", "vss": "0"}
-GROUND = "0"
 
 LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_MOS = re.compile(r"^sg13_\w*[np]mos\w*$")
