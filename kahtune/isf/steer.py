@@ -27,15 +27,12 @@ class Probe(bench.Vco):
     """The pn bench's oscillator with a dc current into both tank nodes, or a resistor across them."""
 
     def __init__(self, header, netlist, vtune, l_diff, into_tank=0.0, load=None):
-        super().__init__(header, netlist, vtune, l_diff)
-        self.into_tank = into_tank
+        super().__init__(header, netlist, vtune, l_diff, into={"outp": into_tank / 2, "outn": into_tank / 2},
+                         watch=("outp", "outn"))
         self.load = load
 
     def copy(self, k):
         text = super().copy(k)
-        if self.into_tank:
-            half = f"{self.into_tank / 2:.12g}"
-            text += f"Icmp{k} 0 outp{k} dc {half}\nIcmn{k} 0 outn{k} dc {half}\n"
         if self.load:
             text += f"Rload{k} outp{k} outn{k} {self.load:.12g}\n"
         return text
@@ -52,16 +49,7 @@ class State:
 def settled(oscillator, folder):
     """Frequency, differential peak and mean common mode and tail voltage of one settled run."""
     state = bench.settle(oscillator, folder)
-    vectors = bench.read(folder, "settle")
-    time = vectors["time"]
-    try:
-        plus, minus = vectors["v(outp0)"], vectors["v(outn0)"]
-    except KeyError as missing:
-        raise IsfError(f"the settled run in {folder} has no {missing}") from None
-    ends = (time >= state.crossing - 3 * state.period) & (time <= state.crossing)
-    span = time[ends][-1] - time[ends][0]
-    common = float(np.trapezoid((plus[ends] + minus[ends]) / 2, time[ends]) / span)
-    return State(1 / state.period, state.amplitude, common, state.tail)
+    return State(1 / state.period, state.amplitude, (state.means["outp"] + state.means["outn"]) / 2, state.tail)
 
 
 @dataclass(frozen=True)
