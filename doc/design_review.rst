@@ -272,6 +272,26 @@ The review of the tank on the kit's RF MOS card found six faults. R2 and R3 are 
      - fixed
      - ``make steer`` measures the path at the band ends (``doc/steer_rfcard.txt``, ``doc/steer.txt``) and ``make attempts`` records three attempts on their schematics (``doc/attempts``). The committed point meets phase_noise at all 21 points after extraction, worst -110.76 dBc/Hz at ff_85 and Vtune 1.2 V (``make signoff`` on the working tree over e2d7cae, 21:12 UTC), with df/dI of the tail at the top cut from -287 to -33 MHz/mA (``doc/report.rst``). Signoff judges the row on every CI run.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 8 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - C1
+     - No document named the supply, output load, vtune drive and ibias noise under which the signed-off figures hold.
+     - medium
+     - The README and the report name the conditions.
+     - fixed
+     - ``doc/report.rst``, "Known limits".
+
 Budgets that close
 ------------------
 

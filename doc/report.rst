@@ -177,6 +177,8 @@ The committed point has no low-pass: the tail's gate sits on ibias. ``python -m 
 Known limits
 ------------
 
+The figures hold only at the benches' conditions. No supply tolerance is specified, and with the supply 10% low or high the start-up and band rows fail at the slow and fast corners. A load on outp and outn lowers the top of the band, which holds 1.8% of margin at ff_0. A series resistance of a kilohm in front of vtune with no capacitor at the pin lets the tank's second harmonic ripple vtune through the varactors and raises the mid-band frequency at tt_27 past the mc_frequency limit, so the pad front-end must decouple its output at the pin. The noise of the ibias reference is not in the phase-noise sum, and it reaches the tail through the 1:24 mirror as the mirror diode's noise does.
+
 The extracted devices carry ``pre_layout=0``, the form that signoff writes for its own Magic netlists, and the kit model then leaves out its allowance for the capacitance at the gate edges. Magic's extraction does not add that capacitance back. On the RF card the allowance moved the RF-card point's band by 13 to 15% (above), far more than the 1.8% margin of tuning_high. The true frequency is expected to lie between the two, so the band is the figure to watch on silicon, and the next release's band bank must cover 2.45 to 2.75 GHz under both.
 
 The schematic carries ``pre_layout=1`` and oscillates that much lower than the extracted netlist, so a schematic-only evaluation of this point must not be read as a miss of the signed-off cell. ``models/correction.toml`` holds the shift at every corner and band end for the search.

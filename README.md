@@ -33,6 +33,8 @@ The committed point has an NMOS pair of 44/0.22 um, a PMOS pair of 100/0.18 um, 
 | startup | loop gain at least 2 | 2.113 at ss_85, Vtune 0 |
 | phase_noise | at most -110 dBc/Hz at 1 MHz | -110.76 dBc/Hz at ff_85, Vtune 1.2 V, met at all 21 points |
 
+The figures hold at vdd = 1.2 V, with outp and outn unloaded, vtune driven from a source of low impedance up to twice the carrier, and ibias from a noiseless 100 uA source. The known limits of `doc/report.rst` say what each of these changes.
+
 The point was sized outside the search. The phase noise at the band's top came from the tank's common mode: a slow current into the tank moved the swing, and the swing moved the frequency through the pairs' capacitance. The 1:24 tail drives the swing against the supply, where it barely follows the current, and the longer pairs cut their flicker. The search cannot represent this point yet (`signoff/pending`). `doc/report.rst` gives the margins, the steering measurement and the attempts, the breakdown of the phase noise and the known limits, `doc/varactor.rst` the hand checks of the RF card, `doc/phase_noise.rst` the start-up and phase-noise benches, `doc/benches.rst` the benches, and `doc/first_design_point.rst` the sizing of the first point.
 
 ## The area search
